@@ -1,0 +1,19 @@
+* Bench-side parts shared by the detector testbenches
+
+* CONTROL DRIVER
+* Two inverters turn an ideal logic edge into a rail-to-rail pair with real
+* edges, as the drivers block gives.
+.subckt det_driver in out out_b vdd vss
+xinv1_n out_b in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv1_p out_b in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xinv2_n out out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv2_p out out_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends det_driver
+
+* RFOUT
+* 50 ohm source into rf_term (50 ohm) and the pad (100 fF).
+.subckt det_rfout drive rf vss
+rsource drive rf 50
+rterm rf vss 50
+cpad rf vss 100f
+.ends det_rfout

@@ -1,0 +1,26 @@
+# SEQUENCER RTL
+
+IVERILOG ?= /usr/local/bin/iverilog
+VVP ?= /usr/local/bin/vvp
+IVERILOG_FLAGS ?= -g2012 -Wall -Wno-timescale
+
+RTL_SOURCES := rtl/selftest_seq.sv
+RTL_TESTBENCH := tests/rtl/selftest_seq_tb.sv
+
+.PHONY: rtl test-rtl
+
+rtl: build/rtl/selftest_cosim.vvp
+
+# The wrapper goes first so that the sequencer takes its timescale.
+build/rtl/selftest_cosim.vvp: rtl/selftest_cosim.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s selftest_cosim -o $@ $^
+
+build/rtl/selftest_seq_tb.vvp: $(RTL_TESTBENCH) $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s selftest_seq_tb -o $@ $^
+
+test-rtl: build/rtl/selftest_seq_tb.vvp
+	$(VVP) -n $<
+
+TEST_TARGETS += test-rtl

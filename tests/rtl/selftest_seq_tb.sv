@@ -1,0 +1,476 @@
+// Self-checking testbench of the sequencer around a model of the analog path.
+
+`timescale 1ns/1ps
+
+module selftest_seq_tb;
+
+  localparam int    T_AZ     = 16;
+  localparam int    T_HOLD   = 4;
+  localparam int    T_WAKE   = 10;
+  localparam int    T_SETTLE = 3;
+  localparam int    T_SWITCH = 4;
+  localparam int    TRIAL    = T_SETTLE + 1;
+  localparam int    SEARCH   = 5 * TRIAL;
+  localparam real   PERIOD   = 10.0;
+  localparam int    NEVER    = -1;  // level below the threshold at every code
+  localparam int    ALWAYS   = 40;  // level above the threshold at every code
+
+  // TALLY
+  int checks = 0;
+  int failures = 0;
+  int unknown_outputs = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 40)
+        $display("FAIL at %0t: %s", $realtime, what);
+    end
+  endtask
+
+  // DUT
+  logic       clk = 1'b0;
+  logic       clock_on = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       en = 1'b0;
+  logic       test = 1'b0;
+  logic       cmp = 1'b0;
+  logic [4:0] lim_lo = 5'd0;
+  logic [4:0] lim_hi = 5'd0;
+
+  wire        en_bias, en_lna, en_st, en_sb, en_term, en_det, az, strobe;
+  wire  [4:0] code, gain;
+  wire        done, pass, fail, range;
+
+  selftest_seq #(
+    .T_AZ(T_AZ), .T_HOLD(T_HOLD), .T_WAKE(T_WAKE), .T_SETTLE(T_SETTLE), .T_SWITCH(T_SWITCH)
+  ) dut (
+    .clk(clk), .rst_n(rst_n), .en(en), .test(test), .cmp(cmp),
+    .lim_lo(lim_lo), .lim_hi(lim_hi),
+    .en_bias(en_bias), .en_lna(en_lna), .en_st(en_st), .en_sb(en_sb),
+    .en_term(en_term), .en_det(en_det), .az(az), .strobe(strobe),
+    .code(code), .gain(gain), .done(done), .pass(pass), .fail(fail),
+    .range(range)
+  );
+
+  always #(PERIOD / 2) if (clock_on) clk = ~clk;
+
+  // ANALOG MODEL
+  // The detected level falls 1 dB per code and lies above the threshold up
+  // to the crossing code of the path that is switched in. The comparator
+  // decides 2 ns after the strobe rises and holds its output until the next.
+  int  cross_lna = 0;
+  int  cross_bypass = 0;
+  real code_time = 0.0;
+
+  int         trials = 0;
+  logic [4:0] trial_code [0:15];
+  bit         trial_lna  [0:15];
+  bit         trial_cmp  [0:15];
+
+  always @(code) code_time = $realtime;
+
+  always @(posedge strobe) begin : comparator
+    bit decision;
+    check(en_bias && en_term && en_det && !az, "detector path on at a strobe");
+    check(en_st != en_sb, "exactly one path switched in at a strobe");
+    check(en_lna == en_st, "LNA on in its own search only");
+    check($realtime - code_time > T_SETTLE * PERIOD - 0.5,
+          $sformatf("code %0d settled for %0.1f ns before the strobe", code,
+                    $realtime - code_time));
+    decision = en_st ? int'(code) <= cross_lna : int'(code) <= cross_bypass;
+    if (trials < 16) begin
+      trial_code[trials] = code;
+      trial_lna[trials]  = en_st;
+      trial_cmp[trials]  = decision;
+    end
+    trials++;
+    #2 cmp = decision;
+  end
+
+  // REFERENCE SEARCH
+  function automatic logic [29:0] reference_trials(input int crossing);
+    logic [4:0] kept = 5'd0;
+    logic [4:0] candidate;
+    logic [29:0] codes = '0;
+    for (int k = 4; k >= 0; k--) begin
+      candidate = kept | (5'd1 << k);
+      codes[5 * (4 - k) +: 5] = candidate;
+      if (int'(candidate) <= crossing)
+        kept = candidate;
+    end
+    return codes;
+  endfunction
+
+  function automatic int expected_code(input int crossing);
+    return crossing < 0 ? 0 : (crossing > 31 ? 31 : crossing);
+  endfunction
+
+  function automatic bit out_of_range(input int crossing);
+    return crossing < 0 || crossing >= 31;
+  endfunction
+
+  // Code that a search found, rebuilt from the strobes of one path.
+  function automatic int found_code(input bit lna);
+    int found = 0;
+    for (int i = 0; i < trials && i < 16; i++)
+      if (trial_lna[i] == lna && trial_cmp[i])
+        found = trial_code[i];
+    return found;
+  endfunction
+
+  function automatic int strobe_count(input bit lna);
+    int count = 0;
+    for (int i = 0; i < trials && i < 16; i++)
+      if (trial_lna[i] == lna)
+        count++;
+    return count;
+  endfunction
+
+  // FIXED-SEED DRAWS
+  int seed = 1223;
+
+  function automatic int draw(input int modulus);
+    return $unsigned($random(seed)) % modulus;
+  endfunction
+
+  // CLOCK CONTROL
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic stop_clock(input bit level);
+    if (!clock_on) begin
+      clk = level;
+    end else begin
+      if (level) @(posedge clk); else @(negedge clk);
+      clock_on = 1'b0;
+    end
+    #1;
+  endtask
+
+  task automatic start_clock;
+    if (!clock_on) begin
+      clk = 1'b0;
+      #(PERIOD / 2);
+      clock_on = 1'b1;
+    end
+  endtask
+
+  // ENABLE CHECKS
+  task automatic check_idle(input string where);
+    check({en_bias, en_lna} === {en, en} &&
+          {en_st, en_sb, en_term, en_det, az, strobe} === 6'b0,
+          $sformatf("%s: enables %b%b%b%b%b%b%b%b with EN %b", where, en_bias,
+                    en_lna, en_st, en_sb, en_term, en_det, az, strobe, en));
+  endtask
+
+  task automatic check_reset(input string where);
+    check_idle(where);
+    check(code === 5'd31 && gain === 5'd0 && {done, pass, fail, range} === 4'b0,
+          $sformatf("%s: code %0d gain %0d done %b pass %b fail %b range %b",
+                    where, code, gain, done, pass, fail, range));
+  endtask
+
+  task automatic count_unknown(input string where);
+    logic [21:0] outputs;
+    outputs = {en_bias, en_lna, en_st, en_sb, en_term, en_det, az, strobe,
+               code, gain, done, pass, fail, range};
+    for (int i = 0; i < 22; i++) begin
+      checks++;
+      if ($isunknown(outputs[i])) begin
+        unknown_outputs++;
+        failures++;
+        $display("FAIL at %0t: %s: output bit %0d unknown", $realtime, where, i);
+      end
+    end
+  endtask
+
+  // ONE SELF-TEST
+  // EN toggles during the run when wiggle_en is set, and TEST falls and rises
+  // again during the run when retest is set.
+  task automatic run_case(input int lna_crossing, input int bypass_crossing,
+                          input logic [4:0] lo, input logic [4:0] hi,
+                          input bit en_after, input bit wiggle_en,
+                          input bit retest);
+    logic [29:0] codes_lna, codes_bypass;
+    int          extra_lna, extra_bypass;
+    int          found_lna, found_bypass, strobes_lna, strobes_bypass;
+    int          end_az, end_hold, end_wake, end_lna, end_switch, end_bypass;
+    int          latency, n, m;
+    int          expected_gain;
+    bit          expected_range, expected_pass;
+    logic [12:0] expected, actual;
+    string       label;
+
+    label = $sformatf("crossings %0d/%0d limits %0d..%0d", lna_crossing,
+                      bypass_crossing, lo, hi);
+    codes_lna      = reference_trials(lna_crossing);
+    codes_bypass   = reference_trials(bypass_crossing);
+    extra_lna      = expected_code(lna_crossing) == 0 ? 1 : 0;
+    extra_bypass   = expected_code(bypass_crossing) == 0 ? 1 : 0;
+    end_az         = T_AZ;
+    end_hold       = end_az + T_HOLD;
+    end_wake       = end_hold + T_WAKE;
+    end_lna        = end_wake + SEARCH + TRIAL * extra_lna;
+    end_switch     = end_lna + T_SWITCH;
+    end_bypass     = end_switch + SEARCH + TRIAL * extra_bypass;
+
+    cross_lna    = lna_crossing;
+    cross_bypass = bypass_crossing;
+    lim_lo       = lo;
+    lim_hi       = hi;
+    trials       = 0;
+
+    // start
+    if (test) begin
+      @(negedge clk);
+      test = 1'b0;
+      cycles(4);
+    end
+    @(negedge clk);
+    test = 1'b1;
+    latency = 0;
+    do begin
+      @(posedge clk);
+      #1;
+      latency++;
+    end while (!en_det && latency < 10);
+    check(latency == 3, $sformatf("%s: run started %0d cycles after TEST", label,
+                                  latency));
+
+    // every cycle of the run
+    n = 0;
+    while (en_det && n < 200) begin
+      check(gain === 5'd0 && {done, pass, fail, range} === 4'b0,
+            $sformatf("%s: results not cleared in cycle %0d", label, n));
+
+      expected = {1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 5'd31};
+      if (n < end_az) begin
+        expected[6] = 1'b1;
+      end else if (n < end_hold) begin
+        expected[6] = 1'b0;  // hold: az low, LNA still off
+      end else if (n < end_wake) begin
+        expected[11:10] = 2'b11;
+      end else if (n < end_lna) begin
+        m = n - end_wake;
+        expected[11:10] = 2'b11;
+        expected[5] = m % TRIAL == T_SETTLE;
+        expected[4:0] = m / TRIAL < 5 ? codes_lna[5 * (m / TRIAL) +: 5] : 5'd0;
+      end else if (n < end_switch) begin
+        expected[9] = 1'b1;
+      end else begin
+        m = n - end_switch;
+        expected[9] = 1'b1;
+        expected[5] = m % TRIAL == T_SETTLE;
+        expected[4:0] = m / TRIAL < 5 ? codes_bypass[5 * (m / TRIAL) +: 5] : 5'd0;
+      end
+      actual = {en_bias, en_lna, en_st, en_sb, en_term, en_det, az, strobe, code};
+      check(actual === expected,
+            $sformatf("%s: cycle %0d bias/lna/st/sb/term/det/az/strobe/code %b, expected %b",
+                      label, n, actual, expected));
+
+      if (wiggle_en)
+        en = draw(2);
+      if (retest && (n == 4 || n == 40 || n == end_switch + 2))
+        test = 1'b0;
+      if (retest && (n == 8 || n == 44 || n == end_switch + 6))
+        test = 1'b1;
+
+      @(posedge clk);
+      #1;
+      n++;
+    end
+    check(n == end_bypass, $sformatf("%s: run took %0d cycles, expected %0d", label,
+                                     n, end_bypass));
+
+    // results
+    found_lna      = found_code(1'b1);
+    found_bypass   = found_code(1'b0);
+    strobes_lna    = strobe_count(1'b1);
+    strobes_bypass = strobe_count(1'b0);
+    expected_gain  = expected_code(lna_crossing) > expected_code(bypass_crossing) ?
+                     expected_code(lna_crossing) - expected_code(bypass_crossing) : 0;
+    expected_range = out_of_range(lna_crossing) || out_of_range(bypass_crossing);
+    expected_pass  = !expected_range && lo <= expected_gain && expected_gain <= hi;
+
+    check(found_lna == expected_code(lna_crossing) && strobes_lna == 5 + extra_lna,
+          $sformatf("%s: LNA search found %0d in %0d strobes", label, found_lna,
+                    strobes_lna));
+    check(found_bypass == expected_code(bypass_crossing) && strobes_bypass == 5 + extra_bypass,
+          $sformatf("%s: bypass search found %0d in %0d strobes", label,
+                    found_bypass, strobes_bypass));
+    check(done === 1'b1, $sformatf("%s: done %b", label, done));
+    check(gain === 5'(expected_gain),
+          $sformatf("%s: gain %0d, expected %0d", label, gain, expected_gain));
+    check(range === expected_range,
+          $sformatf("%s: range %b, expected %b", label, range, expected_range));
+    check(pass === expected_pass && fail === !expected_pass,
+          $sformatf("%s: pass %b fail %b, expected pass %b", label, pass, fail,
+                    expected_pass));
+
+    // back to receive control
+    @(negedge clk);
+    en = en_after;
+    if (!retest)
+      test = 1'b0;
+    #1;
+    check_idle({label, ": after done"});
+    cycles(6);
+    check_idle({label, ": six cycles after done"});
+    check(done === 1'b1 && gain === 5'(expected_gain) && pass === expected_pass,
+          $sformatf("%s: results not held after done", label));
+  endtask
+
+  // STIMULUS
+  int         case_index;
+  int         xl, xb, g, selector;
+  logic [4:0] lo, hi;
+
+  initial begin
+    // reset with the clock stopped
+    $timeformat(-9, 1, " ns", 0);
+    #1;
+    rst_n = 1'b0;
+    #1;
+    count_unknown("in reset");
+    check_reset("in reset");
+    en = 1'b1;
+    #1;
+    check_reset("in reset, EN high");
+    en = 1'b0;
+    #5;
+    rst_n = 1'b1;
+    #5;
+    count_unknown("after reset");
+    check_reset("after reset");
+
+    // EN with no clock before any run
+    repeat (2) begin
+      en = 1'b1;
+      #1;
+      check_idle("no clock yet, EN rising");
+      #20;
+      en = 1'b0;
+      #1;
+      check_idle("no clock yet, EN falling");
+      #20;
+    end
+
+    start_clock();
+    cycles(4);
+    check_reset("clock running");
+
+    // every crossing code in both searches
+    case_index = 0;
+    for (xl = 0; xl < 32; xl++)
+      for (xb = 0; xb < 32; xb++) begin
+        g = xl > xb ? xl - xb : 0;
+        selector = case_index % 6;
+        case (selector)
+          0: begin lo = 5'(g); hi = 5'(g); end
+          1: begin lo = g < 31 ? 5'(g + 1) : 5'd31; hi = 5'd31; end
+          2: begin lo = 5'd0; hi = g > 0 ? 5'(g - 1) : 5'd0; end
+          3: begin lo = 5'(draw(32)); hi = 5'(draw(32)); end
+          4: begin hi = 5'(draw(31)); lo = hi + 5'd1; end
+          default: begin lo = 5'd0; hi = 5'd31; end
+        endcase
+        run_case(xl, xb, lo, hi, case_index % 2, case_index % 7 == 3,
+                 case_index % 11 == 5);
+        case_index++;
+      end
+
+    // out of range
+    run_case(NEVER, 5, 5'd0, 5'd31, 1'b0, 1'b0, 1'b0);
+    run_case(20, NEVER, 5'd0, 5'd31, 1'b0, 1'b0, 1'b0);
+    run_case(NEVER, NEVER, 5'd0, 5'd31, 1'b1, 1'b0, 1'b0);
+    run_case(ALWAYS, ALWAYS, 5'd0, 5'd31, 1'b0, 1'b0, 1'b0);
+    run_case(20, ALWAYS, 5'd0, 5'd31, 1'b0, 1'b0, 1'b0);
+    run_case(ALWAYS, 5, 5'd0, 5'd31, 1'b1, 1'b0, 1'b0);
+    run_case(ALWAYS, 0, 5'd0, 5'd31, 1'b0, 1'b0, 1'b0);
+    run_case(ALWAYS, NEVER, 5'd0, 5'd31, 1'b0, 1'b0, 1'b0);
+
+    // limits the wrong way round
+    run_case(21, 8, 5'd14, 5'd12, 1'b0, 1'b0, 1'b0);
+    run_case(21, 8, 5'd13, 5'd12, 1'b0, 1'b0, 1'b0);
+    run_case(21, 8, 5'd14, 5'd13, 1'b0, 1'b0, 1'b0);
+    run_case(21, 8, 5'd31, 5'd0, 1'b0, 1'b0, 1'b0);
+
+    // TEST edges during a run, and TEST held high after it
+    run_case(21, 8, 5'd10, 5'd15, 1'b0, 1'b1, 1'b1);
+    check(test === 1'b1, "TEST still high after the run");
+    cycles(120);
+    check_idle("TEST held high after a run");
+    check(done === 1'b1 && gain === 5'd13, "results held while TEST is high");
+    @(negedge clk);
+    test = 1'b0;
+    cycles(4);
+
+    // a new run clears the old results
+    run_case(25, 6, 5'd10, 5'd20, 1'b1, 1'b0, 1'b0);
+
+    // EN with the clock stopped low and high
+    for (int level = 0; level < 2; level++) begin
+      stop_clock(level);
+      repeat (2) begin
+        en = 1'b1;
+        #1;
+        check_idle($sformatf("clock stopped %0d, EN rising", level));
+        #50;
+        en = 1'b0;
+        #1;
+        check_idle($sformatf("clock stopped %0d, EN falling", level));
+        #50;
+      end
+      start_clock();
+      cycles(2);
+    end
+
+    // reset during a run
+    @(negedge clk);
+    cross_lna = 21;
+    cross_bypass = 8;
+    en = 1'b1;
+    test = 1'b1;
+    cycles(45);
+    check(en_st === 1'b1, "run under way before reset");
+    #3;
+    rst_n = 1'b0;
+    #1;
+    count_unknown("reset during a run");
+    check_reset("reset during a run");
+    test = 1'b0;
+    cycles(3);
+    check_reset("held in reset with the clock running");
+    @(negedge clk);
+    rst_n = 1'b1;
+    cycles(4);
+    check_reset("after a reset during a run");
+    run_case(21, 8, 5'd12, 5'd14, 1'b0, 1'b0, 1'b0);
+
+    // TEST held high through reset starts no run
+    @(negedge clk);
+    test = 1'b1;
+    rst_n = 1'b0;
+    cycles(2);
+    @(negedge clk);
+    rst_n = 1'b1;
+    cycles(100);
+    check_reset("TEST held high through reset");
+    @(negedge clk);
+    test = 1'b0;
+    cycles(4);
+    run_case(18, 3, 5'd15, 5'd15, 1'b1, 1'b0, 1'b0);
+
+    // TOTALS
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    if (failures != 0)
+      $fatal(1, "%0d of %0d checks failed", failures, checks);
+    $finish;
+  end
+
+endmodule

@@ -59,14 +59,12 @@ xlevel_rep pre_rep az rep_buf vss sg13_lv_nmos w=1u l=0.13u ng=1   ; matches xle
 
 * PREAMP
 * Two PMOS stages, the second coupled like the input, so that it never carries
-* the first one's offset. The tails are rhigh resistors from vdd. The tail
-* current is the drop across rhigh, which grows with vdd and with
-* temperature, while rhigh itself falls with temperature and at the bcs
-* corner. That raises the gain at the hot and fast corners, where the squarer
-* gives least.
-xtail_a vdd_a tail_a vss rhigh w=1u l=18.4u b=0   ; 25 kohm, 16 uA at tt
+* the first one's offset. The tails are rhigh resistors from vdd, so the pair
+* current rises with vdd and at the bcs corner, which lifts the gain at the
+* fast corners, where the squarer gives least.
+xtail_a vdd_a tail_a vss rhigh w=1u l=18.4u b=0   ; 25 kohm, 18 uA at tt
 xtail_a_on vdd_a en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; opens the tail while en is low
-xpair_a_sq mid_sq pre_sq tail_a tail_a sg13_lv_pmos w=24u l=0.3u ng=6   ; near weak inversion at 8 uA
+xpair_a_sq mid_sq pre_sq tail_a tail_a sg13_lv_pmos w=24u l=0.3u ng=6   ; near weak inversion at 9 uA
 xpair_a_rep mid_rep pre_rep tail_a tail_a sg13_lv_pmos w=24u l=0.3u ng=6
 xload_a_sq mid_sq vss vss rppd w=0.5u l=67u b=0   ; 35 kohm, 0.3 V above vss
 xload_a_rep mid_rep vss vss rppd w=0.5u l=67u b=0
@@ -86,7 +84,7 @@ xload_b_rep pos vss vss rppd w=0.5u l=67u b=0
 * OUTPUT FOLLOWERS
 * The followers drive the hold capacitors, so the output zero settles within a
 * few ns of the input sampling step and the comparator's kickback dies out
-* in 5 ns.
+* within the strobe.
 xfollow_p vss pos buf_p buf_p sg13_lv_pmos w=8u l=0.13u ng=4
 xfollow_n vss neg buf_n buf_n sg13_lv_pmos w=8u l=0.13u ng=4
 xsource_p buf_p ref_bias vdd vdd sg13_lv_pmos w=15u l=1u ng=5   ; 12.5 uA, lifts the hold capacitor within az at ss_cold
@@ -118,7 +116,7 @@ xstore_p buf_p outp cap_cmim w=20u l=20u   ; 600 fF, 5x the comparator input
 xstore_n buf_n outn cap_cmim w=20u l=20u
 xzero_p outp az_late refp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xzero_n outn az_late refn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xzero_pp outp az_slow_b refp refp sg13_lv_pmos w=2u l=0.13u ng=1   ; pulls the held node down after the followers start, which the NMOS cannot at ss_cold
-xzero_pn outn az_slow_b refn refn sg13_lv_pmos w=2u l=0.13u ng=1
+xzero_pp outp az_slow_b refp vdd sg13_lv_pmos w=6u l=0.13u ng=2   ; pulls the held node down after the followers start, which the NMOS cannot at ss_cold
+xzero_pn outn az_slow_b refn vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 .ends detector

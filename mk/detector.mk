@@ -3,7 +3,7 @@
 # another ibias, SAMPLES=8 for fixed-seed mismatch at the corner given.
 
 DET_CONFIG := benches/blocks/detector.toml
-DET_BENCHES := det_cap det_cmp det_az det_gain det_cross
+DET_BENCHES := det_cap det_cmp det_noise det_az det_gain det_cross
 DET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DET_OUT := build/blocks/detector
 DET_SIM = signoff sim $(DET_CONFIG) $(1) --corner $(2) --out $(DET_OUT)/$(1)-$(2)$(3) $(4) > $(DET_OUT)/$(1)-$(2)$(3).txt 2>&1
@@ -12,9 +12,9 @@ IB ?=
 SAMPLES ?=
 det_extra = $(if $(IB),--at ib=$(IB)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: detector det-cap det-cmp det-az det-gain det-cross
+.PHONY: detector det-cap det-cmp det-noise det-az det-gain det-cross
 
-det-cap det-cmp det-az det-gain det-cross:
+det-cap det-cmp det-noise det-az det-gain det-cross:
 	@mkdir -p $(DET_OUT)
 	signoff sim $(DET_CONFIG) $(subst -,_,$@) --corner $(CORNER) $(det_extra) --out $(DET_OUT)/$(subst -,_,$@)-$(CORNER)
 

@@ -12,7 +12,7 @@ vlogic_az az_in 0 {vdd}
 xdrv_en en_in en en_b vdd 0 det_driver
 xdrv_az az_in az az_b vdd 0 det_driver
 ibias vdd ibias 10u
-vth_src vth_ext 0 49m
+vth_src vth_ext 0 50m
 rth vth_ext vth 1k
 vdrive drive 0 dc 0 ac 1
 xrf drive rf 0 det_rfout
@@ -27,9 +27,9 @@ setplot noise1
 * Below 2 MHz the noise changes little over one self-test and counts as an
 * offset. Above it every strobe sees a new sample, and integrating over the
 * load pole alone overstates it, because the later stages narrow the band.
-* The stages after the load are taken as one pole of chain_tau, the settling
-* time constant that det_gain prints as out_tau_ns.
-let chain_tau = 3n
+* The stages after the load are taken as one pole of chain_tau: det_gain gives
+* 6.2 ns for the whole chain at tt (out_tau_ns) and 1.4 ns for the load.
+let chain_tau = 4.7n
 let psd = onoise_spectrum^2
 let weighted = psd/(1+(2*pi*frequency*chain_tau)^2)
 let cumulative = integ(weighted)

@@ -9,5 +9,5 @@ moved with the corner. The load drop was 0.16 V at ss_cold and 0.69 V at
 ff_hot, where the pair sat 80 mV above its tail and the gain fell from 9 to
 3.
 
-We dropped the bleed. Gain now comes from two resistively loaded stages with
-their own input coupling, which have 0.35 V of drop each.
+We dropped the bleed. Gain now comes from two resistively loaded PMOS stages
+with their own input coupling and 0.3 V across each load.

@@ -59,14 +59,15 @@ xlevel_rep pre_rep az rep_buf vss sg13_lv_nmos w=1u l=0.13u ng=1   ; matches xle
 
 * PREAMP
 * Two PMOS stages, the second coupled like the input, so that it never carries
-* the first one's offset. The tails are rhigh resistors from vdd, so the pair
-* current rises with vdd and at the bcs corner, which lifts the gain at the
-* fast corners, where the squarer gives least.
-xtail_a vdd_a tail_a vss rhigh w=1u l=18.4u b=0   ; 25 kohm, 18 uA at tt
-xtail_a_on vdd_a en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; opens the tail while en is low
+* the first one's offset. The tails mirror the constant-gm current, so each
+* stage's gain is the ratio of its rppd load to the bias resistor and its
+* drains rise only with absolute temperature. The first pair's inputs sit at
+* the follower level, near 0.26 V, so its load drop is kept to 0.3 V at tt to
+* stay out of triode at ff_hot.
+xtail_a tail_a ref_bias vdd vdd sg13_lv_pmos w=13u l=1u ng=5   ; 17 uA at tt, 0.3 V on the loads, 1.7 times that at ff_hot
 xpair_a_sq mid_sq pre_sq tail_a tail_a sg13_lv_pmos w=24u l=0.3u ng=6   ; near weak inversion at 9 uA
 xpair_a_rep mid_rep pre_rep tail_a tail_a sg13_lv_pmos w=24u l=0.3u ng=6
-xload_a_sq mid_sq vss vss rppd w=0.5u l=67u b=0   ; 35 kohm, 0.3 V above vss
+xload_a_sq mid_sq vss vss rppd w=0.5u l=67u b=0   ; 35 kohm
 xload_a_rep mid_rep vss vss rppd w=0.5u l=67u b=0
 
 xcouple_b_sq mid_sq mid_pre_sq cap_cmim w=14u l=14u   ; 300 fF
@@ -74,8 +75,7 @@ xlevel_b_sq mid_pre_sq az mid_rep vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcouple_b_rep mid_rep mid_pre_rep cap_cmim w=14u l=14u
 xlevel_b_rep mid_pre_rep az mid_rep vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-xtail_b vdd_b tail_b vss rhigh w=1u l=18.4u b=0   ; as xtail_a
-xtail_b_on vdd_b en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xtail_b tail_b ref_bias vdd vdd sg13_lv_pmos w=17u l=1u ng=5   ; 23 uA, 0.4 V on the loads, since the inputs sit higher
 xpair_b_sq neg mid_pre_sq tail_b tail_b sg13_lv_pmos w=24u l=0.3u ng=6
 xpair_b_rep pos mid_pre_rep tail_b tail_b sg13_lv_pmos w=24u l=0.3u ng=6
 xload_b_sq neg vss vss rppd w=0.5u l=67u b=0

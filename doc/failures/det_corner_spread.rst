@@ -13,3 +13,7 @@ The preamp tails are now rhigh resistors from vdd. The pair current rises
 with vdd and at the bcs corner, which lifts the gain at the fast corners
 where the squarer gives least. The detected level at -31 dBm now spans
 +2.1 dB (ss_cold) to -1.4 dB (ff_hot) around tt in det_gain.
+
+The rhigh tails were later replaced by mirrors of the constant-gm current,
+because with the bias of the whole IP they put the first pair in triode at
+ff_hot (see the note on that failure).

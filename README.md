@@ -22,7 +22,40 @@ a tester as digital bits, with no RF probing.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), with
+estimated wire loads and the kit's corner models. The run is
+`signoff run signoff/dablna.toml` of 2026-12-24 (signoff 1.6c, spec check
+1446 s on 8 cores), except supply power, which is from
+`signoff sim signoff/dablna.toml power --corner tt` after the power bench got
+its step limit (the sign-off run had stopped on that bench).
+
+| figure | limit | tt | worst over the corners | source | status |
+|---|---|---|---|---|---|
+| S21, 6.2 to 9.7 GHz, lowest | at least 10 dB | 15.2 dB | 13.4 dB (ss_hot) | schematic | met |
+| NF from .noise, highest in band | at most 5.5 dB | 3.40 dB | 4.13 dB (ss_hot) | schematic | met |
+| S11 with pads, highest in band | at most -6 dB | -11.0 dB | -9.4 dB (ff_cold) | schematic | met |
+| stability factor mu, 0.1 to 30 GHz | at least 1 | 1.014 | 1.011 (ff_hot) | schematic | met |
+| supply power, enabled | at most 15 mW | 7.84 mW | (typical only) | schematic | met |
+| power-down current | at most 2 uA | | 1.01 uA (ff_hot) | schematic | met |
+| receive current before EN falls (own row) | at least 3 mA | | 9.24 mA (ff_hot) | schematic | met |
+| wake-up to within 1 dB of final | at most 250 ns | 35.9 ns | 48.6 ns (ss_hot) | schematic | met |
+| wake-up, stretch | at most 100 ns | 35.9 ns | 48.6 ns (ss_hot) | schematic | met |
+| bias current at 200 ns over its value at 2 us | 0.99 to 1.01 | 1.000 | 1.000 (all) | schematic | met |
+| bias current at 2 us from an all-zero start | at least 5 uA | 22.2 uA | 22.2 uA (tt) | schematic | met |
+| 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 17.4 dB | 15.3 dB (ss_hot) | schematic with sequencer | met |
+| self-test gain against the ac S21 at 8 GHz | at most 2 dB | 1.30 dB | 1.54 dB (ss_cold) | schematic with sequencer | met |
+| the same over 8 mismatch samples at tt | at most 2 dB | | 1.34 dB (sample 4) | schematic with sequencer | met |
+| pass and fail bits agree | 1 | 1 | 1 (all) | schematic with sequencer | met |
+| neither search out of range, 8 samples (own row) | 0 | | 0 (all) | schematic with sequencer | met |
+| IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -18.4 dBm | (typical only) | schematic | missed |
+| model S21 against the transistors | at most 0.5 dB | | | model not built | open |
+| sequencer bench around the model, reset test, routed flow | see the limits | | | not built | open |
+
+In the same run the self-test codes at the five corners lie from 20 to 28
+for the LNA search and from 3 to 8 for the bypass search, and over the eight
+mismatch samples at tt from 22 to 25 and from 5 to 8. The open rows stand in
+`signoff/pending`, which also lists the block figures of the self-test path
+that miss their budgets in the plan.
 
 ## Use
 

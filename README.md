@@ -23,11 +23,10 @@ a tester as digital bits, with no RF probing.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), with
-estimated wire loads and the kit's corner models. The run is
-`signoff run signoff/dablna.toml` of 2026-12-24 (signoff 1.6c, spec check
-1446 s on 8 cores), except supply power, which is from
-`signoff sim signoff/dablna.toml power --corner tt` after the power bench got
-its step limit (the sign-off run had stopped on that bench).
+estimated wire loads and the kit's corner models. They are from `.ci/run`
+on a clean clone on 2026-12-24 (signoff 1.6c, `SIGNOFF OPEN`, spec check
+1218 s, 21 min in all on 8 cores), which gave the same values to the last
+printed digit as the `signoff run signoff/dablna.toml` before it.
 
 | figure | limit | tt | worst over the corners | source | status |
 |---|---|---|---|---|---|

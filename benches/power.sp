@@ -33,7 +33,7 @@ rvth vth 0 1k
 * keep the default trtol, which XSPICE would lower to 1 for the bridges and the sequencer
 set xtrtol=7
 save i(vdd) v(vdd)
-* the 20 ps step limit keeps trap from stalling on the attenuator drivers' first edges
+* the 20 ps step limit keeps trap from stalling near 0.2 ns on an attenuator shunt node
 tran 50p 200n 0 20p
 meas tran idd avg i(vdd) from=100n to=200n
 let supply_mw = -idd * v(vdd)[0] * 1000

@@ -59,12 +59,11 @@ xlevel_rep pre_rep az rep_buf vss sg13_lv_nmos w=1u l=0.13u ng=1   ; matches xle
 
 * PREAMP
 * Two PMOS stages, the second coupled like the input, so that it never carries
-* the first one's offset. The tails mirror the constant-gm current, so each
-* stage's gain is the ratio of its rppd load to the bias resistor and its
-* drains rise only with absolute temperature. The first pair's inputs sit at
-* the follower level, near 0.26 V, so its load drop is kept to 0.3 V at tt to
-* stay out of triode at ff_hot.
-xtail_a tail_a ref_bias vdd vdd sg13_lv_pmos w=13u l=1u ng=5   ; 17 uA at tt, 0.3 V on the loads, 1.7 times that at ff_hot
+* the first one's offset. The tails mirror the constant-gm current, and each
+* load drop follows it, 1.5 times the tt value at ff_hot. The first pair's
+* inputs sit at the follower level, near 0.26 V, so its load drop is kept to
+* 0.3 V at tt to stay out of triode at ff_hot.
+xtail_a tail_a ref_bias vdd vdd sg13_lv_pmos w=13u l=1u ng=5   ; 18 uA at tt, 0.3 V on the loads
 xpair_a_sq mid_sq pre_sq tail_a tail_a sg13_lv_pmos w=24u l=0.3u ng=6   ; near weak inversion at 9 uA
 xpair_a_rep mid_rep pre_rep tail_a tail_a sg13_lv_pmos w=24u l=0.3u ng=6
 xload_a_sq mid_sq vss vss rppd w=0.5u l=67u b=0   ; 35 kohm

@@ -16,10 +16,10 @@ Detector
   20 fF ripple filter. The load time constant is 1.2 to 1.7 ns.
 - NMOS followers buffer both load nodes. Their outputs are coupled through
   400 fF into a two-stage PMOS preamplifier, the second stage coupled like
-  the first. The tails mirror the constant-gm current (17 uA and 23 uA at
+  the first. The tails mirror the constant-gm current (18 uA and 23 uA at
   tt), so each stage's gain is set by its load drop, 0.3 V and 0.4 V at tt.
-  The drop grows 1.7 times from tt to ff_hot with the bias, and the first
-  pair, whose inputs sit near 0.26 V, still keeps about 0.2 V of
+  The first-stage drop grows to 0.48 V at ff_hot with the bias, and the
+  first pair, whose inputs sit near 0.26 V, keeps about 0.11 V of
   drain-source voltage there.
 - PMOS followers drive 600 fF hold capacitors, which feed the comparator as
   ``outp`` and ``outn``.
@@ -122,7 +122,7 @@ path.
    * - load time constant, ns
      - 1.40
      - 1.64
-     - 1.58
+     - 1.57
      - 1.16
      - 1.16
      - det_gain

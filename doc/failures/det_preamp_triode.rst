@@ -12,8 +12,9 @@ put it near 15 uA at ff_hot.
 
 The first pair's inputs sit at the input follower level, about 0.26 V. With
 the rhigh tails and the larger bias the first-stage loads rose to 0.55 V,
-60 mV below the tail, and the stage gain fell to 1.35 (probed from the
-held-level steps at the first strobe).
+and the stage gain fell to 1.35 (from the held-level steps at the first
+strobe). The tail node was not saved in that run; with a gate-source voltage
+near 0.35 V it sits about 60 mV above the loads.
 
 A first fix mirrored both tails from ``ref_bias`` at 3.5 times the reference
 diode. The reference sink works at 0.75 V of drain against 0.32 V on the
@@ -21,11 +22,11 @@ diode. The reference sink works at 0.75 V of drain against 0.32 V on the
 at ff_hot the loads reached 0.76 V, 20 mV under the tail. The LNA search then
 stopped at code 5.
 
-The tails now mirror ``ref_bias`` at the currents measured in the IP: 17 uA
-for the first stage, which puts 0.3 V on its loads at tt, and 23 uA for the
-second, whose inputs sit at the first stage's output level. The load drop
-tracks the constant-gm current, which is 1.7 times larger at ff_hot than at
-tt, and the first pair keeps about 0.2 V of drain-source voltage there. The
-self-test runs of that circuit gave codes 24/6 at tt, 21/3 at ff_hot and
+The tails are now scaled down from that measurement: about 18 uA for the
+first stage, which puts 0.3 V on its loads at tt, and 23 uA for the second,
+whose inputs sit at the first stage's output level. In the probed self-test
+run at ff_hot the first-stage loads sit at 0.48 V under a 0.595 V tail, so
+the pair keeps 0.11 V of drain-source voltage, and the second pair keeps
+0.19 to 0.24 V. The self-test runs of that circuit gave codes 24/6 at tt, 21/3 at ff_hot and
 26/7 at ss_cold with no range flag (see the results table of the README for
 the sign-off run).

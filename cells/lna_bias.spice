@@ -10,8 +10,8 @@ xrs ns vss vss rppd w=1u l=17u b=0
 
 * START-UP
 * Ms2 is a weak pull-up that Ms3 overcomes once the core carries current
-xms2 st bias_b vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1
-xms3 st vgn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xms2 st bias_b vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1   ; 2 to 4 uA
+xms3 st vgn vss vss sg13_lv_nmos w=4u l=1u ng=1        ; copy of xma, so it sinks the core current against the 2 to 4 uA pull-up at every corner
 xms1 vp st vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xms4 st bias_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 

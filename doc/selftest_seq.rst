@@ -11,7 +11,9 @@ through d_cosim with Icarus.
 Outside a self-test the sequencer holds no enable of its own. ``en_bias`` and
 ``en_lna`` follow EN through gates, so the LNA turns on and off with EN while
 CLK is stopped, as it is in a duty-cycled radio. Every other enable is low.
-During a self-test every enable comes from a flop and EN is ignored.
+During a self-test every enable comes from a flop, gated by the TEST pin, and
+EN is ignored. A run therefore ends as soon as TEST falls, with every
+self-test enable off at once, even when CLK has stopped.
 
 Ports
 -----
@@ -33,7 +35,9 @@ Ports
      - receive enable
    * - ``test``
      - in
-     - a rising edge starts a self-test, synchronised by two flops
+     - a rising edge starts a self-test, also one that comes before CLK
+       starts after reset; TEST must stay high through a run, and a run ends
+       when it falls
    * - ``cmp``
      - in
      - comparator decision, high when the detected level is above the threshold
@@ -62,8 +66,14 @@ Ports
 Sequence
 --------
 
-A run starts three clock edges after TEST rises (two synchroniser flops and
-the edge register). A TEST edge during a run is ignored and is not remembered.
+The rising edge of TEST sets a request flop that TEST itself clocks, so the
+edge is caught with CLK stopped. The request passes two synchroniser flops and
+an edge register, and a run starts three clock edges after TEST rises, or
+three edges after CLK starts when TEST rose before it. The request is held
+cleared while a run is busy, so a TEST edge during a run is not remembered.
+TEST must stay high through the run: when it falls, every self-test enable
+drops at once through its gate, and the sequencer returns to idle two clock
+edges later (when CLK runs) with no result, DONE low.
 The steps are:
 
 #. Wake and auto-zero for ``T_AZ`` cycles. The detector zeroes itself with
@@ -210,9 +220,10 @@ Reset
 -----
 
 Reset clears every result, sets the code to 31 and ends any run, so the
-enables return to what EN sets. The TEST synchroniser resets to 1. A TEST pin
-that is held high through reset is therefore not taken as a rising edge, and
-a tester that holds TEST high in power-down starts no run.
+enables return to what EN sets. Reset also clears the request flop, which
+only a rising edge of TEST sets. A TEST pin that is held high through reset
+is therefore not taken as a rising edge, and a tester that holds TEST high in
+power-down starts no run.
 
 Note that Icarus only applies the asynchronous reset on an edge of
 ``rst_n`` or ``clk``. A testbench that holds ``rst_n`` low from time zero
@@ -249,7 +260,12 @@ run folder and points ``sim_args`` at the copy.
 Verification
 ------------
 
-``make test-rtl`` runs the self-checking testbench in Icarus 13. A model of
+``make test-rtl`` runs the self-checking testbench in Icarus 13 twice, once
+on the sequencer and once through ``selftest_cosim`` with the vectors in the
+bit order that ngspice sees, so a swap of two bits in the wrapper fails it
+(a copy of the wrapper with FAIL and RANGE swapped failed 1092 checks). Both
+runs use the sequencer's own timing, which the testbench checks against its
+schedule before it starts. A model of
 the analog path lowers the detected level by 1 dB per code from a crossing
 code per search, and the comparator model decides 2 ns after the strobe
 rises and holds. The testbench checks:
@@ -262,15 +278,23 @@ rises and holds. The testbench checks:
   drawn from a fixed seed, the wrong way round and over the full range
 - the out-of-range cases (level never above the threshold, always above, and
   an LNA search that ends at 31) and limits the wrong way round
-- TEST edges during a run and TEST held high after it, EN toggled during a
-  run, and every enable after done with EN low and high
+- TEST held high after a run, EN toggled during a run, and every enable
+  after done with EN low and high
+- TEST falling in the auto-zero, the LNA search and the bypass search, with
+  CLK running and with CLK stopped low and high first: every self-test enable
+  off at once, EN in control of the receive enables while CLK stays stopped,
+  no result, and a normal run after it
+- a TEST edge after reset while CLK is stopped, which starts a run three edges
+  after CLK starts
 - ``en_bias`` and ``en_lna`` following EN in both directions with CLK stopped
   low and high, before the first run and after one
 - reset at time zero, during a run and with TEST held high, with every output
   known
 
-The run of ``make test-rtl`` printed ``checks = 214146``, ``failures = 0`` and
-``unknown_outputs = 0``. The sequencer also passes ``verilator --lint-only
+Each of the two runs of ``make test-rtl`` printed ``checks = 208629``,
+``failures = 0`` and ``unknown_outputs = 0``. The sequencer before TEST gated
+its enables and before the request flop failed the new cases (enables held
+on after TEST fell, and no run from a TEST edge before CLK). The sequencer also passes ``verilator --lint-only
 -Wall`` and ``yosys read_slang`` with synthesis, which accept ``range`` as a
 port name.
 

@@ -20,7 +20,13 @@ build/rtl/selftest_seq_tb.vvp: $(RTL_TESTBENCH) $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s selftest_seq_tb -o $@ $^
 
-test-rtl: build/rtl/selftest_seq_tb.vvp
-	$(VVP) -n $<
+# the same testbench through the co-simulation wrapper, whose bit order ngspice sees
+build/rtl/selftest_cosim_tb.vvp: $(RTL_TESTBENCH) rtl/selftest_cosim.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -DTHROUGH_COSIM -s selftest_seq_tb -o $@ $^
+
+test-rtl: build/rtl/selftest_seq_tb.vvp build/rtl/selftest_cosim_tb.vvp
+	$(VVP) -n build/rtl/selftest_seq_tb.vvp
+	$(VVP) -n build/rtl/selftest_cosim_tb.vvp
 
 TEST_TARGETS += test-rtl

@@ -66,31 +66,50 @@ module selftest_seq #(
   logic                    lna_out, lna_out_next; // LNA search out of range
 
   logic                    busy;
+  logic                    running;                // busy and TEST still high
   logic                    lna_on, st_on, sb_on, az_on, strobe_on;
   logic [4:0]              gain_q, gain_next;
   logic                    done_q, pass_q, fail_q, range_q;
   logic                    result_load, result_clear;
   logic                    pass_next, range_next;
 
-  // TEST SYNCHRONISER
-  // The flops reset to 1, so a TEST pin held high through reset is not
-  // taken as a rising edge and starts no run.
-  logic test_meta, test_sync, test_last;
-  logic start;
+  // TEST EDGE CAPTURE
+  // The rising edge of TEST is caught by a flop clocked by TEST itself, so an
+  // edge that comes after reset but before CLK starts still starts a run. The
+  // request is held cleared while a run is busy, so an edge during a run is
+  // not remembered, and a TEST held high through reset makes no request.
+  logic request, request_meta, request_sync, request_last;
+  logic test_meta, test_sync;
+  logic request_clear_n;
+  logic start, abort;
+
+  assign request_clear_n = rst_n && !busy;
+
+  always_ff @(posedge test or negedge request_clear_n) begin
+    if (!request_clear_n)
+      request <= 1'b0;
+    else
+      request <= 1'b1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      test_meta <= 1'b1;
-      test_sync <= 1'b1;
-      test_last <= 1'b1;
+      request_meta <= 1'b0;
+      request_sync <= 1'b0;
+      request_last <= 1'b0;
+      test_meta    <= 1'b0;
+      test_sync    <= 1'b0;
     end else begin
-      test_meta <= test;
-      test_sync <= test_meta;
-      test_last <= test_sync;
+      request_meta <= request;
+      request_sync <= request_meta;
+      request_last <= request_sync;
+      test_meta    <= test;
+      test_sync    <= test_meta;
     end
   end
 
-  assign start = test_sync && !test_last && state == IDLE;
+  assign start = request_sync && !request_last && state == IDLE;
+  assign abort = !test_sync && state != IDLE;
 
   // SEQUENCE
   logic       searching;
@@ -206,6 +225,13 @@ module selftest_seq #(
         code_next  = CODE_MAX;
       end
     endcase
+
+    // TEST fell during a run: back to idle with no result
+    if (abort) begin
+      state_next  = IDLE;
+      code_next   = CODE_MAX;
+      result_load = 1'b0;
+    end
   end
 
   // RESULT
@@ -269,15 +295,18 @@ module selftest_seq #(
 
   // OUTPUTS
   // Outside a run the receive enables follow EN without a clock, because CLK
-  // can be stopped while the radio is duty-cycled.
-  assign en_bias = busy || en;
-  assign en_lna  = busy ? lna_on : en;
-  assign en_st   = st_on;
-  assign en_sb   = sb_on;
-  assign en_term = busy;
-  assign en_det  = busy;
-  assign az      = az_on;
-  assign strobe  = strobe_on;
+  // can be stopped while the radio is duty-cycled. Every self-test enable is
+  // also gated by the TEST pin itself, so a run that TEST leaves turns off at
+  // once, even with CLK stopped.
+  assign running = busy && test;
+  assign en_bias = running || en;
+  assign en_lna  = running ? lna_on : en;
+  assign en_st   = running && st_on;
+  assign en_sb   = running && sb_on;
+  assign en_term = running;
+  assign en_det  = running;
+  assign az      = running && az_on;
+  assign strobe  = running && strobe_on;
   assign code    = code_q;
   assign gain    = gain_q;
   assign done    = done_q;

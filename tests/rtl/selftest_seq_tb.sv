@@ -43,9 +43,21 @@ module selftest_seq_tb;
   wire  [4:0] code, gain;
   wire        done, pass, fail, range;
 
-  selftest_seq #(
-    .T_AZ(T_AZ), .T_HOLD(T_HOLD), .T_WAKE(T_WAKE), .T_SETTLE(T_SETTLE), .T_SWITCH(T_SWITCH)
-  ) dut (
+  // The sequencer runs with its default timing, either alone or inside the
+  // co-simulation wrapper (THROUGH_COSIM), whose bit order ngspice sees.
+`ifdef THROUGH_COSIM
+  wire [21:0] dout;
+
+  selftest_cosim dut (
+    .din({lim_hi, lim_lo, cmp, test, en, rst_n, clk}),
+    .dout(dout)
+  );
+
+  assign {range, fail, pass, done, gain, code, strobe, az, en_det, en_term,
+          en_sb, en_st, en_lna, en_bias} = dout;
+`define SEQUENCER dut.sequencer
+`else
+  selftest_seq dut (
     .clk(clk), .rst_n(rst_n), .en(en), .test(test), .cmp(cmp),
     .lim_lo(lim_lo), .lim_hi(lim_hi),
     .en_bias(en_bias), .en_lna(en_lna), .en_st(en_st), .en_sb(en_sb),
@@ -53,6 +65,8 @@ module selftest_seq_tb;
     .code(code), .gain(gain), .done(done), .pass(pass), .fail(fail),
     .range(range)
   );
+`define SEQUENCER dut
+`endif
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
@@ -189,12 +203,13 @@ module selftest_seq_tb;
   endtask
 
   // ONE SELF-TEST
-  // EN toggles during the run when wiggle_en is set, and TEST falls and rises
-  // again during the run when retest is set.
+  // EN toggles during the run when wiggle_en is set, TEST stays high after
+  // the run when hold_test is set, and armed means that TEST has already
+  // risen with the clock stopped, so the run starts as the clock does.
   task automatic run_case(input int lna_crossing, input int bypass_crossing,
                           input logic [4:0] lo, input logic [4:0] hi,
                           input bit en_after, input bit wiggle_en,
-                          input bit retest);
+                          input bit hold_test, input bit armed = 1'b0);
     logic [29:0] codes_lna, codes_bypass;
     int          extra_lna, extra_bypass;
     int          found_lna, found_bypass, strobes_lna, strobes_bypass;
@@ -225,13 +240,15 @@ module selftest_seq_tb;
     trials       = 0;
 
     // start
-    if (test) begin
+    if (!armed) begin
+      if (test) begin
+        @(negedge clk);
+        test = 1'b0;
+        cycles(4);
+      end
       @(negedge clk);
-      test = 1'b0;
-      cycles(4);
+      test = 1'b1;
     end
-    @(negedge clk);
-    test = 1'b1;
     latency = 0;
     do begin
       @(posedge clk);
@@ -274,10 +291,6 @@ module selftest_seq_tb;
 
       if (wiggle_en)
         en = draw(2);
-      if (retest && (n == 4 || n == 40 || n == end_switch + 2))
-        test = 1'b0;
-      if (retest && (n == 8 || n == 44 || n == end_switch + 6))
-        test = 1'b1;
 
       @(posedge clk);
       #1;
@@ -314,7 +327,7 @@ module selftest_seq_tb;
     // back to receive control
     @(negedge clk);
     en = en_after;
-    if (!retest)
+    if (!hold_test)
       test = 1'b0;
     #1;
     check_idle({label, ": after done"});
@@ -324,12 +337,69 @@ module selftest_seq_tb;
           $sformatf("%s: results not held after done", label));
   endtask
 
+  // TEST FALLING DURING A RUN
+  // TEST falls in cycle at_cycle of a run, with the clock running or stopped
+  // at clock_level first. Every self-test enable must drop at once, EN must
+  // keep control of the receive enables, and the run must end with no result.
+  task automatic abort_case(input int at_cycle, input bit stop, input bit clock_level,
+                            input bit en_during);
+    string label;
+
+    label = $sformatf("TEST falls in cycle %0d", at_cycle);
+    if (stop)
+      label = {label, $sformatf(", clock stopped %0d", clock_level)};
+    cross_lna    = 21;
+    cross_bypass = 8;
+    trials       = 0;
+    if (test) begin
+      @(negedge clk);
+      test = 1'b0;
+      cycles(4);
+    end
+    @(negedge clk);
+    test = 1'b1;
+    cycles(3 + at_cycle);
+    check(en_det === 1'b1 && en_term === 1'b1, {label, ": run under way"});
+
+    if (stop) begin
+      stop_clock(clock_level);
+      #200;
+      check(en_det === 1'b1, {label, ": a stopped clock holds the run"});
+    end
+    en = en_during;
+    #1;
+    test = 1'b0;
+    #1;
+    check_idle({label, ": at once"});
+
+    if (stop) begin
+      en = !en_during;
+      #1;
+      check_idle({label, ": EN toggled with the clock stopped"});
+      #50;
+      en = en_during;
+      #1;
+      check_idle({label, ": EN back with the clock stopped"});
+      #50;
+      start_clock();
+    end
+    cycles(4);
+    check_idle({label, ": after the run ended"});
+    check(gain === 5'd0 && {done, pass, fail, range} === 4'b0,
+          {label, ": no result from an ended run"});
+  endtask
+
   // STIMULUS
   int         case_index;
   int         xl, xb, g, selector;
   logic [4:0] lo, hi;
 
   initial begin
+    // the schedule above assumes the sequencer's own timing
+    check(`SEQUENCER.T_AZ == T_AZ && `SEQUENCER.T_HOLD == T_HOLD &&
+          `SEQUENCER.T_WAKE == T_WAKE && `SEQUENCER.T_SETTLE == T_SETTLE &&
+          `SEQUENCER.T_SWITCH == T_SWITCH, "timing parameters of the testbench");
+
     // reset with the clock stopped
     $timeformat(-9, 1, " ns", 0);
     #1;
@@ -377,8 +447,7 @@ module selftest_seq_tb;
           4: begin hi = 5'(draw(31)); lo = hi + 5'd1; end
           default: begin lo = 5'd0; hi = 5'd31; end
         endcase
-        run_case(xl, xb, lo, hi, case_index % 2, case_index % 7 == 3,
-                 case_index % 11 == 5);
+        run_case(xl, xb, lo, hi, case_index % 2, case_index % 7 == 3, 1'b0);
         case_index++;
       end
 
@@ -398,7 +467,7 @@ module selftest_seq_tb;
     run_case(21, 8, 5'd14, 5'd13, 1'b0, 1'b0, 1'b0);
     run_case(21, 8, 5'd31, 5'd0, 1'b0, 1'b0, 1'b0);
 
-    // TEST edges during a run, and TEST held high after it
+    // TEST held high after a run
     run_case(21, 8, 5'd10, 5'd15, 1'b0, 1'b1, 1'b1);
     check(test === 1'b1, "TEST still high after the run");
     cycles(120);
@@ -449,6 +518,30 @@ module selftest_seq_tb;
     cycles(4);
     check_reset("after a reset during a run");
     run_case(21, 8, 5'd12, 5'd14, 1'b0, 1'b0, 1'b0);
+
+    // TEST falling ends a run, with the clock running or stopped
+    abort_case(2, 1'b0, 1'b0, 1'b0);
+    abort_case(24, 1'b0, 1'b0, 1'b1);
+    abort_case(61, 1'b0, 1'b0, 1'b0);
+    run_case(21, 8, 5'd12, 5'd14, 1'b1, 1'b0, 1'b0);
+    abort_case(10, 1'b1, 1'b0, 1'b0);
+    abort_case(40, 1'b1, 1'b1, 1'b1);
+    abort_case(58, 1'b1, 1'b1, 1'b0);
+    run_case(22, 5, 5'd17, 5'd17, 1'b0, 1'b0, 1'b0);
+
+    // a TEST edge after reset but before the clock starts
+    stop_clock(1'b0);
+    test = 1'b0;
+    rst_n = 1'b0;
+    #5;
+    rst_n = 1'b1;
+    #20;
+    test = 1'b1;
+    #40;
+    count_unknown("TEST risen, clock not started");
+    check_reset("TEST risen, clock not started");
+    start_clock();
+    run_case(24, 9, 5'd15, 5'd15, 1'b0, 1'b0, 1'b0, 1'b1);
 
     // TEST held high through reset starts no run
     @(negedge clk);

@@ -1,0 +1,19 @@
+import sys
+
+import klayout.db as db
+
+# Magic writes rppd without EXTBlock, so the kit's decks would not see a resistor.
+# Each PolyRes body and its contact heads get it, 0.18 um wide of the poly as the PCell draws it.
+OVERLAP = 180
+
+for path in sys.argv[1:]:
+    layout = db.Layout()
+    layout.read(path)
+    poly_res, gat_poly, ext_block = (layout.layer(number, 0) for number in (128, 5, 111))
+    for cell in layout.each_cell():
+        bodies = db.Region(cell.shapes(poly_res))
+        if bodies.is_empty():
+            continue
+        heads = db.Region(cell.shapes(gat_poly)).interacting(bodies)
+        cell.shapes(ext_block).insert((bodies + heads).merged().sized(OVERLAP))
+    layout.write(path)

@@ -158,115 +158,124 @@ proc finish {cell} {
 }
 
 # LNA_BUFFER
-load lna_buffer -silent
+proc draw_buffer {} {
+    load lna_buffer -silent
 
-place buffer.m4 0 0
-set m4 [straps m4 40 1]
-place buffer.m3 0 8
-set m3 [straps m3 20 2]
-set cout [place buffer.cout 28 0]
+    place buffer.m4 0 0
+    set m4 [straps m4 40 1]
+    place buffer.m3 0 8
+    set m3 [straps m3 20 2]
+    set cout [place buffer.cout 28 0]
 
-# src: M4 drains and M3 sources to the top plate of Cout
-set bus 24
-extend [dict get $m4 drain] $bus
-extend [dict get $m3 source] $bus
-vias 3 4 $bus [lindex [dict get $m4 drain] 2]
-vias 3 4 $bus [lindex [dict get $m3 source] 2]
-vias 4 6 $bus 18
-wire m4 1 $bus [lindex [dict get $m4 drain] 2] $bus 18
-wire m6 2 $bus 18 [expr {[lindex $cout 0] + 2}] 18
+    # src: M4 drains and M3 sources to the top plate of Cout
+    set bus 24
+    extend [dict get $m4 drain] $bus
+    extend [dict get $m3 source] $bus
+    vias 3 4 $bus [lindex [dict get $m4 drain] 2]
+    vias 3 4 $bus [lindex [dict get $m3 source] 2]
+    vias 4 6 $bus 18
+    wire m4 1 $bus [lindex [dict get $m4 drain] 2] $bus 18
+    wire m6 2 $bus 18 [expr {[lindex $cout 0] + 2}] 18
 
-# vss: M4 sources to the ring around M4
-set vss [lindex [dict get $m4 source] 2]
-extend [dict get $m4 source] -1.5
-vias 1 3 -1.5 $vss
-rect m1 -1.6 [expr {$vss - 0.3}] 0 [expr {$vss + 0.3}]
+    # vss: M4 sources to the ring around M4
+    set vss [lindex [dict get $m4 source] 2]
+    extend [dict get $m4 source] -1.5
+    vias 1 3 -1.5 $vss
+    rect m1 -1.6 [expr {$vss - 0.3}] 0 [expr {$vss + 0.3}]
 
-# PORTS
-lassign [dict get $m3 drain] west east y
-pin vdd m3 [expr {($west + $east) / 2}] $y
-pin vss m1 -0.8 $vss
-pin vb4 m2 {*}[dict get $m4 gate]
-pin in m2 {*}[dict get $m3 gate]
-pin out m5 [expr {[lindex $cout 2] - 0.3}] [expr {([lindex $cout 1] + [lindex $cout 3]) / 2}]
-finish lna_buffer
-
-# LNA_STACK
-load lna_stack -silent
-
-place stack.m1 12 0
-set m1 [straps m1 40 2]
-place stack.m2 12 8
-set m2 [straps m2 32 2]
-place stack.rb1 0 0
-place stack.rb2 3 12
-place stack.rd2 6 8
-place stack.rd1 32.5 20
-place stack.c2 42 0
-set c3 [place stack.c3 0 34]
-
-# d1: M1 drains, RD1 and the top plate of C2
-set d1 36
-extend [dict get $m1 drain] $d1
-vias 3 4 $d1 [lindex [dict get $m1 drain] 2]
-lassign [at rd1/R2] x y
-vias 2 4 $x $y
-wire m4 1 $x $y $d1 $y
-wire m4 1 $d1 [lindex [dict get $m1 drain] 2] $d1 $y
-vias 4 6 $d1 15
-wire m6 2 $d1 15 44 15
-
-# x: M2 sources, RD1 and the top plate of C3
-set x 32
-extend [dict get $m2 source] $x
-vias 3 4 $x [lindex [dict get $m2 source] 2]
-lassign [at rd1/R1] xr yr
-vias 2 4 $xr $yr
-wire m4 1 $xr $yr $x $yr
-wire m4 1 $x [lindex [dict get $m2 source] 2] $x 33
-vias 4 6 $x 33
-wire m6 2 $x 33 $x 36
-
-# d2: M2 drains to RD2
-lassign [dict get $m2 drain] west - y height
-lassign [at rd2/R2] xr yr
-wire m3 $height $west $y $xr $y $xr $yr
-vias 2 3 $xr $yr
-
-# g1: M1 gates to RB1
-lassign [dict get $m1 gate] xg yg
-lassign [at rb1/R2] xr yr
-wire m2 0.29 $xg $yg $xr $yg $xr $yr
-
-# g2: M2 gates to RB2 and the bottom plate of C2
-lassign [dict get $m2 gate] xg yg
-lassign [at rb2/R2] xr yr
-wire m2 0.29 $xg $yg $xr $yg $xr $yr
-wire m2 0.29 $xg $yg 30.5 $yg
-vias 2 5 30.5 $yg
-wire m5 1 30.5 $yg 43 $yg
-
-# vss: a substrate tap row under C3, tied to its bottom plate
-box values 2 30.85 26 31.15
-sg13g2::subconn_draw
-rect m5 2 30.5 26 35
-for {set xv 4} {$xv <= 24} {incr xv 4} {
-    vias 1 5 $xv 31
+    # PORTS
+    lassign [dict get $m3 drain] west east y
+    pin vdd m3 [expr {($west + $east) / 2}] $y
+    pin vss m1 -0.8 $vss
+    pin vb4 m2 {*}[dict get $m4 gate]
+    pin in m2 {*}[dict get $m3 gate]
+    pin out m5 [expr {[lindex $cout 2] - 0.3}] [expr {([lindex $cout 1] + [lindex $cout 3]) / 2}]
+    finish lna_buffer
 }
 
-# PORTS
-lassign [dict get $m1 source] west - y
-pin s1 m3 [expr {$west + 0.5}] $y
-lassign [dict get $m1 drain] - east y
-pin d1 m3 [expr {$east + 0.5}] $y
-lassign [dict get $m2 drain] west - y
-pin d2 m3 [expr {$west + 0.5}] $y
-pin x m4 $x 28
-pin g1 m2 {*}[dict get $m1 gate]
-pin vb1 m2 {*}[at rb1/R1] 0.2
-pin vb2 m2 {*}[at rb2/R1] 0.2
-pin vdd m2 {*}[at rd2/R1] 0.2
-pin vss m1 14 31
-finish lna_stack
+# LNA_STACK
+proc draw_stack {} {
+    load lna_stack -silent
 
+    place stack.m1 12 0
+    set m1 [straps m1 40 2]
+    place stack.m2 12 8
+    set m2 [straps m2 32 2]
+    place stack.rb1 0 0
+    place stack.rb2 3 12
+    place stack.rd2 6 8
+    place stack.rd1 32.5 20
+    place stack.c2 42 0
+    place stack.c3 0 34
+
+    # d1: M1 drains, RD1 and the top plate of C2
+    set d1 36
+    extend [dict get $m1 drain] $d1
+    vias 3 4 $d1 [lindex [dict get $m1 drain] 2]
+    lassign [at rd1/R2] x y
+    vias 2 4 $x $y
+    wire m4 1 $x $y $d1 $y
+    wire m4 1 $d1 [lindex [dict get $m1 drain] 2] $d1 $y
+    vias 4 6 $d1 15
+    wire m6 2 $d1 15 44 15
+
+    # x: M2 sources, RD1 and the top plate of C3
+    set x 32
+    extend [dict get $m2 source] $x
+    vias 3 4 $x [lindex [dict get $m2 source] 2]
+    lassign [at rd1/R1] xr yr
+    vias 2 4 $xr $yr
+    wire m4 1 $xr $yr $x $yr
+    wire m4 1 $x [lindex [dict get $m2 source] 2] $x 33
+    vias 4 6 $x 33
+    wire m6 2 $x 33 $x 36
+
+    # d2: M2 drains to RD2
+    lassign [dict get $m2 drain] west - y height
+    lassign [at rd2/R2] xr yr
+    wire m3 $height $west $y $xr $y $xr $yr
+    vias 2 3 $xr $yr
+
+    # g1: M1 gates to RB1
+    lassign [dict get $m1 gate] xg yg
+    lassign [at rb1/R2] xr yr
+    wire m2 0.29 $xg $yg $xr $yg $xr $yr
+
+    # g2: M2 gates to RB2 and the bottom plate of C2
+    lassign [dict get $m2 gate] xg yg
+    lassign [at rb2/R2] xr yr
+    wire m2 0.29 $xg $yg $xr $yg $xr $yr
+    wire m2 0.29 $xg $yg 30.5 $yg
+    vias 2 5 30.5 $yg
+    wire m5 1 30.5 $yg 43 $yg
+
+    # vss: a substrate tap row under C3, tied to its bottom plate
+    box values 2 30.85 26 31.15
+    sg13g2::subconn_draw
+    rect m5 2 30.5 26 35
+    for {set xv 4} {$xv <= 24} {incr xv 4} {
+        vias 1 5 $xv 31
+    }
+
+    # PORTS
+    lassign [dict get $m1 source] west - y
+    pin s1 m3 [expr {$west + 0.5}] $y
+    lassign [dict get $m1 drain] - east y
+    pin d1 m3 [expr {$east + 0.5}] $y
+    lassign [dict get $m2 drain] west - y
+    pin d2 m3 [expr {$west + 0.5}] $y
+    pin x m4 $x 28
+    pin g1 m2 {*}[dict get $m1 gate]
+    pin vb1 m2 {*}[at rb1/R1] 0.2
+    pin vb2 m2 {*}[at rb2/R1] 0.2
+    pin vdd m2 {*}[at rd2/R1] 0.2
+    pin vss m1 14 31
+    finish lna_stack
+}
+
+# A Tcl error would leave Magic at its prompt with status 0.
+if {[catch {draw_stack; draw_buffer} error]} {
+    puts stderr "core.tcl: $error"
+    exit 1
+}
 quit -noprompt

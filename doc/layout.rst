@@ -69,10 +69,21 @@ Wiring
 Over every multi-finger transistor, two Metal3 straps run along the fingers:
 the drains (even columns) on the upper one and the sources (odd columns) on the
 lower one, each column tied to its strap by one Via2 on the generator's Metal2.
-The gates are joined by the generator's Metal2 bars. Straps leave the devices
-on Metal3 and Metal4, and reach the top plates of the MIM capacitors on
-TopMetal1. Substrate ties are the generators' guard rings, plus one tap row
-under C3 that ties its bottom plate to vss.
+The straps are 0.25 um apart where they are wider than 0.39 um. The gates are
+joined by the generator's Metal2 bars. Straps leave the devices on Metal3 and
+Metal4, and reach the top plates of the MIM capacitors on TopMetal1. Substrate
+ties are the generators' guard rings, plus one tap row under C3 that ties its
+bottom plate to vss.
+
+In lna_stack, M2 sits above M1. The gate feeds RB1 and RB2 and the load RD2
+stand to the west, each placed so that the head which meets its net is level
+with that net. RD1, the x and d1 buses and C2 follow to the east, and C3 covers
+the top. lna_buffer has M3 above M4 and Cout to the east. Every place is worked
+out from the device sizes, so a new size is a one-line edit. This was tried
+with M1 at 48 fingers of 2.5 um, M2 at 60 fingers, RB1 14 um long, RD1 and RD2
+of other sizes, a 25 um C2, C3 as 3 by 2 units of 25 um and M4 at 30 fingers of
+1.5 um, with the schematics changed to match: drc, lvs and our own rule check
+passed unchanged.
 
 Every port is labelled on a metal shape of the cell's top:
 
@@ -119,18 +130,22 @@ signoff/core.toml core_sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
    * - corner
      - S21 (dB)
    * - tt
-     - 17.13
+     - 17.15
    * - ss_cold
-     - 17.97
+     - 17.99
    * - ss_hot
-     - 15.10
+     - 15.13
    * - ff_cold
-     - 19.50
+     - 19.52
    * - ff_hot
-     - 17.53
+     - 17.55
+
+The same bench on the schematics (``--schematic``) gives 16.47 dB at ss_cold
+and 15.82 dB at ff_hot. The operating points are the same in both, since the
+extraction adds capacitance only.
 
 ``signoff run signoff/core.toml`` passes drc, lvs and pex on both cells. It
-reports 7518 um2 and 174 fF of wiring for lna_stack, and 2768 um2 and 102 fF
+reports 8543 um2 and 173 fF of wiring for lna_stack, and 2743 um2 and 101 fF
 for lna_buffer. The S21 row is held open while lna_bias has no layout.
 
 Our own rule check
@@ -165,26 +180,24 @@ Figures from ``make layout-rules`` (all others ``none``, no violation):
      - 1.44
      - 1.44
    * - Metal3 space beside a wide line
-     - 0.24
-     - 0.24
-   * - Metal4 space beside a wide line
-     - 1.065
-     - none
+     - 0.25
+     - 0.25
    * - Metal5 space beside a 10 um line
-     - 2.90
+     - 3.50
      - none
 
 Run times
 ---------
 
-On this machine ``make layout`` takes 1.9 s, ``make layout-rules`` 1.6 s, and
-the whole ``signoff run signoff/core.toml`` 13 s, of which drc takes 10 s, lvs
-1 s, pex 1 s, the five corners of the S21 row 8 s and the planted fault 3 s.
+On this machine ``make layout`` takes 1.3 s, ``make layout-rules`` 1.2 s, and
+the whole ``signoff run signoff/core.toml`` 15 s, with its checks in parallel:
+drc 12 s, lvs 1 s, pex 1 s, the five corners of the S21 row 10 s and the
+planted fault 3 s.
 
 Planted fault
 -------------
 
-``tests/faults/stack_g2_strap_short.patch`` stops the Metal5 strap from M2's
-gate 1 um short of the bottom plate of C2. The ``[[fault]]`` entry of
+``tests/faults/stack_g2_strap_short.patch`` ends the Metal5 strap from M2's
+gate 0.5 um short of the bottom plate of C2. The ``[[fault]]`` entry of
 ``signoff/core.toml`` rebuilds the layout with it, and lvs of lna_stack must
 fail (``signoff run signoff/core.toml --only faults``).

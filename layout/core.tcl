@@ -1,5 +1,3 @@
-# Draws the LNA core cells from the kit's generators and writes them to build/layout.
-
 # DEVICES
 # One line a device: generator and sizes as in cells/, w being one finger's width.
 set devices {

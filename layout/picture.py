@@ -3,10 +3,10 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Writes one PNG with the drawn cells side by side: picture.py OUT.png CELL.gds ...
-LAYER_PROPERTIES = sys.argv[1]
-OUT = sys.argv[2]
-GAP = 10000
+if len(sys.argv) < 4:
+    sys.exit("usage: picture.py LAYER_PROPERTIES.lyp OUT.png CELL.gds ...")
+LAYER_PROPERTIES, OUT = sys.argv[1:3]
+GAP = 10000  # nm between cells
 
 layout = db.Layout()
 top = layout.create_cell("core_picture")

@@ -6,8 +6,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYER_TABLE = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-
 # RULES
 TIE_REACH = 20.0  # LU.b, um
 CIRCLE_POINTS = 64
@@ -27,8 +25,11 @@ class RuleError(Exception):
     pass
 
 
-def layer_numbers(path=LAYER_TABLE):
+def layer_numbers():
     """{name: (layer, datatype)} of the drawing purposes in the kit's layer table."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RuleError("PDK_ROOT is not set, so the kit's layer table cannot be found")
+    path = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     try:
         text = Path(path).read_text()
     except OSError as error:

@@ -2,7 +2,6 @@ import sys
 
 import klayout.db as db
 
-# Small layouts for the rule script, in um: layout_cases.py OUT.gds clean|faulty [swapped]
 ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
 METAL1, METAL2, METAL3, METAL4, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (50, 0), (134, 0)
 
@@ -54,4 +53,6 @@ def draw(path, faulty, swapped):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) < 3 or sys.argv[2] not in ("clean", "faulty"):
+        sys.exit("usage: layout_cases.py OUT.gds clean|faulty [swapped]")
     draw(sys.argv[1], sys.argv[2] == "faulty", "swapped" in sys.argv[3:])

@@ -4,7 +4,7 @@ import klayout.db as db
 
 # Magic writes rppd without EXTBlock, so the kit's decks would not see a resistor.
 # Each PolyRes body and its contact heads get it, 0.18 um wide of the poly as the PCell draws it.
-OVERLAP = 180
+OVERLAP = 0.18
 
 for path in sys.argv[1:]:
     layout = db.Layout()
@@ -15,5 +15,5 @@ for path in sys.argv[1:]:
         if bodies.is_empty():
             continue
         heads = db.Region(cell.shapes(gat_poly)).interacting(bodies)
-        cell.shapes(ext_block).insert((bodies + heads).merged().sized(OVERLAP))
+        cell.shapes(ext_block).insert((bodies + heads).merged().sized(round(OVERLAP / layout.dbu)))
     layout.write(path)

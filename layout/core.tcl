@@ -39,12 +39,11 @@ proc wire {layer width args} {
 }
 
 # via stack from metal a to metal b, centred on x y
-proc vias {a b x y {count 1}} {
+proc vias {a b x y} {
     set x [snap $x]
     set y [snap $y]
     for {set level $a} {$level < $b} {incr level} {
-        set side [expr {$level == 5 ? 0.62 : 0.2}]
-        set half [snap [expr {(($count - 1) * ($level == 5 ? 1.2 : 0.5) + $side) / 2}]]
+        set half [expr {$level == 5 ? 0.31 : 0.1}]
         box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         units internal
         sg13g2::via${level}_draw
@@ -105,18 +104,19 @@ proc place {name x y} {
 # Equal MIM units with one Metal5 sheet below and one TopMetal1 sheet above,
 # because the generator keeps each unit under 30 um.
 proc mim_array {inst sizes x y} {
-    set side [dict get $sizes w]
-    set pitch [expr {$side + 2.0}]
+    set pitch_x [expr {[dict get $sizes w] + 2.0}]
+    set pitch_y [expr {[dict get $sizes l] + 2.0}]
     set unit [dict remove $sizes columns rows]
     for {set column 0} {$column < [dict get $sizes columns]} {incr column} {
         for {set row 0} {$row < [dict get $sizes rows]} {incr row} {
-            box values [snap [expr {$x + $column * $pitch}]] [snap [expr {$y + $row * $pitch}]] \
-                [snap [expr {$x + $column * $pitch}]] [snap [expr {$y + $row * $pitch}]]
+            set ux [snap [expr {$x + $column * $pitch_x}]]
+            set uy [snap [expr {$y + $row * $pitch_y}]]
+            box values $ux $uy $ux $uy
             magic::gencell sg13g2::cap_cmim ${inst}_${column}_$row {*}$unit
         }
     }
-    set x2 [expr {$x + ([dict get $sizes columns] - 1) * $pitch + $side + 1.2}]
-    set y2 [expr {$y + ([dict get $sizes rows] - 1) * $pitch + $side + 1.2}]
+    set x2 [expr {$x + [dict get $sizes columns] * $pitch_x - 0.8}]
+    set y2 [expr {$y + [dict get $sizes rows] * $pitch_y - 0.8}]
     rect m5 $x $y $x2 $y2
     rect m6 [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
     return [list $x $y $x2 $y2]

@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all setup test signoff clean
 
-all: setup rtl
+all: setup rtl layout
 
 setup: build/venv/.done
 

@@ -31,12 +31,16 @@ let margin2 = (vds2 - sat2) * 1000
 let id1 = @n.xdut.xcore.xstack.xm1.nsg13_lv_nmos[ids] * 1000
 let vx = v(xdut.x)
 let vb2_room = (v(vdd) - v(xdut.xcore.vb2)) * 1000
+let mi1 = (@n.xdut.xcore.xbias.xmi1.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xmi1.nsg13_lv_pmos[vdss]) * 1000
+let mi4 = (@n.xdut.xcore.xbias.xmi4.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xmi4.nsg13_lv_pmos[vdss]) * 1000
 echo "op_node_x_v = $&vx"
 echo "op_m1_vds_v = $&vds1"
 echo "op_m1_margin_mv = $&margin1"
 echo "op_m2_margin_mv = $&margin2"
 echo "op_m1_id_ma = $&id1"
 echo "op_vb2_room_mv = $&vb2_room"
+echo "op_mi1_margin_mv = $&mi1"
+echo "op_mi4_margin_mv = $&mi4"
 
 ac lin 300 0.1e9 30e9
 wrdata sp_fwd.dat v(p1) v(p2)

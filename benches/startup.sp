@@ -33,16 +33,25 @@ rvth vth 0 1k
 .control
 * keep the default trtol, which XSPICE would lower to 1 for the bridges and the sequencer
 set xtrtol=7
-save v(xdut.xcore.xbias.ns)
+save v(xdut.xcore.xbias.ns) @n.xdut.xcore.xbias.xms1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmb.nsg13_lv_nmos[ids]
 tran 200p 2.1u uic
-* reference current from the drop on the core's rppd at its typical 4.46 k, so iref_ua reads up to 10 % off at the
+* reference current from the drop on the core's rppd at its typical 4.88 k, so iref_ua reads up to 10 % off at the
 * resistor corners; the ratio is exact
-let rs = 260 * 17 / 1.006 + 70
+let rs = 260 * 18.6 / 1.006 + 70
 meas tran vs_early find v(xdut.xcore.xbias.ns) at=300n
 meas tran vs_final find v(xdut.xcore.xbias.ns) at=2.1u
 let iref_ratio = vs_early / vs_final
 let iref_ua = vs_final / rs * 1e6
 echo "iref_ratio = $&iref_ratio"
 echo "iref_ua = $&iref_ua"
+
+* INJECTOR AFTER START
+* the injector's largest current from 200 ns after EN to the end, against the resistor branch at the end
+let injector = @n.xdut.xcore.xbias.xms1.nsg13_lv_nmos[ids]
+let branch = @n.xdut.xcore.xbias.xmb.nsg13_lv_nmos[ids]
+meas tran injector_max max injector from=300n to=2.1u
+meas tran branch_final find branch at=2.1u
+let startup_pct = 100 * injector_max / branch_final
+echo "startup_pct = $&startup_pct"
 .endc
 .end

@@ -8,9 +8,9 @@ xpad_tone tone vdd vss rf_pad
 
 * RECEIVE PATH
 xinput rfin g1 vss lna_input
-xls s1 vss ind_q10 l=0.19n
-xl3 d1 x ind_q10 l=3.17n
-xl5 d2 vdd ind_q10 l=2.08n
+xls s1 vss ind_q10 l=0.125n
+xl3 d1 x ind_q10 l=2.68n
+xl5 d2 vdd ind_q10 l=2.0n
 xcore g1 s1 d1 x d2 rfout en_bias_t en_bias_b en_lna_t en_lna_b en_det_t en_det_b idet vdd vss lna_core
 
 * SELF-TEST PATH

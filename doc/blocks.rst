@@ -32,9 +32,11 @@ Signal path
      - ``in out vb4 vdd vss``
      - M3 source follower, M4 sink, output DC block
    * - lna_bias
-     - ``bias bias_b lna lna_b det det_b vb1 vb2 vb4 idet vdd vss``
+     - ``bias bias_b lna lna_b det det_b vb1 vb2 servo vb4 idet vdd vss``
      - constant-gm reference with start-up; ``idet`` sources the detector's
-       bias current while ``det`` is high
+       bias current while ``det`` is high; ``servo`` is the VB2 servo's
+       output stage, tied to ``vb2`` in lna_core, and is a pin of its own so
+       that the servo bench can break the loop there
    * - lna_core
      - ``g1 s1 d1 x d2 out bias bias_b lna lna_b det det_b idet vdd vss``
      - lna_stack, lna_buffer and lna_bias: the core that is drawn

@@ -58,11 +58,12 @@ Optimum and bandwidth
   The second-order match (Lsh and Cin at RFIN, then Lg and Ls with Cgs) widens
   the band. Miller capacitance through Cgd (41 fF) adds to Cgs, because the
   first stage's gain is held near 2 by the 268 ohm across L3.
-- We therefore keep the noise optimum and take W = 80 um (40 fingers of 2 um,
-  ``m=20`` of a two-finger device), rather than widening M1 for bandwidth.
+- The first circuit therefore kept the noise optimum, W = 80 um (40 fingers
+  of 2 um, ``m=20`` of a two-finger device), rather than widening M1 for
+  bandwidth.
 
-Result
-------
+First circuit
+-------------
 
 The matching elements were then tuned by simulation over the band at tt, with
 stand-in capacitances of 140 fF at RFIN and 170 fF at RFOUT for the pads and
@@ -70,3 +71,19 @@ the self-test blocks. ``signoff sim benches/blocks/lna.toml lna_ac --corner
 tt`` on the LNA with its own bias gave S11 at most -10.2 dB, NF at most
 3.39 dB and S21 from 15.9 to 18.3 dB, at 4.2 mA in M1. The figures of the
 whole IP, with its real pads and self-test blocks, are in the README.
+
+Width for headroom
+------------------
+
+At 80 um M1's VDSAT was 0.26 V at ss_hot and 0.31 V at ff_hot, which left too
+little of the rail for M2 and VB2 (see the failure note Stack out of headroom
+at the hot corners). M1 is now 120 um (60 fingers of 2 um, ``m=30``), 1.5
+times the noise optimum, with Cgs near 140 fF. Its VDSAT is 0.23 V at ss_hot
+and 0.27 V at ff_hot. The match was retuned at tt and ss_cold together (Lsh
+3.5 nH, Cin 1.29 pF, Lg 1.22 nH, Ls 0.125 nH).
+
+``signoff sim benches/blocks/lna.toml lna_ac --corner tt`` then gave S11 at
+most -8.8 dB, NF at most 3.24 dB and S21 from 14.9 to 18.5 dB at 4.07 mA in
+M1. On the whole IP, ``signoff sim signoff/dablna.toml noise`` at the five
+corners gave NF at most 3.87 dB (ss_hot), against 4.13 dB for the first
+circuit.

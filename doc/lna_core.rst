@@ -1,0 +1,227 @@
+LNA core: stack, servo and bias
+===============================
+
+The core is lna_stack, lna_buffer and lna_bias. M1 (120 um in 60 fingers of
+2 um) and M2 (80 um in 40 fingers) share one drain current of about 4 mA at
+tt. M1's gate bias VB1 comes from a diode of one M1 finger that carries four
+units of the constant-gm current. M2's gate bias VB2 comes from a servo that
+holds the drain of a 1/60 replica of the stack at a target voltage, so that
+M1's drain sits just above M1's saturation voltage and the rest of the rail
+goes to M2 and to the device that sources VB2.
+
+Headroom
+--------
+
+At 1.14 V and 85 C (ss_hot) the rail is used as follows, from the receive
+operating point of ``signoff sim signoff/dablna.toml sparam --corner ss_hot``
+and ``make lna-op CORNER=ss_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - voltage
+   * - VDD less VB2 (room of xmfb, which sources VB2)
+     - 26 mV
+   * - M2's VGS at 4.1 mA, body on the substrate
+     - 0.773 V
+   * - L3's DC drop (13.5 ohm)
+     - 56 mV
+   * - M1's VDSAT
+     - 0.234 V
+   * - M1's VDS above VDSAT
+     - 51 mV
+
+ss_hot is the tightest corner. The servo target is 0.12 VDD from a divider
+plus half a unit of the core current into the divider's 10 k. The second
+part follows the bias current, and with it M1's current and VDSAT, so M1
+keeps about 50 mV at every corner while VB2 keeps its room at ss_hot. xmfb
+is in triode near the rail at every corner but ff_cold and still sources the
+current that the servo's sink takes. Below about 15 mV of room its current
+and the output stage's gain fall towards zero, which is the ``vb2_room``
+row's limit.
+
+The mirror outputs are 16 um wide PMOS at 1 um length, four times the width
+of the first circuit at the same current, so their VDSAT is 0.14 to 0.23 V
+over the corners. The M1 and M4 mirrors have series switches of 16 um.
+
+Figures at every corner
+-----------------------
+
+From ``signoff sim signoff/dablna.toml sparam servo startup --corner
+ss_cold,ss_hot,tt,ff_cold,ff_hot`` (the receive operating point, the servo
+bench and the start-up bench), with the detector current from ``make lna-op``
+in the self-test LNA search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_cold
+     - ff_hot
+   * - M1 drain current (mA)
+     - 2.42
+     - 4.12
+     - 4.07
+     - 3.91
+     - 6.38
+   * - node X (V)
+     - 0.268
+     - 0.342
+     - 0.331
+     - 0.313
+     - 0.406
+   * - M1 VDS above VDSAT (mV)
+     - 56.7
+     - 51.5
+     - 50.0
+     - 46.8
+     - 44.5
+   * - VDD less VB2 (mV)
+     - 131.9
+     - 26.5
+     - 141.1
+     - 257.6
+     - 126.2
+   * - xmi1 VDS above VDSAT (mV)
+     - 260
+     - 170
+     - 295
+     - 422
+     - 325
+   * - xmi4 VDS above VDSAT (mV)
+     - 244
+     - 148
+     - 277
+     - 407
+     - 304
+   * - servo phase margin (deg)
+     - 71.7
+     - 102.7
+     - 79.2
+     - 64.9
+     - 95.2
+   * - servo unity-gain frequency (MHz)
+     - 18.0
+     - 3.6
+     - 19.1
+     - 29.7
+     - 16.2
+   * - servo DC loop gain (dB)
+     - 45.2
+     - 15.9
+     - 37.1
+     - 52.3
+     - 28.2
+   * - start-up injector after start (% of the reference)
+     - 1.7e-8
+     - 4.3e-5
+     - 4.6e-5
+     - 1.3e-5
+     - 2.5e-3
+   * - detector bias current idet (uA)
+     - 7.02
+     - 11.44
+     - 11.23
+     - 10.69
+     - 16.85
+
+M1's current spans 2.4 to 6.4 mA because the constant-gm reference rises
+with temperature and with the resistor corner. Node X leaves 0.28 to 0.36 V
+at ss_cold (0.268 V) and at ff_hot (0.406 V), where the target follows M1's
+current.
+
+Operating point
+---------------
+
+``make lna-op CORNER=C`` prints VGS, VDS, VDSAT, VTH and the drain current of
+every device of the three cells in receive mode, in the self-test LNA search
+and in power-down. The main devices in receive mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - quantity
+     - ss_cold
+     - tt
+     - ff_hot
+   * - M1
+     - VGS, VDS, VDSAT (V)
+     - 0.704, 0.234, 0.178
+     - 0.674, 0.275, 0.225
+     - 0.650, 0.319, 0.274
+   * - M2
+     - VGS, VDS, VDSAT (V)
+     - 0.741, 0.848, 0.185
+     - 0.728, 0.829, 0.238
+     - 0.728, 0.790, 0.296
+   * - M3
+     - VGS, VDS (V), ID (mA)
+     - 0.744, 0.768, 1.10
+     - 0.728, 0.769, 1.85
+     - 0.718, 0.782, 2.87
+   * - M4
+     - VDS, VDSAT (V)
+     - 0.372, 0.195
+     - 0.431, 0.246
+     - 0.478, 0.300
+   * - core reference xma
+     - ID (uA)
+     - 13.6
+     - 21.5
+     - 32.1
+   * - M1 mirror xmi1
+     - VDS, VDSAT (V), ID (uA)
+     - 0.396, 0.136, 52.6
+     - 0.480, 0.185, 84.1
+     - 0.557, 0.233, 126
+   * - VB2 source xmfb
+     - VDS, VDSAT (V), ID (uA)
+     - 0.132, 0.136, 48.2
+     - 0.141, 0.185, 74.7
+     - 0.126, 0.233, 98.3
+   * - stack replica M1r
+     - VDS, VDSAT (V)
+     - 0.224, 0.178
+     - 0.268, 0.225
+     - 0.318, 0.275
+   * - servo target vref
+     - (V)
+     - 0.224
+     - 0.268
+     - 0.320
+
+Devices in triode on purpose, at ss_cold and ff_hot alike:
+
+- the series switches xsi1, xsi4, xst, xsrb and xscs, with 8 to 49 mV across
+  them;
+- the start-up sense device xms3, which holds st at 12 to 13 mV;
+- xmfb, 4 mV (ss_cold) to 106 mV (ff_hot) under its VDSAT.
+
+In power-down every device carries leakage only. The largest at ff_hot are
+the 0.22 uA of xmb, which flows through the disable switch xoff1, and the
+0.22 uA through M1 and M2. No device that should conduct is cut off, and
+none other than those above is in triode.
+
+Servo loop
+----------
+
+The servo bench (``benches/servo.sp``) breaks the loop between the servo's
+output stage (the ``servo`` pin of lna_bias) and the VB2 net, which carries
+the decoupling, the stack replica and M2's gate feed with C2. A 0 V source and
+a 0 A current source sit at the break, and two ac runs inject a voltage and
+then a current. The loop gain is combined from both runs as in Tian et al.,
+Striving for small-signal stability, IEEE Circuits and Devices Magazine,
+2001. A 0.4 pF Miller capacitor from the first stage's output to the servo's
+output sets the phase margin. The loop gain crosses 0 dB once at every
+corner.
+
+Not run
+-------
+
+The headroom rows have no mismatch samples, and the core is not drawn yet, so
+every figure here is from the schematic with estimated wire loads.

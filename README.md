@@ -20,6 +20,23 @@ a tester as digital bits, with no RF probing.
   TONE --pad--[5-bit rsil attenuator]--[test pad, rppd]--node T------+-------+
 ```
 
+## Ports
+
+| port | kind | description |
+|---|---|---|
+| VDD, VSS | supply | analog rail, 1.14 to 1.26 V |
+| VDDD | supply | digital rail of the sequencer, equal to VDD |
+| RFIN, RFOUT | RF | 50 ohm input and output, AC-coupled, 100 fF of pad each |
+| TONE | RF | 8 GHz test tone from the transmit synthesiser |
+| EN | digital in | receive enable; the LNA follows it without a clock outside a self-test |
+| TEST | digital in | a rising edge starts a self-test, also one that comes after reset but before CLK starts; an edge during a run is ignored; TEST must stay high through a run, and a run ends, with every self-test enable off at once, when TEST falls |
+| CLK | digital in | 100 MHz sequencer clock, needed only during a self-test and free to stop outside one |
+| RST_N | digital in | asynchronous reset, active low |
+| VTH | analog in | detector threshold, a DC voltage through 1 kohm |
+| LIM_LO[4:0], LIM_HI[4:0] | digital in | gain limits in dB, static during a run |
+| GAIN[4:0] | digital out | LNA code less bypass code, floored at 0 |
+| DONE, PASS, FAIL, RANGE | digital out | run finished, verdict, and a search that left its code range; PASS needs LIM_LO <= GAIN <= LIM_HI and RANGE low |
+
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), with

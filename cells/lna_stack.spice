@@ -19,6 +19,6 @@ xc3 x vss cap_cmim w=63.2u l=63.2u
 * DAMPING
 * 400 ohm across L3 lowers the first tank's Q to flatten S21 and keeps Miller feedback on M1 small
 xrd1 d1 x vss rppd w=2u l=2.8u b=0
-* 8.6 k across L5 for the second tank
-xrd2 d2 vdd vss rppd w=1u l=33u b=0
+* about 0.5 k across L5 takes the 3 dB that the 6 mA follower adds back out of the second stage
+xrd2 d2 vdd vss rppd w=1u l=1.6u b=0
 .ends lna_stack

@@ -137,6 +137,11 @@ current.
 Operating point
 ---------------
 
+The buffer rows below are from the follower at 6 mA (see the note on linearity), run
+with ``make lna-op`` at each corner after that change; the other rows are
+from the runs before it, which the change leaves alone (M1 at tt read
+4.065 mA in both).
+
 ``make lna-op CORNER=C`` prints VGS, VDS, VDSAT, VTH and the drain current of
 every device of the three cells in receive mode, in the self-test LNA search
 and in power-down. The main devices in receive mode:
@@ -161,14 +166,14 @@ and in power-down. The main devices in receive mode:
      - 0.728, 0.790, 0.296
    * - M3
      - VGS, VDS (V), ID (mA)
-     - 0.744, 0.768, 1.10
-     - 0.728, 0.769, 1.85
-     - 0.718, 0.782, 2.87
+     - 0.781, 0.805, 3.22
+     - 0.776, 0.816, 5.39
+     - 0.777, 0.840, 8.35
    * - M4
      - VDS, VDSAT (V)
-     - 0.372, 0.195
-     - 0.431, 0.246
-     - 0.478, 0.300
+     - 0.335, 0.195
+     - 0.384, 0.246
+     - 0.420, 0.300
    * - core reference xma
      - ID (uA)
      - 13.6

@@ -1,0 +1,91 @@
+Linearity of the receive path
+=============================
+
+The stretch row asks for an IIP3 of at least -12 dBm at typical. The iip3
+bench drives two tones at 8.0 and 8.1 GHz from 50 ohm and runs the whole IP
+in receive mode at two levels, -45 and -40 dBm available per tone. The
+measurement (``python -m dablna.measure iip3``) takes the weaker output tone
+and the stronger third-order product at each level from the last 20 ns, and
+fails unless the products rise between 2.7 and 3.3 dB and the tones between
+0.9 and 1.1 dB for every dB of input. It prints the mean of the two
+single-level intercepts as ``iip3_dbm``, with ``im3_slope`` and the two-tone
+gain.
+
+The first bench used one level of -30 dBm, where the gain was already 1.7 dB
+down, so its -18.4 dBm was not an intercept. A run at -45 and -35 dBm gave a
+gain 0.5 dB lower at -35 dBm, so the bench stays at -40 dBm and below. At
+these levels a run at reltol 1e-4 and a 2 ps step gave the same products as
+one at 1e-5 and 1 ps within 0.05 dB.
+
+Which stage limits
+------------------
+
+One run at -40 dBm a tone, with the tones and products read at every node of
+the path (the first circuit, before the stack was resized), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - IM3 against the weaker tone (dBc)
+   * - M1 gate
+     - -65.6
+   * - M1 drain
+     - -65.0
+   * - M2 gate
+     - -62.9
+   * - M2 drain, the follower's input
+     - -61.0
+   * - RFOUT
+     - -43.7
+
+The follower adds 17 dB of distortion. At 2 mA into 50 ohm its output
+current swings by almost half its bias at -40 dBm a tone, so its
+transconductance moves with the signal. The stack alone would give about
+-9.5 dBm.
+
+Attempt
+-------
+
+Each step below is one ``signoff sim signoff/dablna.toml iip3 --corner tt``
+run on the schematic. The first four are on the first circuit, the last on
+the resized stack.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - IIP3 (dBm)
+     - two-tone gain (dB)
+   * - first circuit, follower at 2 mA
+     - -18.1
+     - 17.1
+   * - follower at 4 mA (M3 80 um, M4 160 um)
+     - -16.7
+     - 20.4
+   * - the same with 0.5 k across L5
+     - -14.2
+     - 18.1
+   * - follower at 6 mA (M4 240 um) and 0.5 k across L5
+     - -11.7
+     - 17.8
+   * - resized stack (M1 120 um), follower at 6 mA, 0.5 k across L5
+     - -11.2
+     - 17.5
+
+A stronger follower raises its own gain into 50 ohm by about 3 dB, which
+costs as much IIP3 as it gains, so the second tank's damping resistor
+comes down from 8.6 k to about 0.5 k and takes those 3 dB back out of the
+stack. The follower now carries 6 mA from M4's 120 fingers, against the same
+one-finger replica in lna_bias.
+
+On the resized stack, ``signoff sim signoff/dablna.toml sparam noise startup
+servo --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` then met every row, with
+S21 at least 11.58 dB over the band (ss_cold), NF at most 3.98 dB (ss_hot),
+S11 at most -13.45 dB and mu at least 1.0069 (ff_hot). The power bench read
+11.96 mW at tt against 15 mW, and at ff_hot the powerdown bench read
+1.17 uA and the wakeup bench 27.5 ns. The cost is S22, which rose from about
+-10.5 dB to -4.8 dB at ff_hot (no row).
+
+The row is judged on the extracted core, and the figure there is in the
+README.

@@ -84,8 +84,8 @@ servo --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` then met every row, with
 S21 at least 11.58 dB over the band (ss_cold), NF at most 3.98 dB (ss_hot),
 S11 at most -13.45 dB and mu at least 1.0069 (ff_hot). The power bench read
 11.96 mW at tt against 15 mW, and at ff_hot the powerdown bench read
-1.17 uA and the wakeup bench 27.5 ns. The cost is S22, which rose from about
--10.5 dB to -4.8 dB at ff_hot (no row).
+1.17 uA and the wakeup bench 27.5 ns. The cost is S22, which rose from -10.2 to -4.8 dB at ff_hot and from -9.3
+to -6.0 dB at tt (no row).
 
 The row is judged on the extracted core, and the figure there is in the
 README.

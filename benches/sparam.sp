@@ -16,6 +16,23 @@ vs2 n2 0 dc 0 ac 0
 rs2 n2 p2 50
 rtone tone 0 50
 
+* PROBES
+* A copy of each device whose operating point is read, its terminals driven from the IP's nodes,
+* because the extracted core names its devices finger by finger. Ideal sources sense only.
+xsh_m1 sh_d1 sh_g1 sh_s1 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1   ; one of M1's 60 fingers
+esh_d1 sh_d1 0 xdut.d1 0 1
+esh_g1 sh_g1 0 xdut.g1 0 1
+esh_s1 sh_s1 0 xdut.s1 0 1
+xsh_m2 sh_d2 sh_g2 sh_x 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1    ; one of M2's 40 fingers
+esh_d2 sh_d2 0 xdut.d2 0 1
+esh_g2 sh_g2 0 xdut.xcore.xstack.g2 0 1
+esh_x sh_x 0 xdut.x 0 1
+xsh_mi1 sh_i1 sh_vp vdd vdd sg13_lv_pmos w=16u l=1u ng=2             ; one of xmi1's four
+esh_i1 sh_i1 0 xdut.xcore.xbias.i1 0 1
+esh_vp sh_vp 0 xdut.xcore.xbias.vp 0 1
+xsh_mi4 sh_i4 sh_vp vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+esh_i4 sh_i4 0 xdut.xcore.xbias.i4 0 1
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -24,15 +41,15 @@ option numdgt=8
 op
 let vds1 = v(xdut.d1) - v(xdut.s1)
 let vds2 = v(xdut.d2) - v(xdut.x)
-let sat1 = @n.xdut.xcore.xstack.xm1.nsg13_lv_nmos[vdss]
-let sat2 = @n.xdut.xcore.xstack.xm2.nsg13_lv_nmos[vdss]
+let sat1 = @n.xsh_m1.nsg13_lv_nmos[vdss]
+let sat2 = @n.xsh_m2.nsg13_lv_nmos[vdss]
 let margin1 = (vds1 - sat1) * 1000
 let margin2 = (vds2 - sat2) * 1000
-let id1 = @n.xdut.xcore.xstack.xm1.nsg13_lv_nmos[ids] * 1000
+let id1 = @n.xsh_m1.nsg13_lv_nmos[ids] * 60 * 1000
 let vx = v(xdut.x)
 let vb2_room = (v(vdd) - v(xdut.xcore.vb2)) * 1000
-let mi1 = (@n.xdut.xcore.xbias.xmi1.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xmi1.nsg13_lv_pmos[vdss]) * 1000
-let mi4 = (@n.xdut.xcore.xbias.xmi4.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xmi4.nsg13_lv_pmos[vdss]) * 1000
+let mi1 = (@n.xsh_mi1.nsg13_lv_pmos[vds] - @n.xsh_mi1.nsg13_lv_pmos[vdss]) * 1000
+let mi4 = (@n.xsh_mi4.nsg13_lv_pmos[vds] - @n.xsh_mi4.nsg13_lv_pmos[vdss]) * 1000
 echo "op_node_x_v = $&vx"
 echo "op_m1_vds_v = $&vds1"
 echo "op_m1_margin_mv = $&margin1"

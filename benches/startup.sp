@@ -30,10 +30,20 @@ rout rfout 0 50
 rtone tone 0 50
 rvth vth 0 1k
 
+* PROBES
+* copies of the injector and the reference branch's NMOS, their terminals driven from the IP's
+* nodes, because the extracted core names its devices finger by finger; ideal sources sense only
+xsh_ms1 sh_vp sh_st 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+esh_vp sh_vp 0 xdut.xcore.xbias.vp 0 1
+esh_st sh_st 0 xdut.xcore.xbias.st 0 1
+xsh_mb sh_vp sh_vgn sh_ns 0 sg13_lv_nmos w=4u l=1u ng=1 m=4
+esh_vgn sh_vgn 0 xdut.xcore.xbias.vgn 0 1
+esh_ns sh_ns 0 xdut.xcore.xbias.ns 0 1
+
 .control
 * keep the default trtol, which XSPICE would lower to 1 for the bridges and the sequencer
 set xtrtol=7
-save v(xdut.xcore.xbias.ns) @n.xdut.xcore.xbias.xms1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmb.nsg13_lv_nmos[ids]
+save v(xdut.xcore.xbias.ns) @n.xsh_ms1.nsg13_lv_nmos[ids] @n.xsh_mb.nsg13_lv_nmos[ids]
 tran 200p 2.1u uic
 * reference current from the drop on the core's rppd at its typical 4.88 k, so iref_ua reads up to 10 % off at the
 * resistor corners; the ratio is exact
@@ -47,8 +57,8 @@ echo "iref_ua = $&iref_ua"
 
 * INJECTOR AFTER START
 * the injector's largest current from 200 ns after EN to the end, against the resistor branch at the end
-let injector = @n.xdut.xcore.xbias.xms1.nsg13_lv_nmos[ids]
-let branch = @n.xdut.xcore.xbias.xmb.nsg13_lv_nmos[ids]
+let injector = @n.xsh_ms1.nsg13_lv_nmos[ids]
+let branch = @n.xsh_mb.nsg13_lv_nmos[ids]
 meas tran injector_max max injector from=300n to=2.1u
 meas tran branch_final find branch at=2.1u
 let startup_pct = 100 * injector_max / branch_final

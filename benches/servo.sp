@@ -7,9 +7,9 @@ dablna VB2 servo loop gain in receive mode
 * lna_core as drawn, with the loop broken between the servo's output stage and the VB2 net, which
 * carries the decoupling, the stack replica and M2's gate feed
 .subckt lna_core g1 s1 d1 x d2 out bias bias_b lna lna_b det det_b idet vdd vss
-xstack g1 s1 d1 x d2 vb1 vb2 vdd vss lna_stack
+xstack g1 s1 d1 x d2 vb1 vb2 d1r vdd vss lna_stack
 xbuffer d2 out vb4 vdd vss lna_buffer
-xbias bias bias_b lna lna_b det det_b vb1 vb2 servo vb4 idet vdd vss lna_bias
+xbias bias bias_b lna lna_b det det_b vb1 vb2 servo d1r vb4 idet vdd vss lna_bias
 vprobe vb2 servo dc 0 ac 1
 iprobe 0 vb2 dc 0 ac 0
 xw1 d2 vss cparasitic c=8f

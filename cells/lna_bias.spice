@@ -1,4 +1,4 @@
-.subckt lna_bias bias bias_b lna lna_b det det_b vb1 vb2 servo vb4 idet vdd vss
+.subckt lna_bias bias bias_b lna lna_b det det_b vb1 vb2 servo d1r vb4 idet vdd vss
 
 * CONSTANT-GM CORE
 * K = 4 and L = 1 um for low output conductance; 20 uA at tt
@@ -30,23 +30,10 @@ xsi4 vb4 lna_b i4 vdd sg13_lv_pmos w=16u l=0.13u ng=2
 xmdet idn vp vdd vdd sg13_lv_pmos w=8.5u l=1u ng=1        ; about 11 uA into the detector at tt
 xsdet idet det_b idn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* M1 AND M4 REPLICAS
-* one finger of M1 and of M4; the 80 uA diode gives about 4 mA in M1's 60 fingers at its lower VDS
-xm1d vb1 vb1 s1d vss sg13_lv_nmos w=2u l=0.13u ng=1
-xr1d s1d vss vss rppd w=4u l=0.32u b=0                   ; 60 times the DC resistance of Ls
-xm4d vb4 vb4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* STACK REPLICA
-* 1/60 of the stack: M1r is one finger of M1, M2r is M2's 80 um over 60, and R3r and R1r are 60 times
-* the DC resistance of L3 and Ls
-xm2r vdd vb2 xr vss sg13_lv_nmos w=1.33u l=0.13u ng=1
-xr3r xr d1r vss rppd w=1u l=2.87u b=0
-xm1r d1r vb1 s1r vss sg13_lv_nmos w=2u l=0.13u ng=1
-xr1r s1r vss vss rppd w=4u l=0.32u b=0
-
 * VB2 SERVO
-* Holds M1r's drain, and so M1's, at vref. The target is 0.12 VDD from the divider plus half a unit of
-* the core current into the divider's 10 k, so it rises with M1's current and VDSAT towards ff_hot.
+* Holds the drain of the stack replica in lna_stack (d1r), and so M1's, at vref. The target is 0.12 VDD
+* from the divider plus half a unit of the core current into the divider's 10 k, so it rises with M1's
+* current and VDSAT towards ff_hot.
 * Near the rail xmfb runs in triode and the output stage has little gain; the loop's gain is then in
 * the first stage, and xcc splits the poles at n1 and at the output.
 xrt vdd vref vss rppd w=0.5u l=170u b=0

@@ -5,4 +5,6 @@ xm3 vdd in src vss sg13_lv_nmos w=4u l=0.13u ng=2 m=20 rfmode=1
 xm4 src vb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=60
 * 2 pF DC block: 10 ohm at 8 GHz
 xcout src out cap_cmim w=36.5u l=36.5u
+* M4 mirror diode, one finger of M4 drawn beside it
+xm4d vb4 vb4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends lna_buffer

@@ -1,4 +1,4 @@
-.subckt lna_stack g1 s1 d1 x d2 vb1 vb2 vdd vss
+.subckt lna_stack g1 s1 d1 x d2 vb1 vb2 d1r vdd vss
 
 * INPUT STAGE
 * 120 um in 60 fingers of 2 um (Cgs about 140 fF): wider than the 80 um noise optimum for a lower VDSAT
@@ -15,6 +15,19 @@ xc2 d1 g2 cap_cmim w=40u l=40u
 xrb2 vb2 g2 vss rppd w=0.5u l=5.6u b=0
 * 6 pF holds node X at AC ground: 3.3 ohm at 8 GHz
 xc3 x vss cap_cmim w=63.2u l=63.2u
+
+* M1 DIODE
+* one finger of M1, drawn beside it; the 80 uA diode gives about 4 mA in M1's 60 fingers at its lower VDS
+xm1d vb1 vb1 s1d vss sg13_lv_nmos w=2u l=0.13u ng=1
+xr1d s1d vss vss rppd w=4u l=0.32u b=0                   ; 60 times the DC resistance of Ls
+
+* STACK REPLICA
+* 1/60 of the stack, drawn beside it: M1r is one finger of M1, M2r is M2's 80 um over 60, and R3r and
+* R1r are 60 times the DC resistance of L3 and Ls; the servo in lna_bias holds d1r
+xm2r vdd vb2 xr vss sg13_lv_nmos w=1.33u l=0.13u ng=1
+xr3r xr d1r vss rppd w=1u l=2.87u b=0
+xm1r d1r vb1 s1r vss sg13_lv_nmos w=2u l=0.13u ng=1
+xr1r s1r vss vss rppd w=4u l=0.32u b=0
 
 * DAMPING
 * 400 ohm across L3 lowers the first tank's Q to flatten S21 and keeps Miller feedback on M1 small

@@ -77,7 +77,7 @@ A stronger follower raises its own gain into 50 ohm by about 3 dB, which
 costs as much IIP3 as it gains, so the second tank's damping resistor
 comes down from 8.6 k to about 0.5 k and takes those 3 dB back out of the
 stack. The follower now carries 6 mA from M4's 120 fingers, against the same
-one-finger replica in lna_bias.
+one-finger replica.
 
 On the resized stack, ``signoff sim signoff/dablna.toml sparam noise startup
 servo --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` then met every row, with

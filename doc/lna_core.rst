@@ -9,6 +9,11 @@ holds the drain of a 1/60 replica of the stack at a target voltage, so that
 M1's drain sits just above M1's saturation voltage and the rest of the rail
 goes to M2 and to the device that sources VB2.
 
+The M1 diode and the stack replica are part of lna_stack, and M4's diode is
+part of lna_buffer, so that each is drawn beside the device that it copies.
+lna_bias holds the reference, the mirrors and the servo, which reads the
+replica's drain on the ``d1r`` pin.
+
 Headroom
 --------
 

@@ -36,7 +36,7 @@ foreach mode 1 2 3
   end
   op
   echo "mode $mode"
-  foreach dev xstack.xm1 xstack.xm2 xbuffer.xm3 xbuffer.xm4 xbias.xma xbias.xmb xbias.xms3 xbias.xms1 xbias.xms4 xbias.xoff2 xbias.xm1d xbias.xm4d xbias.xm2r xbias.xm1r xbias.xsrb xbias.xna xbias.xnb xbias.xncs xbias.xscs xbias.xn1off xbias.xpd1 xbias.xpd4
+  foreach dev xstack.xm1 xstack.xm2 xstack.xm1d xstack.xm2r xstack.xm1r xbuffer.xm3 xbuffer.xm4 xbuffer.xm4d xbias.xma xbias.xmb xbias.xms3 xbias.xms1 xbias.xms4 xbias.xoff2 xbias.xsrb xbias.xna xbias.xnb xbias.xncs xbias.xscs xbias.xn1off xbias.xpd1 xbias.xpd4
     let vgs = @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vgs]
     let vds = @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vds]
     let vdss = @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss]
@@ -54,7 +54,7 @@ foreach mode 1 2 3
     let margin = (vds - vdss) * 1000
     echo "  pmos $dev $&vgs $&vds $&vdss $&vth $&ids $&margin"
   end
-  echo "  nodes vb1 $&v(xdut.xcore.vb1) vb2 $&v(xdut.xcore.vb2) vb4 $&v(xdut.xcore.vb4) x $&v(xdut.x) d1 $&v(xdut.d1) vp $&v(xdut.xcore.xbias.vp) vgn $&v(xdut.xcore.xbias.vgn) st $&v(xdut.xcore.xbias.st) d1r $&v(xdut.xcore.xbias.d1r) vref $&v(xdut.xcore.xbias.vref) n1 $&v(xdut.xcore.xbias.n1)"
+  echo "  nodes vb1 $&v(xdut.xcore.vb1) vb2 $&v(xdut.xcore.vb2) vb4 $&v(xdut.xcore.vb4) x $&v(xdut.x) d1 $&v(xdut.d1) vp $&v(xdut.xcore.xbias.vp) vgn $&v(xdut.xcore.xbias.vgn) st $&v(xdut.xcore.xbias.st) d1r $&v(xdut.xcore.d1r) vref $&v(xdut.xcore.xbias.vref) n1 $&v(xdut.xcore.xbias.n1)"
   if $mode = 2
     let idet_ua = @n.xdut.xcore.xbias.xsdet.nsg13_lv_pmos[ids] * 1e6
     echo "idet_ua = $&idet_ua"

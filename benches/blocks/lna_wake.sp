@@ -23,7 +23,7 @@ set wr_vecnames
 option numdgt=8
 tran 4p 300n 0 4p
 wrdata wakeup.dat v(rfout) v(src) v(en)
-wrdata nodes.dat v(xcore.vb1) v(xcore.vb2) v(x) v(g1) v(xcore.xstack.g2) v(d1) v(d2) v(xcore.vb4) v(xcore.xbias.vp) v(xcore.xbias.d1r) v(xcore.xbias.n1) v(xcore.xbias.vref)
+wrdata nodes.dat v(xcore.vb1) v(xcore.vb2) v(x) v(g1) v(xcore.xstack.g2) v(d1) v(d2) v(xcore.vb4) v(xcore.xbias.vp) v(xcore.d1r) v(xcore.xbias.n1) v(xcore.xbias.vref)
 meas tran vb2_end find v(xcore.vb2) at=299n
 meas tran x_end find v(x) at=299n
 .endc

@@ -61,7 +61,10 @@ proc at {name} {
     if {$x1 == -9999} {
         error "no label $name"
     }
-    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    # a point label comes back as one grid step
+    set x [expr {$x2 - $x1 < 0.01 ? $x1 : ($x1 + $x2) / 2}]
+    set y [expr {$y2 - $y1 < 0.01 ? $y1 : ($y1 + $y2) / 2}]
+    return [list $x $y]
 }
 
 proc bounds {inst} {
@@ -169,6 +172,264 @@ proc extend {strap x} {
 proc finish {cell} {
     select top cell
     gds write build/layout/$cell.gds
+}
+
+# TILES
+# Outside M1 to M4, every transistor is drawn as one-finger tiles in rows: drain on the
+# left column, source on the right one, gate on the pads. Each terminal rises straight
+# to its net's track in a channel: on Metal3 from the row above, on Metal5 from the row
+# below, and the tracks run on Metal4.
+proc tile {inst kind w l x y dir} {
+    set params [list w $w l $l nf 1 topc [expr {$dir > 0}] botc [expr {$dir < 0}]]
+    if {[narrow $w]} {
+        lappend params viasrc 0 viadrn 0
+    }
+    if {[own_gate $w $l]} {
+        lappend params topc 0 botc 0
+    }
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$kind $inst {*}$params
+    lassign [bounds $inst] x1 y1 x2 y2
+    shift $inst [expr {$x - ($x1 + $x2) / 2}] [expr {$y - ($y1 + $y2) / 2}]
+}
+
+proc narrow {w} {
+    return [expr {$w < 0.5}]
+}
+
+proc own_gate {w l} {
+    return [expr {$w < 1 && $l < 0.5}]
+}
+
+# cuts from metal a up to metal b at x y, with a strip on each metal between
+proc cuts {a b x y} {
+    for {set level $a} {$level < $b} {incr level} {
+        cut $level $x $y
+        if {$level > $a} {
+            rect m$level [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+        }
+    }
+}
+
+# one cut of 0.2 um, centred on the grid so that Magic writes it
+proc cut {level x y} {
+    set x [snap $x]
+    set y [snap $y]
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint via$level
+}
+
+# a terminal on Metal2 at x y that rises on Metal3 or Metal5 to the track of net
+proc drop {net layer x y} {
+    set x [snap $x]
+    set y [snap $y]
+    cuts 2 [string index $layer 1] $x $y
+    rise $net $layer $x $y
+}
+
+proc rise {net layer x y} {
+    global risers
+    lappend risers [list $layer $net [snap $x] [snap $y]]
+}
+
+# Wire a tile placed by tile: dir 1 rises to a channel above, -1 to one below. Only the
+# gate contact on the channel side is drawn, and the columns grow on the far side to the
+# least Metal2 area. On a short finger under 1 um the kit's generator puts the gate
+# contact closer to the drain and source metal than the Metal1 and Metal2 spaces, so
+# that contact is drawn here further out.
+# A short gate is taken to the left of the drain, so that its riser clears both columns.
+proc wire_tile {inst w l nets dir layer} {
+    lassign $nets drain gate source
+    lassign [at $inst/D] xd yc
+    set xd [snap $xd]
+    set yc [snap $yc]
+    set xs [snap [lindex [at $inst/S] 0]]
+    set xg [snap [expr {($xd + $xs) / 2}]]
+    if {[own_gate $w $l]} {
+        set yg [snap [expr {$yc + $dir * ($w / 2.0 + 0.45)}]]
+        rect poly [expr {$xg - $l / 2.0}] [expr {$yc + $dir * ($w / 2.0 + 0.1)}] [expr {$xg + $l / 2.0}] $yg
+        rect poly [expr {$xg - 0.15}] [expr {$yg - 0.15}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
+        box values [expr {$xg - 0.08}] [expr {$yg - 0.08}] [expr {$xg + 0.08}] [expr {$yg + 0.08}]
+        paint pc
+        rect m1 [expr {$xg - 0.215}] [expr {$yg - 0.105}] [expr {$xg + 0.215}] [expr {$yg + 0.105}]
+        cut 1 $xg $yg
+        rect m2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] [expr {$yg + 0.145}]
+    } else {
+        set yg [snap [lindex [at $inst/G] 1]]
+    }
+
+    foreach x [list $xd $xs] net [list $drain $source] {
+        if {[narrow $w]} {
+            set y [expr {$yc - $dir * 0.25}]
+            rect m1 [expr {$x - 0.15}] [expr {$yc - $dir * 0.4}] [expr {$x + 0.15}] $yc
+            cuts 1 2 $x $y
+            rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+            drop $net $layer $x $y
+            continue
+        }
+        if {$w <= 1} {
+            rect m2 [expr {$x - 0.1}] [expr {$yc - $dir * 0.55}] [expr {$x + 0.1}] $yc
+        }
+        drop $net $layer $x [expr {$yc + $dir * max(0, $w / 2.0 - 0.45)}]
+    }
+
+    if {[jogged $xd $xs]} {
+        set xj [expr {$xd - 0.45}]
+        set yj [expr {$yg + $dir * 0.35}]
+        rect m2 [expr {$xg - 0.1}] [expr {min($yg, $yj) - 0.1}] [expr {$xg + 0.1}] [expr {max($yg, $yj) + 0.1}]
+        rect m2 [expr {$xj - 0.15}] [expr {$yj - 0.1}] [expr {$xg + 0.1}] [expr {$yj + 0.1}]
+        drop $gate $layer $xj $yj
+    } else {
+        rect m2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$yg + $dir * 0.55}]
+        drop $gate $layer $xg $yg
+    }
+}
+
+proc jogged {xd xs} {
+    return [expr {$xs - $xd < 0.8}]
+}
+
+# A row of tiles from x at height y, each item {inst kind w l drain gate source},
+# or {gap width}. Returns the east end.
+proc row {items x y dir layer} {
+    foreach item $items {
+        if {[lindex $item 0] eq "gap"} {
+            set x [expr {$x + [lindex $item 1]}]
+            continue
+        }
+        lassign $item inst kind w l drain gate source
+        tile $inst $kind $w $l $x $y $dir
+        lassign [bounds $inst] x1 - x2
+        set xd [lindex [at $inst/D] 0]
+        set xs [lindex [at $inst/S] 0]
+        set west [expr {min($x1, ([jogged $xd $xs] ? $xd - 0.45 : $xd) - 0.1)}]
+        set east [expr {max($x2, $xs + 0.1)}]
+        shift $inst [expr {$x - $west}] 0
+        wire_tile $inst $w $l [list $drain $gate $source] $dir $layer
+        set x [expr {$x + $east - $west + 0.35}]
+    }
+    return [expr {$x - 0.35}]
+}
+
+# CHANNEL
+# Tracks bottom to top from base; vdd and vss are 1 um wide. Returns the top.
+proc channel {base nets} {
+    global tracks risers
+    set tracks [dict create]
+    set risers {}
+    set y $base
+    foreach net $nets {
+        set width [expr {[lindex [split $net .] 0] in {vdd vss} ? 1.0 : 0.3}]
+        set y [expr {$y + $width / 2}]
+        dict set tracks $net [list $y $width]
+        set y [expr {$y + $width / 2 + 0.3}]
+    }
+    return [expr {$y - 0.3}]
+}
+
+proc track {net} {
+    global tracks
+    return [lindex [dict get $tracks $net] 0]
+}
+
+# Draw every riser to its track, after checking that no two of other nets come within
+# the space rule on one layer, then the tracks, each reaching from its first riser to
+# its last one, or on to the west or east edge for the nets in ports.
+proc route {west east ports} {
+    global tracks risers
+    set reach [dict create]
+    set spans {}
+    foreach riser $risers {
+        lassign $riser layer net x y
+        if {![dict exists $tracks $net]} {
+            error "no track for $net"
+        }
+        set ty [track $net]
+        set span [list $layer $net $x [expr {min($y, $ty) - 0.15}] [expr {max($y, $ty) + 0.15}]]
+        foreach other $spans {
+            lassign $other layer2 net2 x2 low2 high2
+            if {$layer eq $layer2 && [lindex [split $net .] 0] ne [lindex [split $net2 .] 0] && abs($x - $x2) < 0.41
+                    && [lindex $span 3] < $high2 + 0.21 && $low2 < [lindex $span 4] + 0.21} {
+                error "$layer risers of $net and $net2 meet at x $x"
+            }
+        }
+        lappend spans $span
+        dict lappend reach $net $x
+    }
+    foreach span $spans {
+        lassign $span layer net x low high
+        rect $layer [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        cut [expr {$layer eq "m3" ? 3 : 4}] $x [track $net]
+    }
+    dict for {net found} $tracks {
+        lassign $found y width
+        set xs {}
+        if {[dict exists $reach $net]} {
+            set xs [dict get $reach $net]
+        }
+        foreach {side edge} [list west $west east $east] {
+            if {[lsearch -exact [dict get $ports $side] $net] >= 0} {
+                lappend xs $edge
+            }
+        }
+        if {$xs eq ""} {
+            error "the track of $net reaches nothing"
+        }
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect m4 $low [expr {$y - $width / 2}] $high [expr {$y + $width / 2}]
+        foreach {side edge} [list west $west east $east] {
+            if {[lsearch -exact [dict get $ports $side] $net] >= 0} {
+                pin [lindex [split $net .] 0] m4 [expr {$side eq "west" ? $low + 0.2 : $high - 0.2}] $y
+            }
+        }
+    }
+}
+
+# a name on an inner net, so that probes find it after extraction
+proc name {net layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $net c $layer
+}
+
+# Substrate or well ties under the track of net, joined to it every 8 um or so where no
+# Metal3 riser of another net passes.
+proc ties {kind net x1 x2} {
+    global risers
+    set y [track $net]
+    box values [snap $x1] [snap [expr {$y - 0.15}]] [snap $x2] [snap [expr {$y + 0.15}]]
+    if {$kind eq "p"} {
+        sg13g2::subconn_draw
+    } else {
+        paint nsc
+        pushbox
+        box grow c 0.07
+        paint nsd
+        popbox
+        box grow e 0.05
+        box grow w 0.05
+        paint m1
+    }
+    set last -999
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 0.05}]} {
+        if {$x - $last < 8} {
+            continue
+        }
+        set clear 1
+        foreach riser $risers {
+            lassign $riser layer other xr yr
+            set ty [track $other]
+            if {$layer eq "m3" && abs($x - $xr) < 0.55
+                    && min($yr, $ty) < $y + 0.5 && max($yr, $ty) > $y - 0.5} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            vias 1 4 $x $y
+            set last $x
+        }
+    }
 }
 
 # LNA_STACK
@@ -302,8 +563,176 @@ proc draw_buffer {} {
     finish lna_buffer
 }
 
+# LNA_BIAS
+# PMOS row above a channel of tracks, NMOS row below it, the resistors under the NMOS
+# row and the capacitors over the PMOS row.
+proc bank {} {
+    set half {mi1 mfb mi4 mi1 mfb mc md mfb mi1 mi4 mfb mi1}
+    set order [concat $half {mref mi4 mdet mt} [lreverse $half]]
+    set drains {mi1 i1 mfb servo mi4 i4 mc vp md vgn mref vref mdet idn mt it}
+    set items [list {bank_dummy_0 sg13_lv_pmos 8 1 vdd vdd vdd}]
+    set count 0
+    foreach unit $order {
+        set w [expr {$unit eq "mdet" ? 8.5 : 8}]
+        lappend items [list x${unit}_[incr count] sg13_lv_pmos $w 1 [dict get $drains $unit] vp vdd]
+    }
+    lappend items {bank_dummy_1 sg13_lv_pmos 8 1 vdd vdd vdd}
+    return $items
+}
+
+proc draw_bias {} {
+    load lna_bias -silent
+
+    set base 0
+    set top [channel $base {vss ns scs rbs st vgn vp bias_b lna lna_b na n1 servo vb1 vb4
+        vref vb2 d1r tail it idn idet det_b det bias i1 i4 vss.top vdd}]
+
+    # PMOS ROW
+    # the mirror bank interdigitated between two dummies, then the switches, and the
+    # servo pair as A B B A between dummies in a well of its own on tail
+    set yp [expr {$top + 5.8}]
+    set x [row {
+        {xms2 sg13_lv_pmos 0.3 4 st bias_b vdd}
+        {xoff1 sg13_lv_pmos 1 0.13 vp bias vdd}
+    } 3 $yp -1 m3]
+    set bank_west [expr {$x + 0.35}]
+    set x [row [bank] $bank_west $yp -1 m3]
+    set x [row {
+        {xsi1_1 sg13_lv_pmos 8 0.13 vb1 lna_b i1}
+        {xsi1_2 sg13_lv_pmos 8 0.13 vb1 lna_b i1}
+        {xsi4_1 sg13_lv_pmos 8 0.13 vb4 lna_b i4}
+        {xsi4_2 sg13_lv_pmos 8 0.13 vb4 lna_b i4}
+        {xsdet sg13_lv_pmos 2 0.13 idet det_b idn}
+        {xst sg13_lv_pmos 2 0.13 tail lna_b it}
+        {xpu2 sg13_lv_pmos 1 0.13 vb2 lna vdd}
+    } [expr {$x + 0.35}] $yp -1 m3]
+    set vdd_east [expr {$x + 0.6}]
+    set servo_west [expr {$x + 3.5}]
+    set x [row {
+        {servo_dummy_0 sg13_lv_pmos 5 0.5 tail tail tail}
+        {xpa_1 sg13_lv_pmos 5 0.5 na d1r tail}
+        {xpb_1 sg13_lv_pmos 5 0.5 n1 vref tail}
+        {xpb_2 sg13_lv_pmos 5 0.5 n1 vref tail}
+        {xpa_2 sg13_lv_pmos 5 0.5 na d1r tail}
+        {servo_dummy_1 sg13_lv_pmos 5 0.5 tail tail tail}
+    } $servo_west $yp -1 m3]
+    set east [expr {$x + 1.5}]
+
+    # wells: one on vdd tied under the vdd track, one on tail tied above the pair
+    set vdd_y [track vdd]
+    rect nwell 2 [expr {$vdd_y - 1.2}] $vdd_east [expr {$yp + 4.8}]
+    set tap_y [expr {$yp + 3.6}]
+    rect nwell [expr {$servo_west - 0.6}] [expr {$yp - 3.4}] [expr {$east - 0.4}] [expr {$tap_y + 1}]
+    box values [snap [expr {$servo_west}]] [snap [expr {$tap_y - 0.15}]] [snap [expr {$east - 1}]] [snap [expr {$tap_y + 0.15}]]
+    paint nsc
+    box grow c 0.07
+    paint nsd
+    rect m1 [expr {$servo_west - 0.05}] [expr {$tap_y - 0.15}] [expr {$east - 0.95}] [expr {$tap_y + 0.15}]
+    vias 1 2 [expr {$east - 1.4}] $tap_y
+    rect m2 [expr {$east - 1.5}] [expr {$tap_y - 0.4}] [expr {$east - 1.3}] [expr {$tap_y + 0.4}]
+    cuts 2 3 [expr {$east - 1.4}] $tap_y
+    rise tail m3 [expr {$east - 1.4}] $tap_y
+
+    # NMOS ROW
+    # the constant-gm pair as B B A B B between dummies, the start-up and servo devices,
+    # then the LNA disables
+    set yn -4.8
+    set x [row {
+        {cgm_dummy_0 sg13_lv_nmos 4 1 vss vss vss}
+        {xmb_1 sg13_lv_nmos 4 1 vp vgn ns}
+        {xmb_2 sg13_lv_nmos 4 1 vp vgn ns}
+        {xma sg13_lv_nmos 4 1 vgn vgn vss}
+        {xmb_3 sg13_lv_nmos 4 1 vp vgn ns}
+        {xmb_4 sg13_lv_nmos 4 1 vp vgn ns}
+        {cgm_dummy_1 sg13_lv_nmos 4 1 vss vss vss}
+        {xms3 sg13_lv_nmos 4 1 st vgn vss}
+        {xms1 sg13_lv_nmos 0.5 0.13 vp st vss}
+        {xms4 sg13_lv_nmos 0.3 0.13 st bias_b vss}
+        {xoff2 sg13_lv_nmos 1 0.13 vgn bias_b vss}
+        {xna sg13_lv_nmos 2 1 na na vss}
+        {xnb sg13_lv_nmos 2 1 n1 na vss}
+        {xncs_1 sg13_lv_nmos 2 1 servo n1 scs}
+        {xncs_2 sg13_lv_nmos 2 1 servo n1 scs}
+        {xncs_3 sg13_lv_nmos 2 1 servo n1 scs}
+        {xncs_4 sg13_lv_nmos 2 1 servo n1 scs}
+        {xncs_5 sg13_lv_nmos 2 1 servo n1 scs}
+        {xncs_6 sg13_lv_nmos 2 1 servo n1 scs}
+        {xncs_7 sg13_lv_nmos 2 1 servo n1 scs}
+        {xncs_8 sg13_lv_nmos 2 1 servo n1 scs}
+        {xscs sg13_lv_nmos 4 0.13 scs lna vss}
+        {xn1off sg13_lv_nmos 0.5 0.13 n1 lna_b vss}
+        {xsrb sg13_lv_nmos 1 0.13 rbs lna vss}
+        {xpd1 sg13_lv_nmos 1 0.13 vb1 lna_b vss}
+        {xpd4 sg13_lv_nmos 1 0.13 vb4 lna_b vss}
+    } 3.5 $yn 1 m5]
+    set n_east $x
+
+    # RESISTORS
+    # xrt in two halves on rows of their own under the NMOS row, xrb and xrs beside it
+    set rows [expr {$yn - 4.2}]
+    foreach {name w l y dx} [list xrt1 0.5 85 $rows 0 xrt2 0.5 85 [expr {$rows - 2.9}] 1] {
+        resistor $name $w $l [expr {0.3 + $dx}] $y
+    }
+    set r1 [at xrt1/R1]
+    set r2 [at xrt2/R1]
+    wire m2 0.3 {*}$r1 [lindex $r2 0] [lindex $r1 1] {*}$r2
+    name rt m2 {*}$r1
+    resistor xrb 0.5 22.8 [expr {$x + 1.5}] $yn
+    resistor xrs 1 18.6 [expr {[lindex [bounds xrb] 2] + 0.6}] $yn
+    foreach {head net} {xrt1/R2 vdd xrt2/R2 vref xrb/R2 vref xrb/R1 rbs xrs/R2 ns xrs/R1 vss} {
+        lassign [at $head] x y
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+        drop $net m5 $x $y
+    }
+    set east [expr {max($east, [lindex [bounds xrs] 2] + 1)}]
+
+    # CAPACITORS
+    # top plate first, as in the schematic; each plate reaches its track on Metal5
+    set x 3
+    set yc [expr {$yp + 8.5}]
+    foreach {name size top bottom} {xcref 11.5 vref vss.top xcc 16.3 n1 servo xcd2 18.3 vb2 vss.top
+            xcd1 25.8 vb1 vss.top xcd4 25.8 vb4 vss.top} {
+        box values [snap $x] [snap $yc] [snap $x] [snap $yc]
+        magic::gencell sg13g2::cap_cmim $name w $size l $size
+        lassign [bounds $name] x1 y1 x2 y2
+        set xt [expr {$x1 + 2.5}]
+        wire m6 2 $xt [expr {$y1 + 2}] $xt [expr {$y1 - 2.2}]
+        vias 5 6 $xt [expr {$y1 - 2.2}]
+        rise $top m5 $xt [expr {$y1 - 2.2}]
+        set xb [expr {$x2 - 1}]
+        rect m5 [expr {$xb - 0.1}] [expr {$y1 - 0.5}] [expr {$xb + 0.1}] $y1
+        rise $bottom m5 $xb [expr {$y1 - 0.4}]
+        set x [expr {$x2 + 2}]
+    }
+
+    # vss.top joins vss at the east end
+    set x [expr {$east - 0.5}]
+    rise vss m5 $x [track vss]
+    rise vss.top m5 $x [track vss]
+
+    ties n vdd 3 [expr {$vdd_east - 1}]
+    ties p vss 3 $n_east
+
+    route 0 $east {west {bias bias_b lna lna_b det det_b idet vss} east {vb1 vb2 servo d1r vb4 vdd}}
+    foreach net {vp vgn ns st i1 i4 idn it tail na n1 scs rbs vref} {
+        name $net m4 [expr {$east - 0.8}] [track $net]
+    }
+    finish lna_bias
+}
+
+# a resistor turned to lie along x, its west end at x and its centre line at y
+proc resistor {name w l x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0
+    select cell $name
+    clockwise 90
+    select clear
+    lassign [bounds $name] x1 y1 x2 y2
+    shift $name [expr {$x - $x1}] [expr {$y - ($y1 + $y2) / 2}]
+}
+
 # A Tcl error would leave Magic at its prompt with status 0.
-if {[catch {draw_stack; draw_buffer} error]} {
+if {[catch {draw_stack; draw_buffer; draw_bias} error]} {
     puts stderr "core.tcl: $error"
     exit 1
 }

@@ -5,7 +5,7 @@ MAGIC ?= magic
 MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PYTHON_EXE
-LAYOUT_CELLS := lna_stack lna_buffer
+LAYOUT_CELLS := lna_stack lna_buffer lna_bias
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout layout-rules layout-picture

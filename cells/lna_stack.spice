@@ -19,7 +19,7 @@ xc3 x vss cap_cmim w=63.2u l=63.2u
 * M1 DIODE
 * one finger of M1, drawn beside it; the 80 uA diode gives about 4 mA in M1's 60 fingers at its lower VDS
 xm1d vb1 vb1 s1d vss sg13_lv_nmos w=2u l=0.13u ng=1
-xr1d s1d vss vss rppd w=4u l=0.32u b=0                   ; 60 times the DC resistance of Ls
+xr1d s1d vss vss rppd w=5.2u l=0.5u b=0                   ; 60 times the DC resistance of Ls, at the kit's least length
 
 * STACK REPLICA
 * 1/60 of the stack, drawn beside it: M1r is one finger of M1, M2r is M2's 80 um over 60, and R3r and
@@ -27,7 +27,7 @@ xr1d s1d vss vss rppd w=4u l=0.32u b=0                   ; 60 times the DC resis
 xm2r vdd vb2 xr vss sg13_lv_nmos w=1.33u l=0.13u ng=1
 xr3r xr d1r vss rppd w=1u l=2.87u b=0
 xm1r d1r vb1 s1r vss sg13_lv_nmos w=2u l=0.13u ng=1
-xr1r s1r vss vss rppd w=4u l=0.32u b=0
+xr1r s1r vss vss rppd w=5.2u l=0.5u b=0
 
 * DAMPING
 * 400 ohm across L3 lowers the first tank's Q to flatten S21 and keeps Miller feedback on M1 small

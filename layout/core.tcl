@@ -1,16 +1,19 @@
 # DEVICES
 # One line a device: generator and sizes as in cells/, w being one finger's width.
 set devices {
-    stack.m1   {sg13_lv_rfnmos w 2 l 0.13 nf 40}
-    stack.m2   {sg13_lv_rfnmos w 2 l 0.13 nf 32}
-    stack.c2   {cap_cmim w 29.9 l 29.9}
+    stack.m1   {sg13_lv_rfnmos w 2 l 0.13 nf 60}
+    stack.m2   {sg13_lv_rfnmos w 2 l 0.13 nf 40}
+    stack.c2   {cap_cmim w 20 l 20 columns 2 rows 2}
     stack.c3   {cap_cmim w 21.07 l 21.07 columns 3 rows 3}
     stack.rb1  {rppd w 0.5 l 9.5 bar 0}
     stack.rb2  {rppd w 0.5 l 5.6 bar 0}
-    stack.rd1  {rppd w 2 l 1.8 bar 0}
-    stack.rd2  {rppd w 1 l 12 bar 0}
-    buffer.m3  {sg13_lv_rfnmos w 2 l 0.13 nf 20}
-    buffer.m4  {sg13_lv_nmos w 1 l 0.13 nf 40 guard 1 conn_gates 1}
+    stack.rd1  {rppd w 2 l 2.8 bar 0}
+    stack.rd2  {rppd w 1 l 1.6 bar 0}
+    stack.xr1d {rppd w 5.2 l 0.5 bar 0}
+    stack.xr1r {rppd w 5.2 l 0.5 bar 0}
+    stack.r3r  {rppd w 1 l 2.87 bar 0}
+    buffer.m3  {sg13_lv_rfnmos w 2 l 0.13 nf 40}
+    buffer.m4  {sg13_lv_nmos w 1 l 0.13 nf 120 guard 1 conn_gates 1}
     buffer.cout {cap_cmim w 18.25 l 18.25 columns 2 rows 2}
 }
 
@@ -270,7 +273,7 @@ proc wire_tile {inst w l nets dir layer} {
         if {$w <= 1} {
             rect m2 [expr {$x - 0.1}] [expr {$yc - $dir * 0.55}] [expr {$x + 0.1}] $yc
         }
-        drop $net $layer $x [expr {$yc + $dir * max(0, $w / 2.0 - 0.45)}]
+        drop $net $layer $x [expr {$yc + $dir * max(0, $w / 2.0 - 0.3)}]
     }
 
     if {[jogged $xd $xs]} {
@@ -292,12 +295,18 @@ proc jogged {xd xs} {
 # A row of tiles from x at height y, each item {inst kind w l drain gate source},
 # or {gap width}. Returns the east end.
 proc row {items x y dir layer} {
+    set east [place_row $items $x $y $dir]
+    wire_row $items $dir $layer
+    return $east
+}
+
+proc place_row {items x y dir} {
     foreach item $items {
         if {[lindex $item 0] eq "gap"} {
             set x [expr {$x + [lindex $item 1]}]
             continue
         }
-        lassign $item inst kind w l drain gate source
+        lassign $item inst kind w l
         tile $inst $kind $w $l $x $y $dir
         lassign [bounds $inst] x1 - x2
         set xd [lindex [at $inst/D] 0]
@@ -305,10 +314,29 @@ proc row {items x y dir layer} {
         set west [expr {min($x1, ([jogged $xd $xs] ? $xd - 0.45 : $xd) - 0.1)}]
         set east [expr {max($x2, $xs + 0.1)}]
         shift $inst [expr {$x - $west}] 0
-        wire_tile $inst $w $l [list $drain $gate $source] $dir $layer
         set x [expr {$x + $east - $west + 0.35}]
     }
     return [expr {$x - 0.35}]
+}
+
+proc wire_row {items dir layer} {
+    foreach item $items {
+        if {[lindex $item 0] ne "gap"} {
+            lassign $item inst kind w l drain gate source
+            wire_tile $inst $w $l [list $drain $gate $source] $dir $layer
+        }
+    }
+}
+
+# a row placed to end at east; returns its west end
+proc place_row_west {items east y dir} {
+    set width [place_row $items 0 $y $dir]
+    foreach item $items {
+        if {[lindex $item 0] ne "gap"} {
+            shift [lindex $item 0] [expr {$east - $width}] 0
+        }
+    }
+    return [expr {$east - $width}]
 }
 
 # CHANNEL
@@ -433,32 +461,109 @@ proc ties {kind net x1 x2} {
 }
 
 # LNA_STACK
-# Resistors to the west, C2 to the east and C3 above, all placed from the
-# device sizes, so that a new size needs no other edit.
+# Resistors to the west, C2 to the east and C3 above, all placed from the device sizes,
+# so that a new size needs no other edit. The M1 diode and the stack replica stand
+# between the resistors and M1 and M2, each at the height of the device it copies, and
+# rise to a channel below it: channel 1 under M1 and channel 2 between M1 and M2.
 proc draw_stack {} {
     load lna_stack -silent
 
     place stack.m1 0 0
     set m1 [straps stack.m1]
-    lassign [bounds m1] - - m1_east m1_top
-    place stack.m2 0 [expr {$m1_top + 4}]
+    lassign [bounds m1] m1_west - m1_east m1_top
+    place stack.m2 0 [expr {$m1_top + 6}]
     set m2 [straps stack.m2]
-    lassign [bounds m2] - - m2_east top
+    lassign [bounds m2] - m2_bottom m2_east top
     set east [expr {max($m1_east, $m2_east)}]
     lassign [dict get $m1 gate] g1_x g1
     lassign [dict get $m2 gate] g2_x g2
 
-    # gate feeds and the M2 load, each head level with the net that it meets
-    set west -1.5
-    foreach {name head y} [list stack.rb1 R1 $g1 stack.rb2 R1 $g2 stack.rd2 R2 [level [dict get $m2 drain]]] {
+    # REPLICAS
+    # one-finger copies beside M1 and M2 with a dummy on each side
+    set gate_x [expr {$m1_west - 0.6}]
+    set group_east [expr {$gate_x - 0.9}]
+    set items1 {
+        {m1_dummy_0 sg13_lv_nmos 2 0.13 vss vss vss}
+        {xm1d sg13_lv_nmos 2 0.13 vb1 vb1 s1d}
+        {m1_dummy_1 sg13_lv_nmos 2 0.13 vss vss vss}
+        {xm1r sg13_lv_nmos 2 0.13 d1r vb1 s1r}
+        {m1_dummy_2 sg13_lv_nmos 2 0.13 vss vss vss}
+    }
+    set items2 {
+        {m2_dummy_0 sg13_lv_nmos 1.33 0.13 vss vss vss}
+        {xm2r sg13_lv_nmos 1.33 0.13 vdd vb2 xr}
+        {m2_dummy_1 sg13_lv_nmos 1.33 0.13 vss vss vss}
+    }
+    set group1_west [place_row_west $items1 $group_east [lindex [at m1/D0] 1] -1]
+    set group2_west [place_row_west $items2 $group_east [lindex [at m2/D0] 1] -1]
+    set joint_x [expr {$group2_west - 0.8}]
+    if {$joint_x < $group1_west + 0.5} {
+        error "the xr joint at $joint_x misses the M1 replicas"
+    }
+
+    # R1d, R1r and R3r under channel 1
+    set tracks1 {vss s1d s1r d1r xr vb1}
+    set base1 [expr {-1.2 - [channel 0 $tracks1]}]
+    set x [expr {$group1_west + 0.5}]
+    foreach name {xr1d xr1r r3r} {
+        place_resistor stack.$name $x [expr {$base1 - 4}]
+        set x [expr {[lindex [bounds $name] 2] + 0.8}]
+    }
+    set west [expr {min($group1_west, [lindex [bounds xr1d] 0]) - 1.5}]
+    set column_east $west
+
+    # the M2 load, then the gate feeds, each head level with the net that it meets; RB2
+    # stands on its g2 head, so that its vb2 head clears channel 2
+    set base2 [expr {$m1_top + 1}]
+    set tracks2 {vss vb2 vdd xr}
+    set top2 [expr {$base2 + [channel 0 $tracks2]}]
+    if {$top2 > $m2_bottom - 1} {
+        error "channel 2 reaches $top2, M2 starts at $m2_bottom"
+    }
+    foreach {name head y} [list stack.rd2 R2 [level [dict get $m2 drain]] stack.rb2 R2 $g2 stack.rb1 R1 $g1] {
         set inst [place $name 0 0]
         lassign [bounds $inst] x1 - x2
         shift $inst [expr {$west - $x2}] [expr {$y - [lindex [at $inst/$head] 1]}]
         set west [expr {$west - ($x2 - $x1) - 1}]
         set top [expr {max($top, [lindex [bounds $inst] 3])}]
     }
-    wire m2 0.29 $g1_x $g1 {*}[at rb1/R1]
-    wire m2 0.29 $g2_x $g2 {*}[at rb2/R1]
+
+    # channel 1
+    channel $base1 $tracks1
+    wire_row $items1 -1 m3
+    foreach name {xr1d xr1r r3r} low {s1d s1r d1r} high {vss vss xr} {
+        drop $low m5 {*}[head $name R1]
+        drop $high m5 {*}[head $name R2]
+    }
+    drop vb1 m5 {*}[head rb1 R2]
+    rise xr m5 $joint_x [track xr]
+    set xr_low [track xr]
+    set vss_x [expr {$west + 0.5}]
+    rise vss m5 $vss_x [track vss]
+    set vss_low [track vss]
+    ties p vss [expr {$column_east + 0.5}] $group_east
+    route [expr {$west + 1}] $group_east {west {d1r} east {}}
+
+    # channel 2, whose xr track joins that of channel 1 on Metal5 past the M1 replicas
+    channel $base2 $tracks2
+    wire_row $items2 -1 m3
+    drop vdd m5 {*}[head rd2 R1]
+    drop vb2 m5 {*}[head rb2 R1]
+    rise xr m5 $joint_x $xr_low
+    rise vss m5 $vss_x [track vss]
+    ties p vss [expr {$column_east + 0.5}] $group_east
+    route [expr {$west + 1}] $group_east {west {} east {}}
+    cut 4 $joint_x $xr_low
+
+    # g1 and g2 on Metal4 over the replicas from the gate bars of M1 and M2
+    foreach g [list $g1 $g2] x [list $g1_x $g2_x] head {rb1/R1 rb2/R2} {
+        wire m2 0.29 $x $g $gate_x $g
+        cut 2 $gate_x $g
+        cut 3 $gate_x $g
+        rect m3 [expr {$gate_x - 0.375}] [expr {$g - 0.1}] [expr {$gate_x + 0.375}] [expr {$g + 0.1}]
+        wire m4 0.3 $gate_x $g {*}[at $head]
+        vias 2 4 {*}[head {*}[split $head /]]
+    }
     lassign [at rd2/R2] x y
     extend [dict get $m2 drain] $x
     vias 2 3 $x $y
@@ -484,14 +589,15 @@ proc draw_stack {} {
     vias 3 4 $d1 $y
     wire m4 1 $d1 $y $d1 [expr {$y + 1.5}]
     vias 4 6 $d1 [expr {$y + 1.5}]
-    place stack.c2 [expr {$d1 + 2.5}] 0
+    set c2 [place stack.c2 [expr {$d1 + 2.5}] 0]
     wire m6 2 $d1 [expr {$y + 1.5}] [expr {$d1 + 4.5}] [expr {$y + 1.5}]
-    set top [expr {max($top, [lindex [bounds c2] 3])}]
+    set top [expr {max($top, [lindex $c2 3])}]
 
     # g2 on Metal5 to the bottom plate of C2
     wire m2 0.29 $g2_x $g2 [expr {$east + 0.6}] $g2
     vias 2 5 [expr {$east + 0.6}] $g2
     wire m5 1 [expr {$east + 0.6}] $g2 [expr {$d1 + 3.5}] $g2
+    name g2 m5 [expr {$east + 1.5}] $g2
 
     # C3 over the rest, fed by the x bus, with a substrate tap row under it for vss
     set base [expr {$top + 3.5}]
@@ -504,7 +610,9 @@ proc draw_stack {} {
     wire m6 2 $bus [expr {$base - 1.2}] $bus [expr {$base + 2}]
     box values [snap [expr {$west + 1}]] [snap [expr {$base - 2.15}]] [snap [expr {$bus - 3}]] [snap [expr {$base - 1.85}]]
     sg13g2::subconn_draw
-    rect m5 [expr {$west + 1}] [expr {$base - 2.5}] [expr {$bus - 3}] [expr {$base + 1}]
+    rect m5 $west [expr {$base - 2.5}] [expr {$bus - 3}] [expr {$base + 1}]
+    rect m5 [expr {$vss_x - 0.3}] [expr {$vss_low - 0.5}] [expr {$vss_x + 0.3}] [expr {$base - 2}]
+    cut 4 $vss_x $vss_low
     for {set x [expr {$west + 2}]} {$x < $bus - 3.5} {set x [expr {$x + 4}]} {
         vias 1 5 $x [expr {$base - 2}]
     }
@@ -518,13 +626,36 @@ proc draw_stack {} {
     pin x m4 $bus [expr {$base - 3}]
     pin g1 m2 $g1_x $g1
     pin vb1 m2 {*}[at rb1/R2] 0.2
-    pin vb2 m2 {*}[at rb2/R2] 0.2
+    pin vb2 m2 {*}[at rb2/R1] 0.2
     pin vdd m2 {*}[at rd2/R1] 0.2
     pin vss m1 [expr {$west + 2}] [expr {$base - 2}]
     finish lna_stack
 }
 
+# a resistor from the device list, turned to lie along x, its west end at x and its
+# centre line at y
+proc place_resistor {name x y} {
+    global devices
+    set inst [lindex [split $name .] 1]
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $inst {*}[lrange [dict get $devices $name] 1 end]
+    select cell $inst
+    clockwise 90
+    select clear
+    lassign [bounds $inst] x1 y1 x2 y2
+    shift $inst [expr {$x - $x1}] [expr {$y - ($y1 + $y2) / 2}]
+}
+
+# a resistor head, with a Metal2 strip for the least area of a via on it
+proc head {inst which} {
+    lassign [at $inst/$which] x y
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+    return [list $x $y]
+}
+
 # LNA_BUFFER
+# M4's mirror diode stands east of M4 between dummies and rises to a channel under M4,
+# so M4's drains reach the output bus on Metal4 over it.
 proc draw_buffer {} {
     load lna_buffer -silent
 
@@ -534,21 +665,42 @@ proc draw_buffer {} {
     place buffer.m3 0 [expr {$m4_top + 4}]
     set m3 [straps buffer.m3]
     lassign [bounds m3] - - m3_east m3_top
-    set bus [expr {max($m3_east, $m4_east) + 1.5}]
+    set ym4 [lindex [at m4/D0] 1]
+
+    # REPLICA
+    channel 0 {vss vb4}
+    set base [expr {-1.2 - [channel 0 {vss vb4}]}]
+    channel $base {vss vb4}
+    set x [row {
+        {m4_dummy_0 sg13_lv_nmos 1 0.13 vss vss vss}
+        {xm4d sg13_lv_nmos 1 0.13 vb4 vb4 vss}
+        {m4_dummy_1 sg13_lv_nmos 1 0.13 vss vss vss}
+    } [expr {$m4_east + 1}] $ym4 -1 m3]
+    set bus [expr {max($m3_east, $x) + 1.5}]
+    lassign [dict get $m4 gate] gate_x gate_y
+    set gate_y [expr {2 * $ym4 - $gate_y}]
+    rect m2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.55}] [expr {$gate_x + 0.1}] $gate_y
+    cuts 2 3 $gate_x [expr {$gate_y - 0.4}]
+    rise vb4 m3 $gate_x [expr {$gate_y - 0.4}]
+    set vss [level [dict get $m4 source]]
+    rise vss m3 -1.5 $vss
+    ties p vss 0.5 [expr {$x - 0.5}]
+    route -1.5 $x {west {} east {}}
     set cout [place buffer.cout [expr {$bus + 4}] 0]
 
     # src: M4 drains and M3 sources to the top plate of Cout
     set y [expr {$m3_top + 1.5}]
-    extend [dict get $m4 drain] $bus
+    lassign [dict get $m4 drain] - m4_strap_east
+    extend [dict get $m4 drain] [expr {$m4_strap_east + 0.3}]
+    vias 3 4 [expr {$m4_strap_east + 0.3}] [level [dict get $m4 drain]]
+    wire m4 0.4 [expr {$m4_strap_east + 0.3}] [level [dict get $m4 drain]] $bus [level [dict get $m4 drain]]
     extend [dict get $m3 source] $bus
-    vias 3 4 $bus [level [dict get $m4 drain]]
     vias 3 4 $bus [level [dict get $m3 source]]
     wire m4 1 $bus [level [dict get $m4 drain]] $bus $y
     vias 4 6 $bus $y
     wire m6 2 $bus $y [expr {[lindex $cout 0] + 2}] $y
 
-    # vss: M4 sources to the ring around M4
-    set vss [level [dict get $m4 source]]
+    # vss: M4 sources to the ring around M4 and to the channel under it
     extend [dict get $m4 source] -1.5
     vias 1 3 -1.5 $vss
     rect m1 -1.6 [expr {$vss - 0.3}] 0 [expr {$vss + 0.3}]

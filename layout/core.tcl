@@ -14,7 +14,7 @@ set devices {
     stack.r3r  {rppd w 1 l 2.87 bar 0}
     buffer.m3  {sg13_lv_rfnmos w 2 l 0.13 nf 40}
     buffer.m4  {sg13_lv_nmos w 1 l 0.13 nf 120 guard 1 conn_gates 1}
-    buffer.cout {cap_cmim w 18.25 l 18.25 columns 2 rows 2}
+    buffer.cout {cap_cmim w 18.25 l 18.25 columns 4 rows 1}
 }
 
 file mkdir build/layout
@@ -364,7 +364,8 @@ proc track {net} {
 # the space rule on one layer, then the tracks, each reaching from its first riser to
 # its last one, or on to the west or east edge for the nets in ports.
 proc route {west east ports} {
-    global tracks risers
+    global tracks risers drawn
+    set drawn [dict create]
     set reach [dict create]
     set spans {}
     foreach riser $risers {
@@ -406,6 +407,7 @@ proc route {west east ports} {
         set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         rect m4 $low [expr {$y - $width / 2}] $high [expr {$y + $width / 2}]
+        dict set drawn $net [list [expr {$low + 0.2}] $y]
         foreach {side edge} [list west $west east $east] {
             if {[lsearch -exact [dict get $ports $side] $net] >= 0} {
                 pin [lindex [split $net .] 0] m4 [expr {$side eq "west" ? $low + 0.2 : $high - 0.2}] $y
@@ -418,6 +420,12 @@ proc route {west east ports} {
 proc name {net layer x y} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     label $net c $layer
+}
+
+# the same on the track of net in the channel just routed
+proc name_track {net} {
+    global drawn
+    name $net m4 {*}[dict get $drawn $net]
 }
 
 # Substrate or well ties under the track of net, joined to it every 8 um or so where no
@@ -686,6 +694,7 @@ proc draw_buffer {} {
     rise vss m3 -1.5 $vss
     ties p vss 0.5 [expr {$x - 0.5}]
     route -1.5 $x {west {} east {}}
+    set vb4_track [list [expr {$gate_x - 1}] [track vb4]]
     set cout [place buffer.cout [expr {$bus + 4}] 0]
 
     # src: M4 drains and M3 sources to the top plate of Cout
@@ -712,6 +721,12 @@ proc draw_buffer {} {
     pin vb4 m2 {*}[dict get $m4 gate]
     pin in m2 {*}[dict get $m3 gate]
     pin out m5 [expr {[lindex $cout 2] - 0.3}] [expr {([lindex $cout 1] + [lindex $cout 3]) / 2}]
+
+    # the vb4 track from the cell's corner, for the strap in lna_core
+    global buffer_vb4
+    select top cell
+    lassign [box values] x1 y1
+    set buffer_vb4 [list [expr {[lindex $vb4_track 0] - $x1}] [expr {[lindex $vb4_track 1] - $y1}]]
     finish lna_buffer
 }
 
@@ -867,7 +882,7 @@ proc draw_bias {} {
 
     route 0 $east {west {bias bias_b lna lna_b det det_b idet vss} east {vb1 vb2 servo d1r vb4 vdd}}
     foreach net {vp vgn ns st i1 i4 idn it tail na n1 scs rbs vref} {
-        name $net m4 [expr {$east - 0.8}] [track $net]
+        name_track $net
     }
     finish lna_bias
 }
@@ -883,8 +898,80 @@ proc resistor {name w l x y} {
     shift $name [expr {$x - $x1}] [expr {$y - ($y1 + $y2) / 2}]
 }
 
+# LNA_CORE
+# The three cells placed as lna_core for the picture and for the lengths of the straps
+# between them, which no check extracts: lna_bias to the west of lna_stack, lna_buffer
+# under M1 and C2. Supplies are left to the level above.
+proc instance {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    lassign [bounds $name] x1 y1
+    shift $name [expr {$x - $x1}] [expr {$y - $y1}]
+}
+
+# a strap along the points x1 y1 x2 y2 ..., Metal4 across and Metal5 along, with a cut
+# at each corner; prints its length
+proc strap {net args} {
+    set length 0
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        wire [expr {$y1 == $y2 ? "m4" : "m5"}] 0.3 $x1 $y1 $x2 $y2
+        set length [expr {$length + abs($x2 - $x1) + abs($y2 - $y1)}]
+    }
+    foreach {x y} [lrange $args 2 end-2] {
+        cut 4 $x $y
+    }
+    puts "strap $net [format %.1f $length] um"
+}
+
+proc draw_core {} {
+    load lna_core -silent
+    instance lna_stack xstack 0 0
+    lassign [bounds xstack] stack_west stack_south - stack_north
+    instance lna_bias xbias 0 0
+    lassign [bounds xbias] x1 y1 x2
+    shift xbias [expr {$stack_west - 7 - $x2}] 0
+    instance lna_buffer xbuffer 0 0
+    lassign [bounds xbuffer] x1 y1 - y2
+    lassign [at xbuffer/in] in_x
+    lassign [at xstack/d2] d2_x d2_y
+    shift xbuffer [expr {$d2_x - 3 - $in_x}] [expr {-2 - $y2}]
+
+    # straps in the gap west of lna_stack, one lane each
+    set lane [expr {$stack_west - 1.5}]
+    foreach {net pin} {vb1 vb1 d1r d1r vb2 vb2} {
+        lassign [at xbias/$net] bx by
+        lassign [at xstack/$pin] sx sy
+        cut 4 $bx $by
+        strap $net $bx $by $lane $by $lane $sy $sx $sy
+        set lane [expr {$lane - 1}]
+    }
+    lassign [at xbias/servo] bx by
+    lassign [at xbias/vb2] - vb2_y
+    strap servo $bx $by $lane $by $lane $vb2_y [expr {$lane + 1}] $vb2_y
+
+    # vb4 down the gap and along the track under M4
+    global buffer_vb4
+    lassign [at xbias/vb4] bx by
+    lassign [bounds xbuffer] buffer_x buffer_y
+    set gx [expr {$buffer_x + [lindex $buffer_vb4 0]}]
+    set gy [expr {$buffer_y + [lindex $buffer_vb4 1]}]
+    set lane [expr {$lane - 1}]
+    strap vb4 $bx $by $lane $by $lane $gy $gx $gy
+
+    # d2 down from the drain strap of M2 to the gate of M3
+    lassign [at xbuffer/in] ix iy
+    set x [expr {$d2_x - 3}]
+    cuts 3 5 $x $d2_y
+    rect m2 [expr {$ix - 0.1}] $iy [expr {$ix + 0.1}] [expr {$iy + 0.9}]
+    cuts 2 5 $ix [expr {$iy + 0.7}]
+    strap d2 $x $d2_y $x [expr {$iy + 0.7}]
+    finish lna_core
+}
+
 # A Tcl error would leave Magic at its prompt with status 0.
-if {[catch {draw_stack; draw_buffer; draw_bias} error]} {
+if {[catch {draw_stack; draw_buffer; draw_bias; draw_core} error]} {
     puts stderr "core.tcl: $error"
     exit 1
 }

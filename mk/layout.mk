@@ -7,17 +7,19 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 LAYOUT_CELLS := lna_stack lna_buffer lna_bias
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+# lna_core places the three for the picture and the strap lengths; no check reads it
+CORE_GDS := build/layout/lna_core.gds
 
 .PHONY: layout layout-rules layout-picture
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/core.tcl layout/extblock.py
+$(LAYOUT_GDS) $(CORE_GDS) &: layout/core.tcl layout/extblock.py
 	@mkdir -p build/layout
-	@rm -f $(LAYOUT_GDS)
+	@rm -f $(LAYOUT_GDS) $(CORE_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
-	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "Magic wrote no $$gds; see build/layout/magic.log"; exit 1; }; done
+	@for gds in $(LAYOUT_GDS) $(CORE_GDS); do test -s $$gds || { echo "Magic wrote no $$gds; see build/layout/magic.log"; exit 1; }; done
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_GDS)
 
 # LU.b and the wide-line spaces; the figures stay in build/layout/rules.txt
@@ -26,7 +28,7 @@ layout-rules: layout
 		status=$$?; grep -v -e '= none' -e '_violations = 0' build/layout/rules.txt; exit $$status
 
 # doc/core_layout.png is committed; this remakes it
-layout-picture: layout
-	$(PYTHON_EXE) layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/core_layout.png $(LAYOUT_GDS)
+layout-picture: $(CORE_GDS)
+	$(PYTHON_EXE) layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/core_layout.png $(CORE_GDS)
 
 TEST_TARGETS += layout-rules

@@ -10,6 +10,8 @@ from .wrdata import MeasureError, read
 SIG_SPAN = 5e-9     # s, sig is averaged over this span before each strobe
 HOLD_AFTER = 1e-9   # s, the result bits are read from this long after DONE rises
 CODE_MAX = 31
+STEP_DB = 1.0       # attenuation of one code
+STEP_LIMIT = 0.5    # dB, a one-code step may depart this far from STEP_DB
 
 
 @dataclass
@@ -101,6 +103,30 @@ def rebuild(trials, name):
     return Search(0, trials[5].sig, not trials[5].cmp)
 
 
+def step_errors(trials, name):
+    # Departure of every one-code step from the attenuator's 1 dB. The level
+    # falls as the code rises, so a step of +1 code should read -1 dB.
+    errors = []
+    for before, after in zip(trials[:-1], trials[1:]):
+        codes = after.code - before.code
+        if abs(codes) != 1:
+            continue
+        if before.sig <= 0 or after.sig <= 0:
+            raise MeasureError(
+                f"st_tran.dat: the {name} search steps from code {before.code} to {after.code} "
+                f"with sig {before.sig * 1e3:.3f} and {after.sig * 1e3:.3f} mV, not both positive")
+        change = 10 * np.log10(after.sig / before.sig)
+        error = change + codes * STEP_DB
+        if abs(error) > STEP_LIMIT:
+            raise MeasureError(
+                f"st_tran.dat: the {name} search steps from code {before.code} to {after.code} "
+                f"and sig moves {change:+.2f} dB, {error:+.2f} dB from the attenuator's step")
+        errors.append(error)
+    if not errors:
+        raise MeasureError(f"st_tran.dat: the {name} search has no one-code step")
+    return errors
+
+
 def bits_agree(levels, lna, bypass):
     time = levels.time
     done = crossings(time, levels.level("done"), 0.0, rising=True)
@@ -132,6 +158,7 @@ def measure(folder):
     lna_trials, bypass_trials = trials(levels)
     lna = rebuild(lna_trials, "LNA")
     bypass = rebuild(bypass_trials, "bypass")
+    steps = step_errors(lna_trials, "LNA") + step_errors(bypass_trials, "bypass")
     bits_ok, gain_code = bits_agree(levels, lna, bypass)
     out_of_range = lna.out_of_range or bypass.out_of_range
 
@@ -142,7 +169,7 @@ def measure(folder):
     notes = []
     if out_of_range:
         notes.append(f"search out of range (LNA code {lna.code}, bypass code {bypass.code}): "
-                     "no unquantised gain, error_db not given")
+                     "no unquantised gain, error_db and gain_error_db not given")
     else:
         if lna.sig <= 0 or bypass.sig <= 0:
             raise MeasureError("st_tran.dat: sig is not positive at a kept trial")
@@ -152,7 +179,11 @@ def measure(folder):
     figures["code_lna"] = lna.code
     figures["code_bypass"] = bypass.code
     figures["range_flag"] = int(out_of_range)
+    figures["code_margin"] = min(lna.code, CODE_MAX - lna.code,
+                                 bypass.code, CODE_MAX - bypass.code)
+    figures["step_error_db"] = max(abs(error) for error in steps)
     if not out_of_range:
         # The 1 dB is the worst quantisation of two 1 dB searches.
         figures["error_db"] = abs(figures["gain_unq_db"] - s21) + 1.0
+        figures["gain_error_db"] = abs(gain_code - s21)
     return figures, notes

@@ -50,12 +50,15 @@ def stairs(time, values, before, after):
 
 
 def write_selftest(folder, gain_db=13.4, tone_db=8.3, s21_db=12.9, limits=(10, 15),
-                   corrupt=None, both_paths_at=None):
+                   corrupt=None, both_paths_at=None, step_lna=None, step_bypass=None,
+                   offset_bypass=None):
+    # step_lna and step_bypass add dB to the detected level at given codes,
+    # offset_bypass adds to sig itself in the bypass search.
     def level_lna(code):
-        return 10 ** ((tone_db + gain_db - code) / 10)
+        return 10 ** ((tone_db + gain_db - code + (step_lna or {}).get(code, 0)) / 10)
 
     def level_bypass(code):
-        return 10 ** ((tone_db - code) / 10)
+        return 10 ** ((tone_db - code + (step_bypass or {}).get(code, 0)) / 10)
 
     cycles, (code_lna, out_lna), (code_bypass, out_bypass) = schedule(level_lna, level_bypass)
     end = START + PERIOD * len(cycles) + DELAY
@@ -98,6 +101,8 @@ def write_selftest(folder, gain_db=13.4, tone_db=8.3, s21_db=12.9, limits=(10, 1
     for index, (c, st, sb, strobe) in enumerate(cycles):
         begin = START + PERIOD * index + DELAY
         target = level_lna(c) if st else level_bypass(c) if sb else 0.0
+        if sb:
+            target += (offset_bypass or {}).get(c, 0.0)
         inside = (time >= begin) & (time < begin + PERIOD)
         previous = sig[np.searchsorted(time, begin) - 1]
         sig[inside] = target + (previous - target) * np.exp(-(time[inside] - begin) / 1.5e-9)
@@ -132,6 +137,9 @@ def test_in_range(tmp_path):
     assert figures["gain_unq_db"] == pytest.approx(13.4, abs=1e-4)
     assert figures["s21_8g_db"] == pytest.approx(12.9, abs=1e-6)
     assert figures["error_db"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["gain_error_db"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["code_margin"] == 8
+    assert figures["step_error_db"] == pytest.approx(0, abs=1e-4)
     assert figures["bits_ok"] == 1 and figures["range_flag"] == 0
 
 
@@ -141,6 +149,18 @@ def test_gain_below_s21(tmp_path):
     assert (figures["code_lna"], figures["code_bypass"]) == (19, 7)
     assert figures["gain_unq_db"] == pytest.approx(12.2, abs=1e-4)
     assert figures["error_db"] == pytest.approx(1.7, abs=1e-4)
+    assert figures["gain_error_db"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["code_margin"] == 7
+
+
+@pytest.mark.parametrize("gain_db, tone_db, codes, margin", [
+    (19.4, 8.3, (27, 8), 4),    # LNA code nearest 31
+    (13.4, 4.5, (17, 4), 4),    # bypass code nearest 0
+    (13.4, 1.5, (14, 1), 1),
+])
+def test_code_margin(tmp_path, gain_db, tone_db, codes, margin):
+    assert write_selftest(tmp_path, gain_db=gain_db, tone_db=tone_db) == codes
+    assert selftest.measure(tmp_path)[0]["code_margin"] == margin
 
 
 def test_bypass_at_code_zero(tmp_path):
@@ -161,7 +181,49 @@ def test_out_of_range(tmp_path, gain_db, tone_db, codes):
     assert figures["range_flag"] == 1 and figures["bits_ok"] == 1
     assert (figures["code_lna"], figures["code_bypass"]) == codes
     assert "error_db" not in figures and "gain_unq_db" not in figures
+    assert "gain_error_db" not in figures and figures["code_margin"] == 0
     assert len(notes) == 1
+
+
+# ONE-CODE STEPS
+# The bypass search runs 16, 8, 12, 10, 9 and the LNA search 16, 24, 20, 22,
+# 21, so the one-code steps are 10 to 9 and 22 to 21.
+@pytest.mark.parametrize("step_lna, step_bypass, error", [
+    (None, {9: 0.3}, 0.3),      # bypass step of 1.3 dB
+    (None, {9: -0.45}, 0.45),   # bypass step of 0.55 dB
+    ({21: 0.2}, None, 0.2),
+    ({21: -0.35}, None, 0.35),  # LNA step of 0.65 dB
+])
+def test_step_error(tmp_path, step_lna, step_bypass, error):
+    assert write_selftest(tmp_path, step_lna=step_lna, step_bypass=step_bypass) == (21, 8)
+    figures, _ = selftest.measure(tmp_path)
+    assert figures["step_error_db"] == pytest.approx(error, abs=1e-4)
+
+
+@pytest.mark.parametrize("step_lna, step_bypass, message", [
+    (None, {9: 0.6}, "from code 10 to 9 and sig moves +1.60 dB"),
+    (None, {10: 0.6}, "from code 10 to 9 and sig moves +0.40 dB"),
+    ({21: -0.55}, None, "from code 22 to 21 and sig moves +0.45 dB"),
+    ({22: -0.55}, None, "from code 22 to 21 and sig moves +1.55 dB"),
+])
+def test_step_out_of_limit(tmp_path, capsys, step_lna, step_bypass, message):
+    assert write_selftest(tmp_path, step_lna=step_lna, step_bypass=step_bypass) == (21, 8)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 1 and out == "" and message in err
+
+
+def test_step_from_zero_level(tmp_path, capsys):
+    # A level below zero at code 9 cannot be compared in dB.
+    assert write_selftest(tmp_path, offset_bypass={9: -1.0}) == (21, 8)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 1 and "not both positive" in err
+
+
+def test_step_with_garbled_level(tmp_path, capsys):
+    write_selftest(tmp_path)
+    garble_column(tmp_path / "st_tran.dat", "sig", 760e-9)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 1 and out == "" and "unparsed" in err
 
 
 @pytest.mark.parametrize("corrupt", [
@@ -209,12 +271,24 @@ def run(folder, capsys):
     return code, out, err
 
 
+def garble_column(path, name, at):
+    lines = path.read_text().splitlines(keepends=True)
+    column = lines[0].split().index(name)
+    for index, line in enumerate(lines[1:], start=1):
+        fields = line.split()
+        if float(fields[0]) >= at:
+            fields[column] = fields[column][:4] + "q" + fields[column][5:]
+            lines[index] = " " + " ".join(fields) + "\n"
+            break
+    path.write_text("".join(lines))
+
+
 def test_good_prints_figures(good, capsys):
     code, out, err = run(good, capsys)
     assert code == 0 and err == ""
     assert [line.split(" = ")[0] for line in out.splitlines()] == [
         "bits_ok", "gain_code", "gain_unq_db", "s21_8g_db", "code_lna", "code_bypass",
-        "range_flag", "error_db"]
+        "range_flag", "code_margin", "step_error_db", "error_db", "gain_error_db"]
 
 
 @pytest.mark.parametrize("name", ["st_ac.dat", "st_tran.dat"])

@@ -1,7 +1,7 @@
 det_az: detector zero after auto-zero, its hold over 600 ns, and what a part reads without signal
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=10u threshold=50m
+.param ib=0 threshold=20m az_len=100n
 
 * SEQUENCE
 * en and az rise together at 20 ns while ibias ramps over 40 ns, as the bias
@@ -10,12 +10,12 @@ det_az: detector zero after auto-zero, its hold over 600 ns, and what a part rea
 vsup vdd 0 {vdd}
 vdet vdd_det vdd 0
 vlogic_en en_in 0 pwl(0 0 20n 0 20.1n {vdd})
-vlogic_az az_in 0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0)
-vlogic_clk clk_in 0 pulse(0 {vdd} 350n 100p 100p 9.9n 40n 12)
+vlogic_az az_in 0 pwl(0 0 20n 0 20.1n {vdd} {20n+az_len} {vdd} {20.1n+az_len} 0)
+vlogic_clk clk_in 0 pulse(0 {vdd} 350n 100p 100p 9.9n 30n 12)
 xdrv_en en_in en en_b vdd 0 det_driver
 xdrv_az az_in az az_b vdd 0 det_driver
 xdrv_clk clk_in clk clk_b vdd 0 det_driver
-ibias vdd ibias pwl(0 0 20n 0 60n {ib})
+xsource en en_b ibias vdd 0 det_source ib={ib}
 vth_src vth_ext 0 {threshold}
 rth vth_ext vth 1k
 vdrive drive 0 0
@@ -46,7 +46,7 @@ let outp_cm_v = cm
 let strobes_high = 0
 let strobe = 0
 while strobe < 12
-  let t_read = 359n + strobe*40n
+  let t_read = 359n + strobe*30n
   meas tran reading find v(cmp) at=$&t_read
   if reading > half
     let strobes_high = strobes_high + 1

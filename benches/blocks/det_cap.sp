@@ -1,4 +1,4 @@
-det_cap: capacitance on RFOUT at 8 GHz with the detector off and on
+det_cap: load on RFOUT at 8 GHz with the detector off and on
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
 .param state=0
@@ -14,8 +14,8 @@ vprobe rf 0 dc 0 ac 1
 xdet rf vth az az_b en en_b ibias outp outn vdd 0 detector
 xcmp outp outn 0 cmp vdd 0 comparator
 
-* The on state is taken with az high, which ties the gates to the bias as in
-* hold but adds the switch resistance to the real part only.
+* The on state is taken with az high, as in the hold state but for the
+* resistance of the open ties, which sit behind the preamp and not on RFOUT.
 .control
 ac lin 1 8g 8g
 let y = -i(vprobe)
@@ -27,6 +27,7 @@ reset
 ac lin 1 8g 8g
 let y = -i(vprobe)
 let c_on_ff = 1e15*imag(y)/(2*pi*8e9)
-print c_on_ff
+let r_on_kohm = 1e-3/real(y)
+print c_on_ff r_on_kohm
 .endc
 .end

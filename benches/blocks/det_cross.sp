@@ -1,23 +1,23 @@
 det_cross: RF level at RFOUT at which the comparator output flips, for the threshold set at vth
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=10u threshold=50m
-.param period=40n tone_at=250n
+.param ib=0 threshold=20m az_len=100n
+.param period=30n tone_at=250n
 
 * SEQUENCE
 * Bias and auto-zero as in the self-test, then an 8 GHz tone that steps up
-* every period with one strobe 30 ns into each step. The first pass steps
+* every period with one strobe 20 ns into each step. The first pass steps
 * 1 dB from -37 dBm, the second 0.1 dB across the bracket that the first
 * found.
 vsup vdd 0 {vdd}
 vdet vdd_det vdd 0
 vlogic_en en_in 0 pwl(0 0 20n 0 20.1n {vdd})
-vlogic_az az_in 0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0)
-vlogic_clk clk_in 0 pulse(0 {vdd} {tone_at+30n} 100p 100p 9.9n {period})
+vlogic_az az_in 0 pwl(0 0 20n 0 20.1n {vdd} {20n+az_len} {vdd} {20.1n+az_len} 0)
+vlogic_clk clk_in 0 pulse(0 {vdd} {tone_at+20n} 100p 100p 9.9n {period})
 xdrv_en en_in en en_b vdd 0 det_driver
 xdrv_az az_in az az_b vdd 0 det_driver
 xdrv_clk clk_in clk clk_b vdd 0 det_driver
-ibias vdd ibias pwl(0 0 20n 0 60n {ib})
+xsource en en_b ibias vdd 0 det_source ib={ib}
 vth_src vth_ext 0 {threshold}
 rth vth_ext vth 1k
 
@@ -41,16 +41,16 @@ let steps = 13
 let first_dbm = -37
 let step_db = 1
 while pass < 2
-  let t_end = 250n + steps*40n
-  tran 5p $&t_end 0 5p
+  let t_end = 250n + steps*30n
+  tran 10p $&t_end 0 10p
   let half = 0.5*v(vdd)[1]
   let s = v(outp)-v(outn)+v(vth)
   meas tran t_flip when v(cmp)=$&half rise=1 from=270n
   meas tran rf_pp pp v(rf) from=250.5n to=289.5n
   meas tran drive_pp pp v(drive) from=250.5n to=289.5n
   meas tran vth_pin find v(vth) at=240n
-  let k = floor((t_flip-250n)/40n)
-  let t_read = 250n + k*40n + 29.8n
+  let k = floor((t_flip-250n)/30n)
+  let t_read = 250n + k*30n + 19.8n
   meas tran s_flip find s at=$&t_read
   set k = $&k
   set rf_pp = $&rf_pp

@@ -1,23 +1,23 @@
 det_gain: gain of each detector stage at -31 dBm, settling after 10 dB steps and the held level under RF
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=10u threshold=50m
+.param ib=0 threshold=20m az_len=100n
 
 * SEQUENCE
-* Auto-zero, then -21 dBm at RFOUT from 250 ns, -31 dBm from 330 ns, -41 dBm
-* from 500 ns and -31 dBm again from 580 ns. The comparator strobes every
-* 40 ns as in a search.
+* Auto-zero, then -21 dBm at RFOUT from 250 ns, -31 dBm from 340 ns, -41 dBm
+* from 490 ns and -31 dBm again from 580 ns. The comparator strobes every
+* 30 ns, 20 ns after each step, as in a search.
 vsup vdd 0 {vdd}
 vlogic_en en_in 0 pwl(0 0 20n 0 20.1n {vdd})
-vlogic_az az_in 0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0)
-vlogic_clk clk_in 0 pulse(0 {vdd} 280n 100p 100p 9.9n 40n)
+vlogic_az az_in 0 pwl(0 0 20n 0 20.1n {vdd} {20n+az_len} {vdd} {20.1n+az_len} 0)
+vlogic_clk clk_in 0 pulse(0 {vdd} 270n 100p 100p 9.9n 30n)
 xdrv_en en_in en en_b vdd 0 det_driver
 xdrv_az az_in az az_b vdd 0 det_driver
 xdrv_clk clk_in clk clk_b vdd 0 det_driver
-ibias vdd ibias pwl(0 0 20n 0 60n {ib})
+xsource en en_b ibias vdd 0 det_source ib={ib}
 vth_src vth_ext 0 {threshold}
 rth vth_ext vth 1k
-vlevel level 0 pwl(0 0 250n 0 250.01n 28.2m 330n 28.2m 330.01n 8.92m 500n 8.92m 500.01n 2.82m 580n 2.82m 580.01n 8.92m)
+vlevel level 0 pwl(0 0 250n 0 250.01n 28.2m 340n 28.2m 340.01n 8.92m 490n 8.92m 490.01n 2.82m 580n 2.82m 580.01n 8.92m)
 brf drive 0 v=2.016*v(level)*sin(2*pi*8g*time)
 xrf drive rf 0 det_rfout
 xdet rf vth az az_b en en_b ibias outp outn vdd 0 detector
@@ -25,7 +25,7 @@ xcmp outp outn clk cmp vdd 0 comparator
 xcmp_load cmp 0 cap_cmim w=3u l=3u
 
 .control
-tran 5p 700n 0 5p
+tran 10p 700n 0 10p
 let s = v(outp)-v(outn)+v(vth)
 let stage1 = v(xdet.rep)-v(xdet.sig)
 let coupled = v(xdet.pre_rep)-v(xdet.pre_sq)
@@ -54,24 +54,24 @@ let hold_gain = (s_1-s_0)/(f_1-f_0)
 let s_mv = 1000*(s_1-s_0)
 
 * SETTLING
-* Read 29.8 ns after each step, when the sequencer strobes, against the
+* Read 19.8 ns after each step, when the sequencer strobes, against the
 * level reached later in the same step.
-meas tran down_30 find s at=359.8n
-meas tran up_30 find s at=609.8n
+meas tran down_20 find s at=359.8n
+meas tran up_20 find s at=599.8n
 meas tran up_end avg s from=680n to=699n
-let settle_down_pct = 100*(down_30-s_1)/(s_1-s_0)
-let settle_up_pct = 100*(up_30-up_end)/(up_end-s_0)
+let settle_down_pct = 100*(down_20-s_1)/(s_1-s_0)
+let settle_up_pct = 100*(up_20-up_end)/(up_end-s_0)
 
 * STAGE TIME CONSTANT
-* stage1 falls from its -21 dBm level towards its -31 dBm level after 330 ns.
-meas tran s1_high avg stage1 from=320n to=329n
+* stage1 falls from its -21 dBm level towards its -31 dBm level after 340 ns.
+meas tran s1_high avg stage1 from=330n to=339n
 let s1_mark = s1_1+(s1_high-s1_1)*exp(-1)
-meas tran t_mark when stage1=$&s1_mark fall=1 from=330n
-let tau_ns = 1e9*(t_mark-330n)
-meas tran s_high avg s from=320n to=329n
+meas tran t_mark when stage1=$&s1_mark fall=1 from=340n
+let tau_ns = 1e9*(t_mark-340n)
+meas tran s_high avg s from=330n to=339n
 let s_mark = s_1+(s_high-s_1)*exp(-1)
-meas tran t_out when s=$&s_mark fall=1 from=330n
-let out_tau_ns = 1e9*(t_out-330n)
+meas tran t_out when s=$&s_mark fall=1 from=340n
+let out_tau_ns = 1e9*(t_out-340n)
 
 * HELD LEVEL UNDER RF
 meas tran s_late avg s from=680n to=699n

@@ -17,3 +17,17 @@ rsource drive rf 50
 rterm rf vss 50
 cpad rf vss 100f
 .ends det_rfout
+
+* BIAS
+* By default the detector's current comes from lna_bias with the LNA mirrors
+* off, as in the bypass search, so it is what the IP gives at the corner.
+* ib above zero replaces it by an ideal source that ramps up over 40 ns.
+.subckt det_source en en_b ibias vdd vss ib=0
+.if (ib > 0)
+iideal vdd ibias pwl(0 0 20n 0 60n {ib})
+.else
+vlna lna vss 0
+vlna_b lna_b vdd 0
+xbias en en_b lna lna_b en en_b vb1 vb2 vb4 ibias vdd vss lna_bias
+.endif
+.ends det_source

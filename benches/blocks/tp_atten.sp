@@ -33,10 +33,11 @@ xterm rfout vdd 0 0 rf_term
 xpad_in rfin vdd 0 rf_pad
 xpad_out rfout vdd 0 rf_pad
 
-* estimates until the neighbours are final: LNA input as 50 ohm, detector input 20 fF,
+* estimates until the neighbours are final: LNA input as 50 ohm, detector input 1.1 kohm and 13 fF,
 * off buffer output 30 fF, wire loads as in dablna_analog
 rlna rfin 0 50
-cdet rfout 0 20f
+rdet rfout 0 1.1k
+cdet rfout 0 13f
 cbuf rfout 0 30f
 xw_tone tone 0 cparasitic c=10f
 xw_atn atn 0 cparasitic c=5f

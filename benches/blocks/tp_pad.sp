@@ -37,7 +37,8 @@ xst node_s rfin vdd 0 0 rf_switch
 xsb node_s rfout 0 vdd 0 rf_switch
 xpad_out rfout vdd 0 rf_pad
 xterm rfout vdd 0 0 rf_term
-cdet rfout 0 20f
+rdet rfout 0 1.1k
+cdet rfout 0 13f
 cbuf rfout 0 30f
 xw_tone_s tone_s 0 cparasitic c=10f
 xw_atn_s atn_s 0 cparasitic c=5f

@@ -30,7 +30,7 @@ voax oax 0 dc 0
 xob oax obx 0 vdd 0 rf_switch
 
 * S_B IN ITS OWN TERMINATION
-* RFOUT with its pad, rf_term on, and estimates for the detector (20 fF), the off buffer
+* RFOUT with its pad, rf_term on, and estimates for the detector (1.1 kohm and 13 fF, det_cap), the off buffer
 * (30 fF) and the wire (10 fF)
 vsb ssb 0 dc 0 ac 1
 rsb ssb tsb {rsrc}
@@ -38,7 +38,8 @@ xsb_twin tsb nc_sb 0 vdd 0 rf_switch
 xsb tsb osb vdd 0 0 rf_switch
 xpad_sb osb vdd 0 rf_pad
 xterm_sb osb vdd 0 0 rf_term
-cdet_sb osb 0 20f
+rdet_sb osb 0 1.1k
+cdet_sb osb 0 13f
 cbuf_sb osb 0 30f
 xw_sb osb 0 cparasitic c=10f
 rnc_sb nc_sb 0 50
@@ -47,7 +48,8 @@ vsbr ssbr 0 dc 0 ac 1
 rsbr ssbr osbr 50
 xpad_sbr osbr vdd 0 rf_pad
 xterm_sbr osbr vdd 0 0 rf_term
-cdet_sbr osbr 0 20f
+rdet_sbr osbr 0 1.1k
+cdet_sbr osbr 0 13f
 cbuf_sbr osbr 0 30f
 xw_sbr osbr 0 cparasitic c=10f
 

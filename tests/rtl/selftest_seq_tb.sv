@@ -4,11 +4,11 @@
 
 module selftest_seq_tb;
 
-  localparam int    T_AZ     = 16;
-  localparam int    T_HOLD   = 4;
-  localparam int    T_WAKE   = 10;
-  localparam int    T_SETTLE = 3;
-  localparam int    T_SWITCH = 4;
+  localparam int    T_AZ     = 10;
+  localparam int    T_HOLD   = 2;
+  localparam int    T_WAKE   = 5;
+  localparam int    T_SETTLE = 2;
+  localparam int    T_SWITCH = 3;
   localparam int    TRIAL    = T_SETTLE + 1;
   localparam int    SEARCH   = 5 * TRIAL;
   localparam real   PERIOD   = 10.0;
@@ -434,7 +434,7 @@ module selftest_seq_tb;
     cross_bypass = 8;
     en = 1'b1;
     test = 1'b1;
-    cycles(45);
+    cycles(3 + T_AZ + T_HOLD + T_WAKE + SEARCH / 2);
     check(en_st === 1'b1, "run under way before reset");
     #3;
     rst_n = 1'b0;

@@ -4,7 +4,9 @@ dablna self-test against the ac S21 at 8 GHz
 .param end_of_levels=1
 .include $ROOT/benches/selftest_seq.inc
 .include $ROOT/benches/harness.inc
-.option num_threads=1 klu
+.option num_threads=1 klu reltol=7e-4
+* reltol of 7e-4 because at the default 1e-3 the run stops with a timestep too small at the
+* first attenuator code change at ss_cold
 
 * SELF-TEST COPY
 * EN low, RFIN and RFOUT open, TEST rises at 7 ns; a tone of -10 dBm available at TONE (0.2 V of emf)

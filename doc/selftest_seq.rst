@@ -69,7 +69,7 @@ The steps are:
 #. Wake and auto-zero for ``T_AZ`` cycles. The detector zeroes itself with
    the LNA off and the code at 31. ``az`` then stays low to the end of the run.
 #. Hold for ``T_HOLD`` cycles with the LNA still off, because the detector
-   opens its output switches some 30 ns after ``az`` falls.
+   opens its output switches some 15 ns after ``az`` falls.
 #. LNA wake for ``T_WAKE`` cycles, with the LNA and S_T on and the code at 31.
 #. LNA search. The code is cleared, and trial k sets bit k above the bits
    already kept with the lower bits zero. Each trial waits ``T_SETTLE``
@@ -102,28 +102,32 @@ Timing
      - cycles
    * - wake and auto-zero
      - ``T_AZ``
-     - 16
+     - 10
    * - hold
      - ``T_HOLD``
-     - 4
+     - 2
    * - LNA wake
      - ``T_WAKE``
-     - 10
+     - 5
    * - one trial
      - ``T_SETTLE`` + 1
-     - 4
+     - 3
    * - LNA search
      -
-     - 20, or 24 with the trial at code 0
+     - 15, or 18 with the trial at code 0
    * - switch
      - ``T_SWITCH``
-     - 4
+     - 3
    * - bypass search
      -
-     - 20, or 24 with the trial at code 0
+     - 15, or 18 with the trial at code 0
 
-A run is busy for 74 cycles (740 ns), and for up to 82 cycles with both extra
-trials.
+A run is busy for 50 cycles (500 ns), and for up to 56 cycles with both extra
+trials. The values follow the detector: it settles from a cold start within
+100 ns of az, it opens its output switches about 15 ns after az falls, and it
+settles within 20 ns of a code change (see the detector note). The LNA reaches
+1 dB of its final gain within 49 ns of wake at every corner, and the first
+strobe comes 70 ns after wake.
 
 Enables per mode
 ----------------
@@ -269,8 +273,9 @@ rises and holds. The testbench checks:
 - reset at time zero, during a run and with TEST held high, with every output
   known
 
-The run of ``make test-rtl`` printed ``checks = 214146``, ``failures = 0`` and
-``unknown_outputs = 0``. The sequencer also passes ``verilator --lint-only
+The testbench takes the timing above as its own parameters. The run of
+``make test-rtl`` with that timing printed ``checks = 157846``,
+``failures = 0`` and ``unknown_outputs = 0``. The sequencer also passes ``verilator --lint-only
 -Wall`` and ``yosys read_slang`` with synthesis, which accept ``range`` as a
 port name.
 
@@ -280,6 +285,6 @@ limits of 11 and 13 dB. Neither limit reads the same with its bits reversed,
 so a wrong bit order fails the run. The command
 ``signoff sim benches/blocks/logic.toml logic_cosim --corner tt`` printed
 ``code_lna = 21``, ``code_bypass = 8``, ``gain = 13``, ``done = 1``,
-``pass = 1``, ``fail = 0``, ``range = 0`` and ``done_ns = 825.12`` with the
+``pass = 1``, ``fail = 0``, ``range = 0`` and ``done_ns = 585.12`` with the
 timing above. ss_cold and ff_hot were run only with the earlier timing (16
 wake cycles, no hold, 5 switch cycles), where they gave the same codes.

@@ -128,6 +128,14 @@ With the codes and sig values of the two final trials, the unquantised gain is
 
 because sig is proportional to the RF power at RFOUT.
 
+Every pair of consecutive trials of one search whose codes differ by exactly
+one is a one-code step, and the last step of a search always is one. Across
+such a step sig must move by the attenuator's 1 dB, so the measurement fails
+when 10 log10 (sig_after / sig_before) + (c_after - c_before) departs from 0
+by more than 0.5 dB, when either sig is not positive, or when a search has no
+one-code step. Steps of more than one code are not checked, because at high
+codes sig is close to the detector's zero.
+
 .. list-table::
    :header-rows: 1
 
@@ -148,13 +156,20 @@ because sig is proportional to the RF power at RFOUT.
      - the two rebuilt codes
    * - ``range_flag``
      - 1 when a rebuilt search is out of range
+   * - ``code_margin``
+     - the least of c_lna, 31 - c_lna, c_bypass and 31 - c_bypass
+   * - ``step_error_db``
+     - the largest departure of a one-code step from 1 dB
    * - ``error_db``
      - \|G* - S21 at 8 GHz in dB\| + 1.0, the 1 dB being the worst
        quantisation of two 1 dB searches
+   * - ``gain_error_db``
+     - \|GAIN - S21 at 8 GHz in dB\|, with GAIN the ``gain`` bits at the end
+       of the run
 
-When a search is out of range no unquantised gain exists. ``gain_unq_db`` and
-``error_db`` are then left out, with a note on stderr, and the run still
-exits with status 0. ``done`` must rise in the run.
+When a search is out of range no unquantised gain exists. ``gain_unq_db``,
+``error_db`` and ``gain_error_db`` are then left out, with a note on stderr,
+and the run still exits with status 0. ``done`` must rise in the run.
 
 iip3
 ----

@@ -4,15 +4,15 @@ det_noise: thermal noise at the squarer load, for the per-trial noise estimate
 
 * ngspice has no noise in transient, so the noise that each strobe sees is
 * estimated from .noise at the load nodes, with en and az held high so that
-* every node has its operating point. The squarer and replica gates are then
-* tied to the bias, whose noise reaches both alike.
+* every node has its operating point. The squarer and replica share one gate
+* node, so the bias noise on it reaches both alike.
 vsup vdd 0 {vdd}
 vlogic_en en_in 0 {vdd}
 vlogic_az az_in 0 {vdd}
 xdrv_en en_in en en_b vdd 0 det_driver
 xdrv_az az_in az az_b vdd 0 det_driver
-ibias vdd ibias 10u
-vth_src vth_ext 0 50m
+xsource en en_b ibias vdd 0 det_source
+vth_src vth_ext 0 16m
 rth vth_ext vth 1k
 vdrive drive 0 dc 0 ac 1
 xrf drive rf 0 det_rfout

@@ -9,48 +9,66 @@ need to keep the crossing inside the code range. Nothing is trimmed.
 Detector
 --------
 
-- A squaring NMOS (16 um, 10 uA, near weak inversion) takes RFOUT through
-  400 fF. Its replica carries the same switches and capacitance with no RF,
-  so the difference of their currents is the rectified signal. A cascode
-  holds both drains, and each drain carries a 44 kohm rppd load and a 5 kohm,
-  20 fF ripple filter. The load time constant is 1.2 to 1.7 ns.
-- NMOS followers buffer both load nodes. Their outputs are coupled through
-  400 fF into a two-stage PMOS preamplifier, the second stage coupled like
-  the first. The tails mirror the constant-gm current (18 uA and 23 uA at
-  tt), so each stage's gain is set by its load drop, 0.3 V and 0.4 V at tt.
-  The first-stage drop grows to 0.48 V at ff_hot with the bias, and the
-  first pair, whose inputs sit near 0.26 V, keeps about 0.11 V of
-  drain-source voltage there.
+- A squaring NMOS (16 um, about 11 uA at tt, near weak inversion) is driven
+  at its source. RFOUT reaches the source through 400 fF, the gate sits on a
+  decoupled diode that copies the squarer, and the source returns to ground
+  through 1.3 kohm and a switch that opens while the detector is off. The
+  replica has the same source network with its capacitor to ground, so the
+  difference of the two drain currents is the rectified signal.
+- No node on the RF side floats. The source node has a DC path through the
+  return and 1/gm, which bleeds any charge within a few ns and makes a
+  high-pass near 300 MHz, so slow steps on RFOUT (the LNA output settling
+  after it turns off) do not reach the squarer.
+- A cascode holds both drains, and each drain carries a 44 kohm rppd load and
+  a 5 kohm, 20 fF ripple filter. The cascode gate is a cascode-sized diode
+  above 48 kohm, so the squarer keeps about 0.2 V across it.
+- Wide NMOS followers buffer both load nodes. Their outputs are coupled
+  through 400 fF into a two-stage PMOS preamplifier with rppd loads of 56 and
+  39 kohm, the second stage coupled like the first through 100 fF.
 - PMOS followers drive 600 fF hold capacitors, which feed the comparator as
   ``outp`` and ``outn``.
 
-The bias pin ``ibias`` is a diode that copies the squarer, so the squarer
-carries the current that lna_bias sources, 10 uA at tt. The detector draws
-135 uA from VDD while enabled and 1.8 nA at tt when off.
+Bias
+----
+
+``ibias`` (from lna_bias, 7.1 uA at ss_cold to 16.8 uA at ff_hot) enters a
+wide long diode in weak inversion. The reference is a Widlar copy of that
+diode, four times as wide with 18 kohm in its source, so its current is the
+thermal voltage times a logarithm over an rppd, about 5 uA at tt. It follows
+ibias only through that logarithm. Every other current is a PMOS copy of the
+reference, so each load drop follows absolute temperature, and the gain of
+each preamp stage, which goes as its load drop over the thermal voltage,
+holds over the corners. The squarer's gain falls as the thermal voltage
+rises, which the test path's loss partly offsets.
+
+Two 200 fF capacitors from ``en`` and ``en_b`` take the reference and the
+squarer gate most of the way when the detector turns on. The Widlar device
+and the follower sinks have switches in their source paths that open while
+the detector is off, because the wide devices leak at ff_hot.
 
 Auto-zero
 ---------
 
-The sequencer holds ``az`` high for its first 16 cycles with the LNA, S_T
+The sequencer holds ``az`` high for its first 10 cycles with the LNA, S_T
 and S_B off, so no tone reaches RFOUT. Then:
 
-- the squarer and replica gates are tied to the bias, and the far plates of
-  every coupling capacitor to the replica side, which removes the squarer and
-  replica mismatch and the first stage's offset before any gain;
-- about 25 ns after ``az`` falls the hold capacitors release from their
+- the far plates of every coupling capacitor are tied to the replica side,
+  which removes the squarer and replica mismatch and the first stage's offset
+  before any gain. The same ties close while the detector is off, so the
+  capacitors rest near 0 V and az does not have to slew them;
+- a dummy device on the squarer side of each stage takes the same charge as
+  the ties put on the replica side when ``az`` falls, which keeps that step
+  common to both sides;
+- about 15 ns after ``az`` falls the hold capacitors release from their
   references. ``refp`` sits a PMOS gate-source voltage above ground and
   ``refn`` the same above ``vth``, so after auto-zero
   v(outp) - v(outn) = S - v(vth), with S the detected signal, proportional to
   the RF power at RFOUT.
 
-The delay is inside the detector, so the sequencer keeps the LNA off for 4
+The release is inside the detector, so the sequencer keeps the LNA off for 2
 more cycles (``T_HOLD``) before it wakes it. The off hold switches see
 -0.3 V or less between gate and source, which keeps their leakage two
 decades below what it is near ground at ff_hot.
-
-The comparator's input pair is 16 um by 0.5 um, and each input carries a
-copy of its input device driven from a slowed inverted clock, which cancels
-most of the kick on the hold capacitors at each strobe.
 
 Comparator
 ----------
@@ -58,120 +76,24 @@ Comparator
 A PMOS-input StrongARM, because the detector holds both inputs near 0.4 V,
 with an SR latch of NAND gates. ``out`` is high when ``inp`` was above
 ``inn`` at the last rising edge of ``clk`` and holds while ``clk`` is low.
-It has no static current.
+It has no static current. Each input carries a copy of its input device
+driven from a slowed inverted clock, which cancels most of the kick on the
+hold capacitors at each strobe.
 
 Simulation
 ----------
 
-The held gates have no DC path, and with ngspice's default reltol of 1e-3
-their truncation error drifts them under an 8 GHz tone. Every detector
-testbench runs with reltol of 1e-4. The self-test bench runs with 5e-4,
-because at 1e-4 its operating point fails at ss_cold; at tt this moved the
-unquantised gain by 0.43 dB against a 1e-4 run.
+The first detector held the squarer gate on its coupling capacitor, and the
+truncation error of the transient on that node under the tone made the
+detected level drift with the tolerance (note "Detected level drifted under
+the tone in the self-test deck"). With the source-driven squarer the held
+nodes carry no RF, and ``det_track`` gives the same level within 1.5 % at
+reltol 1e-4, 5e-4 and 1e-3. The detector testbenches still run at 1e-4. The
+self-test deck runs at 7e-4 for a reason of its own (see the deck).
 
-Results
--------
+The testbenches feed ``ibias`` from lna_bias with the LNA mirrors off, as in
+the bypass search (``det_source`` in ``benches/blocks/det_parts.sp``), so
+each corner sees the current that the IP gives it. ``IB=8u`` on a make target
+puts an ideal ramped source in its place.
 
-All figures are from one run of ``make detector`` on the present circuit
-(13.8 min on 8 cores), which runs ``signoff sim
-benches/blocks/detector.toml BENCH --corner C`` for every bench and corner on
-the schematics and collects them in ``build/blocks/detector.txt``. The
-threshold in these benches is 50 mV at ``vth``; the self-test bench uses
-20 mV, which moves the crossing down by about 4 dB (S is proportional to
-power), to keep the bypass code clear of 0 with the loss of the self-test
-path.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - bench
-   * - crossing at RFOUT for 50 mV, dBm
-     - -30.9
-     - -33.4
-     - -30.2
-     - -31.8
-     - -28.6
-     - det_cross
-   * - zero after auto-zero, mV
-     - -1.5
-     - -5.1
-     - -1.2
-     - -2.0
-     - -1.2
-     - det_az
-   * - drift of the zero over 600 ns, mV
-     - 0.10
-     - 0.14
-     - 0.07
-     - 0.20
-     - 0.23
-     - det_az
-   * - strobes above threshold without signal, of 12
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - det_az
-   * - load time constant, ns
-     - 1.40
-     - 1.64
-     - 1.57
-     - 1.16
-     - 1.16
-     - det_gain
-   * - comparator decision for 1 mV, ns
-     - 0.77
-     - 1.21
-     - 1.13
-     - 0.54
-     - 0.57
-     - det_cmp
-   * - capacitance on RFOUT, off / on, fF
-     - 18 / 27
-     - 18 / 21
-     - 18 / 23
-     - 18 / 32
-     - 18 / 33
-     - det_cap
-   * - supply current on, uA
-     - 135
-     - 101
-     - 119
-     - 150
-     - 174
-     - det_az
-   * - supply current off, nA
-     - 1.8
-     - 0.06
-     - 3.3
-     - 0.75
-     - 110
-     - det_az
-   * - noise at the comparator per trial (from .noise), uV rms
-     - 645
-     - 903
-     - 756
-     - 561
-     - 611
-     - det_noise
-
-At tt the crossing moves to -29.5 dBm with 8 uA of bias and to -31.8 dBm
-with 12 uA (det_cross). Over 8 fixed-seed mismatch samples at tt
-(``--samples 8``) the crossing lies from -32.4 to -29.4 dBm (sigma 0.89 dB),
-the zero after auto-zero from -3.2 to 1.3 mV, and the comparator's own
-offset has a sigma of 3.8 mV, against 50 mV of signal at the crossing.
-
-These benches feed ``ibias`` from an ideal 10 uA source. In the IP, lna_bias
-gives about 11 uA at tt and 15 uA at ff_hot (from the squarer load drop in
-self-test runs with the detector nodes saved), and the preamp tails follow
-it, so the block crossings above spread wider over the corners (4.8 dB) than
-the self-test codes of the whole IP do. The
-noise figure is an estimate from .noise, because the transient runs are
-noiseless; it is 3 % of the 20 mV threshold of the self-test bench.
+RESULTS_PLACEHOLDER

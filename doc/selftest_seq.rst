@@ -111,23 +111,24 @@ Timing
      - 5
    * - one trial
      - ``T_SETTLE`` + 1
-     - 3
+     - 4
    * - LNA search
      -
-     - 15, or 18 with the trial at code 0
+     - 20, or 24 with the trial at code 0
    * - switch
      - ``T_SWITCH``
      - 3
    * - bypass search
      -
-     - 15, or 18 with the trial at code 0
+     - 20, or 24 with the trial at code 0
 
-A run is busy for 50 cycles (500 ns), and for up to 56 cycles with both extra
+A run is busy for 60 cycles (600 ns), and for up to 68 cycles with both extra
 trials. The values follow the detector: it settles from a cold start within
 100 ns of az, it opens its output switches about 15 ns after az falls, and it
-settles within 20 ns of a code change (see the detector note). The LNA reaches
-1 dB of its final gain within 49 ns of wake at every corner, and the first
-strobe comes 70 ns after wake.
+needs 30 ns after a code change of 8 dB, when the attenuator's gates and the
+preamp have both settled (see the detector note). The LNA reaches 1 dB of its
+final gain within 49 ns of wake at every corner, and the first strobe comes
+80 ns after wake.
 
 Enables per mode
 ----------------
@@ -274,7 +275,7 @@ rises and holds. The testbench checks:
   known
 
 The testbench takes the timing above as its own parameters. The run of
-``make test-rtl`` with that timing printed ``checks = 157846``,
+``make test-rtl`` with that timing printed ``checks = 178786``,
 ``failures = 0`` and ``unknown_outputs = 0``. The sequencer also passes ``verilator --lint-only
 -Wall`` and ``yosys read_slang`` with synthesis, which accept ``range`` as a
 port name.
@@ -285,6 +286,6 @@ limits of 11 and 13 dB. Neither limit reads the same with its bits reversed,
 so a wrong bit order fails the run. The command
 ``signoff sim benches/blocks/logic.toml logic_cosim --corner tt`` printed
 ``code_lna = 21``, ``code_bypass = 8``, ``gain = 13``, ``done = 1``,
-``pass = 1``, ``fail = 0``, ``range = 0`` and ``done_ns = 585.12`` with the
+``pass = 1``, ``fail = 0``, ``range = 0`` and ``done_ns = 685.12`` with the
 timing above. ss_cold and ff_hot were run only with the earlier timing (16
 wake cycles, no hold, 5 switch cycles), where they gave the same codes.

@@ -128,7 +128,8 @@ drivers would hold.
   taken from a 24.5 ohm source (node T at tt) with its twin off at node T,
   into its own termination, against an ideal 50 ohm source on the same
   termination. The LNA is taken as S11 = -9 dB at 0, 90, 180 and 270
-  degrees, and RFOUT as its pad, rf_term on, 20 fF of detector, 30 fF of off
+  degrees, and RFOUT as its pad, rf_term on, the detector while on (1.1 kohm
+  and 13 fF, from ``det_cap``), 30 fF of off
   buffer and 10 fF of wire.
 - ``tp_term`` gives the real part of rf_term on and its capacitance off.
 - ``tp_drivers`` runs a 40 ns transient with every input switched through

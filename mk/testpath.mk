@@ -1,7 +1,7 @@
 # SELF-TEST PATH BLOCK BENCHES
 
 TESTPATH_CONFIG := benches/blocks/testpath.toml
-TESTPATH_BENCHES := tp_atten tp_pad tp_switch tp_term tp_drivers tp_rfpad
+TESTPATH_BENCHES := tp_atten tp_pad tp_switch tp_term tp_drivers tp_rfpad tp_path
 TESTPATH_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TESTPATH_OUT := build/blocks/testpath
 
@@ -9,7 +9,7 @@ testpath_comma := ,
 testpath_empty :=
 testpath_space := $(testpath_empty) $(testpath_empty)
 
-.PHONY: tp-atten tp-pad tp-switch tp-term tp-drivers tp-rfpad testpath
+.PHONY: tp-atten tp-pad tp-switch tp-term tp-drivers tp-rfpad tp-path testpath
 
 # signoff sim shortens its summary line, so the figures are read back from the run's log
 define testpath_bench
@@ -24,6 +24,7 @@ $(eval $(call testpath_bench,tp-switch,tp_switch))
 $(eval $(call testpath_bench,tp-term,tp_term))
 $(eval $(call testpath_bench,tp-drivers,tp_drivers))
 $(eval $(call testpath_bench,tp-rfpad,tp_rfpad))
+$(eval $(call testpath_bench,tp-path,tp_path))
 
 # A bench whose log holds no figure stops the record.
 testpath:

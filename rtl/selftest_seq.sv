@@ -4,7 +4,7 @@ module selftest_seq #(
   parameter int T_AZ     = 10,  // wake and auto-zero, cycles
   parameter int T_HOLD   = 2,   // detector stores its zero, LNA still off, cycles
   parameter int T_WAKE   = 5,   // LNA wake, cycles
-  parameter int T_SETTLE = 2,   // settling before each strobe, cycles
+  parameter int T_SETTLE = 3,   // settling before each strobe, cycles
   parameter int T_SWITCH = 3    // LNA to bypass, cycles
 ) (
   input  logic       clk,

@@ -9,3 +9,7 @@ at 15 ns, when TEST was already high, so no rising edge was seen.
 
 The deck now releases reset at 2 ns and raises TEST at 7 ns, after the first
 clock edge at 5 ns.
+
+The sequencer now catches the TEST edge in a flop that TEST itself clocks
+(note "TEST edge before CLK started no run"), so an edge before the first
+clock edge also starts a run; the deck keeps its timing.

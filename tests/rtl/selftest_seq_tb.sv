@@ -11,6 +11,8 @@ module selftest_seq_tb;
   localparam int    T_SWITCH = 3;
   localparam int    TRIAL    = T_SETTLE + 1;
   localparam int    SEARCH   = 5 * TRIAL;
+  localparam int    IN_LNA_SEARCH    = T_AZ + T_HOLD + T_WAKE + 3;           // run cycles
+  localparam int    IN_BYPASS_SEARCH = IN_LNA_SEARCH + SEARCH + T_SWITCH + 2;
   localparam real   PERIOD   = 10.0;
   localparam int    NEVER    = -1;  // level below the threshold at every code
   localparam int    ALWAYS   = 40;  // level above the threshold at every code
@@ -521,12 +523,12 @@ module selftest_seq_tb;
 
     // TEST falling ends a run, with the clock running or stopped
     abort_case(2, 1'b0, 1'b0, 1'b0);
-    abort_case(24, 1'b0, 1'b0, 1'b1);
-    abort_case(61, 1'b0, 1'b0, 1'b0);
+    abort_case(IN_LNA_SEARCH, 1'b0, 1'b0, 1'b1);
+    abort_case(IN_BYPASS_SEARCH, 1'b0, 1'b0, 1'b0);
     run_case(21, 8, 5'd12, 5'd14, 1'b1, 1'b0, 1'b0);
-    abort_case(10, 1'b1, 1'b0, 1'b0);
-    abort_case(40, 1'b1, 1'b1, 1'b1);
-    abort_case(58, 1'b1, 1'b1, 1'b0);
+    abort_case(T_AZ - 2, 1'b1, 1'b0, 1'b0);
+    abort_case(IN_LNA_SEARCH + TRIAL, 1'b1, 1'b1, 1'b1);
+    abort_case(IN_BYPASS_SEARCH + 2 * TRIAL, 1'b1, 1'b1, 1'b0);
     run_case(22, 5, 5'd17, 5'd17, 1'b0, 1'b0, 1'b0);
 
     // a TEST edge after reset but before the clock starts

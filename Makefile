@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all setup test signoff clean
 
-all: setup rtl layout
+all: setup rtl layout pex
 
 setup: build/venv/.done
 
@@ -19,7 +19,9 @@ include $(wildcard mk/*.mk)
 test: setup $(TEST_TARGETS)
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core first, then the whole IP with that core extracted
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/dablna.toml
 
 clean:

@@ -11,7 +11,7 @@ CROSS_JOBS ?= 4
 .PHONY: crossings
 
 # A bench whose log holds no figure stops the record.
-crossings: setup rtl
+crossings: setup rtl layout pex
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --out $(CROSS_OUT) -j $(CROSS_JOBS) \
 		> $(CROSS_OUT).log 2>&1 || true
 	@rm -f build/blocks/crossings.txt

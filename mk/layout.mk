@@ -10,7 +10,7 @@ LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # lna_core places the three for the picture and the strap lengths; no check reads it
 CORE_GDS := build/layout/lna_core.gds
 
-.PHONY: layout layout-rules layout-picture
+.PHONY: layout pex layout-rules layout-picture
 
 layout: $(LAYOUT_GDS)
 
@@ -21,6 +21,21 @@ $(LAYOUT_GDS) $(CORE_GDS) &: layout/core.tcl layout/extblock.py
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@for gds in $(LAYOUT_GDS) $(CORE_GDS); do test -s $$gds || { echo "Magic wrote no $$gds; see build/layout/magic.log"; exit 1; }; done
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_GDS)
+
+# The netlists that signoff/dablna.toml simulates: Magic's extraction of each cell
+# (signoff extract, capacitance only), with each transistor's fingers merged into one
+# instance with m by dablna/fingers.py, which keeps their total junctions. Merged,
+# the self-test bench runs in about half the time, with the same figures.
+PEX_NETLISTS := $(LAYOUT_CELLS:%=build/pex/%.spice)
+
+pex: $(PEX_NETLISTS)
+
+$(PEX_NETLISTS) &: $(LAYOUT_GDS) dablna/fingers.py signoff/core.toml build/venv/.done
+	@mkdir -p build/pex
+	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) -m dablna.fingers build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
 
 # LU.b and the wide-line spaces; the figures stay in build/layout/rules.txt
 layout-rules: layout

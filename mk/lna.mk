@@ -5,7 +5,7 @@ LNA_CONFIG := benches/blocks/lna.toml
 .PHONY: iip3 lna-ac lna-wake lna-m1-char lna-op
 
 # the stretch row's two-tone run, at typical, on the sign-off configuration
-iip3: setup
+iip3: setup layout pex
 	signoff sim signoff/dablna.toml iip3 --corner tt --out build/blocks/iip3
 	grep -hE '^[A-Za-z0-9_]+ = ' build/blocks/iip3/spec/iip3/tt/post.log
 

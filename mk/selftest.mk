@@ -8,7 +8,7 @@ SELFTEST_MM_JOBS ?= 3
 
 .PHONY: selftest-mismatch
 
-selftest-mismatch: setup rtl
+selftest-mismatch: setup rtl layout pex
 	signoff sim signoff/dablna.toml selftest --corner ff_hot,ff_cold --samples 8 -j $(SELFTEST_MM_JOBS) --out $(SELFTEST_MM_OUT)
 	@rm -f $(SELFTEST_MM_OUT).txt
 	@for log in $$(find $(SELFTEST_MM_OUT)/spec/selftest -name post.log | sort); do \

@@ -28,6 +28,8 @@ iideal vdd ibias pwl(0 0 20n 0 60n {ib})
 .else
 vlna lna vss 0
 vlna_b lna_b vdd 0
-xbias en en_b lna lna_b en en_b vb1 vb2 vb4 ibias vdd vss lna_bias
+xbias en en_b lna lna_b en en_b vb1 vb2 vb2 d1r vb4 ibias vdd vss lna_bias
+* the servo senses the stack replica's drain in lna_stack, which sits near VDD with the LNA off
+rd1r d1r vdd 10k
 .endif
 .ends det_source

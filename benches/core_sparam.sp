@@ -12,9 +12,9 @@ vdd vdd 0 {vdd}
 xpad_in p1 vdd 0 rf_pad
 xpad_out p2 vdd 0 rf_pad
 xinput p1 g1 0 lna_input
-xls s1 0 ind_q10 l=0.19n
-xl3 d1 x ind_q10 l=3.17n
-xl5 d2 vdd ind_q10 l=2.08n
+xls s1 0 ind_q10 l=0.125n
+xl3 d1 x ind_q10 l=2.68n
+xl5 d2 vdd ind_q10 l=2.0n
 xcore g1 s1 d1 x d2 p2 vdd 0 vdd 0 0 vdd idet vdd 0 lna_core
 
 * WIRE LOADS

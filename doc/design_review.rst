@@ -154,3 +154,131 @@ Cases from the second reading
      - ``powerdown`` bench lowers EN after a receive burst with CLK stopped
        (and the project's ``powerdown_after_receive`` row checks the burst);
        ``make test-rtl`` with CLK stopped.
+
+Findings on the first circuit
+-----------------------------
+
+The first circuit that met every built row on the schematic was read against
+the logs of a whole sign-off run and an operating point of every device at
+ss_cold and tt. Each finding below held; the figures of each fix are in the
+note named, from the run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - RV1
+     - serious
+     - M1 was 17.6 mV inside triode at ss_cold and 20.4 mV at ff_hot, and VB2
+       sat at VDD at ss_cold, so the servo no longer held M1's drain.
+     - M1 at 120 um and M2 at 80 um, L3 at 2.68 nH, and a servo target that
+       rises with the bias current (notes "Stack out of headroom at the hot
+       corners" and "LNA core: stack, servo and bias").
+     - Locked ``saturation_m1`` and ``saturation_m2`` at ss_cold; own rows
+       ``saturation_m1_corners`` (25 mV) and ``vb2_room`` (15 mV) at the
+       other corners, on the extracted core. The crossing ss_bcs_hot, which
+       the sign-off corners leave out, still misses (note "Crossings outside
+       the sign-off corners"; ``crossing_ss_bcs_hot`` in
+       ``signoff/pending``).
+   * - RV2
+     - serious
+     - No bench showed the stability of the two-stage VB2 servo.
+     - A Miller capacitor across the servo's output stage (note "VB2 servo with 35
+       degrees of phase margin").
+     - ``benches/servo.sp`` breaks the loop with a probe, with the replica
+       stack, the gate feeds and the decoupling as load; locked
+       ``servo_stability`` at every corner.
+   * - RV3
+     - serious
+     - Self-test codes reached 3 (bypass, ff_hot) and 28 (LNA, ff_cold), with
+       3 codes of mismatch spread at tt.
+     - A threshold of 16 mV that centres both searches, and a detector whose
+       gain holds over the corners (note "Detector and comparator").
+     - Own row ``selftest_margin`` (at least 4 codes from each end) at every
+       corner; ``make selftest-mismatch`` (8 samples at ff_hot and ff_cold),
+       recorded in the note "Detector and comparator".
+   * - RV4
+     - serious
+     - One self-test run took 11 to 13.5 minutes and ``.ci/run`` 28.8
+       minutes before the layout was added.
+     - Shorter sequencer timing, KLU and reltol 7e-4 in the deck, and the
+       extracted cells simulated with their fingers merged
+       (``dablna/fingers.py``), which halves the self-test run on the drawn
+       core.
+     - Run times of the self-test bench and of ``.ci/run`` in the README.
+   * - RV5
+     - serious
+     - At ss_cold the start-up device could not overcome its pull-up, so
+       10.3 uA kept flowing into the core and every mirror read 49 % high.
+     - The start-up sense device is a 4 um by 1 um copy of the core's NMOS
+       (note "Bias start-up stayed on
+       after start").
+     - ``startup`` bench prints the injector's current after start; own row
+       ``startup_off`` (below 1 %) at every corner; planted fault
+       ``tests/faults/startup_sense_gate.patch`` must fail it.
+   * - RV6
+     - serious
+     - The M1 and M4 mirrors ran in triode at ss_cold, and M1's current
+       spread was not recorded.
+     - Wider PMOS mirror units with a VDSAT of 0.14 to 0.23 V (note "M1 and M4
+       mirrors in triode").
+     - Own rows ``mirror_m1`` and ``mirror_m4`` (50 mV) at every corner;
+       M1's current at each corner in the note "LNA core: stack, servo and
+       bias".
+   * - RV7
+     - serious
+     - The detector's cascode, its bias and the input follower's sink were in
+       triode at ss_cold.
+     - The squarer is driven at its source and every stage is biased from a
+       Widlar reference (note "Detector and comparator").
+     - ``make det-op`` at ss_cold prints each device's VDS above VDSAT;
+       ``make det-cross`` at every corner and crossing.
+   * - RV8
+     - serious
+     - The IIP3 came from one level 1.7 dB into compression.
+     - Two levels, -45 and -40 dBm, with slope checks (note "Linearity of
+       the receive path").
+     - ``iip3`` bench and ``make iip3``; ``tests/test_iip3.py``.
+   * - RV9
+     - serious
+     - A stopped CLK during a run left every self-test enable on with EN low.
+     - Every self-test enable is gated by the TEST level, and a run ends when
+       TEST falls.
+     - ``make test-rtl`` case that stops CLK and lowers TEST mid-run;
+       ``powerdown`` bench ends a run by TEST with CLK stopped (own row
+       ``powerdown_after_selftest``).
+   * - RV10
+     - serious
+     - The detected level drifted by 1 to 6 mV within the bypass search, and
+       GAIN against S21 was not printed.
+     - The held squarer gate, whose integration error drifted under the tone,
+       is gone with the source-driven squarer (note "Detected level drifted
+       under the tone in the self-test deck").
+     - The selftest measurement prints ``gain_error_db`` (own row
+       ``selftest_gain``, 2 dB) beside ``error_db``, and fails a run when a
+       one-code step departs from 1 dB by more than 0.5 dB
+       (``tests/test_selftest.py``).
+   * - RV11
+     - serious
+     - FAIL and RANGE were never high in a co-simulated run.
+     - The Icarus testbench also runs through the co-simulation wrapper.
+     - ``make test-rtl`` runs it twice; a copy of the wrapper with FAIL and
+       RANGE swapped failed 1102 of 179425 checks.
+   * - RV12
+     - serious
+     - A TEST edge after reset but before CLK starts was never seen.
+     - A request flop clocked by TEST, cleared by reset and at the start of a
+       run.
+     - ``make test-rtl`` case with CLK stopped at the TEST edge; the rule is
+       in the README's ports table.
+   * - RV13
+     - minor
+     - A doc quoted a check count that the run did not print.
+     - Figures in the docs name the run that printed them.
+     - The sequencer note quotes ``checks = 179425`` from ``make test-rtl``
+       as it stands.

@@ -268,7 +268,8 @@ Verification
 ``make test-rtl`` runs the self-checking testbench in Icarus 13 twice, once
 on the sequencer and once through ``selftest_cosim`` with the vectors in the
 bit order that ngspice sees, so a swap of two bits in the wrapper fails it
-(a copy of the wrapper with FAIL and RANGE swapped failed 1092 checks). Both
+(a copy of the wrapper with FAIL and RANGE swapped failed 1102 of the
+179425 checks). Both
 runs use the sequencer's own timing, which the testbench checks against its
 schedule before it starts. A model of
 the analog path lowers the detected level by 1 dB per code from a crossing

@@ -30,11 +30,11 @@ PEX_NETLISTS := $(LAYOUT_CELLS:%=build/pex/%.spice)
 
 pex: $(PEX_NETLISTS)
 
-$(PEX_NETLISTS) &: $(LAYOUT_GDS) dablna/fingers.py signoff/core.toml build/venv/.done
+$(PEX_NETLISTS) &: $(LAYOUT_GDS) $(LAYOUT_CELLS:%=cells/%.spice) dablna/fingers.py signoff/core.toml
 	@mkdir -p build/pex
 	signoff extract signoff/core.toml $(LAYOUT_CELLS)
 	for cell in $(LAYOUT_CELLS); do \
-	  $(PYTHON) -m dablna.fingers build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	  python3 -m dablna.fingers build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
 	done
 
 # LU.b and the wide-line spaces; the figures stay in build/layout/rules.txt

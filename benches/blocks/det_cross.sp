@@ -7,7 +7,7 @@ det_cross: RF level at RFOUT at which the comparator output flips, for the thres
 * SEQUENCE
 * Bias and auto-zero as in the self-test, then an 8 GHz tone that steps up
 * every period with one strobe 20 ns into each step. The first pass steps
-* 1 dB from -37 dBm, the second 0.1 dB across the bracket that the first
+* 1 dB from -40 dBm, the second 0.1 dB across the bracket that the first
 * found.
 vsup vdd 0 {vdd}
 vdet vdd_det vdd 0
@@ -25,7 +25,7 @@ rth vth_ext vth 1k
 * The open-circuit amplitude is set from the level wanted at RFOUT with the
 * nominal divider of the 50 ohm source into 50 ohm and 100 fF; the level is
 * then read back from RFOUT itself.
-vstart start 0 dc -37
+vstart start 0 dc -40
 vstep step 0 dc 1
 brf drive 0 v=(time>{tone_at})*2.016*sqrt(0.1)*pow(10,(v(start)+v(step)*floor((time-{tone_at})/{period}))/20)*sin(2*pi*8g*time)
 xrf drive rf 0 det_rfout
@@ -37,8 +37,8 @@ xcmp_load cmp 0 cap_cmim w=3u l=3u
 * Numbers that outlive a run are kept in the const plot.
 setplot const
 let pass = 0
-let steps = 13
-let first_dbm = -37
+let steps = 16
+let first_dbm = -40
 let step_db = 1
 while pass < 2
   let t_end = 250n + steps*30n

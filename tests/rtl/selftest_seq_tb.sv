@@ -6,9 +6,9 @@ module selftest_seq_tb;
 
   localparam int    T_AZ     = 10;
   localparam int    T_HOLD   = 2;
-  localparam int    T_WAKE   = 5;
+  localparam int    T_WAKE   = 10;
   localparam int    T_SETTLE = 3;
-  localparam int    T_SWITCH = 3;
+  localparam int    T_SWITCH = 10;
   localparam int    TRIAL    = T_SETTLE + 1;
   localparam int    SEARCH   = 5 * TRIAL;
   localparam int    IN_LNA_SEARCH    = T_AZ + T_HOLD + T_WAKE + 3;           // run cycles

@@ -12,6 +12,11 @@ xls s1 vss ind_q10 l=0.125n
 xl3 d1 x ind_q10 l=2.68n
 xl5 d2 vdd ind_q10 l=2.0n
 xcore g1 s1 d1 x d2 rfout en_bias_t en_bias_b en_lna_t en_lna_b en_det_t en_det_b idet vdd vss lna_core
+* RFOUT carries about 260 fF in every mode (pad, S_B and R_TERM off, the detector's input, the
+* follower's output and wire). Lout tunes it out at 8 GHz and gives RFOUT its DC path to ground, so
+* the receive output is matched without it (S22 -5.7 to -8.1 dB at tt, mu 1.004 to 1.23) and both
+* self-test searches see a real load at RFOUT (path error 0.95 to 0.06 dB at tt, tp_path)
+xlout rfout vss ind_q10 l=1.5n
 
 * SELF-TEST PATH
 xatten tone atn code0_t code0_b code1_t code1_b code2_t code2_b code3_t code3_b code4_t code4_b vss attenuator

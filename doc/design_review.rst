@@ -42,7 +42,8 @@ Findings on the plan
      - serious
      - A tester leaves RFOUT open as well as RFIN, which moves the two
        searches by 4.5 and 6.4 dB and reads the gain 1.9 dB low.
-     - rf_term, 50 ohm of rppd at RFOUT, on only in self-test.
+     - rf_term at RFOUT, on only in self-test; its value is set with the
+       whole path in ac (see R2).
      - ``selftest`` bench opens RFIN and RFOUT and compares with the ac S21
        of the same run into 50 ohm.
    * - DR4
@@ -135,8 +136,14 @@ Cases from the second reading
      - The switch's series resistance loads the LNA and R_TERM differently,
        so the two searches differ by 0.5 dB where 0.1 dB is budgeted.
      - test_pad in rppd, with its output resistance plus one switch's at
-       50 ohm, so each search sees a 50 ohm source behind its switch.
-     - ``make tp-pad`` and ``make tp-switch``; ``selftest`` row.
+       50 ohm, so each search sees a 50 ohm source behind its switch. The
+       whole path then still read 0.95 dB above S21 at tt, mostly from the
+       260 fF on RFOUT; Lout (1.5 nH from RFOUT to ground) tunes it out and
+       R_TERM at 88 ohm evens the two searches, which brings the path to
+       0.06 to 0.15 dB.
+     - ``make tp-pad``, ``make tp-switch`` and ``make tp-path``;
+       ``selftest`` row. The S_T and S_B difference in their own
+       terminations stays listed (``testpath_st_sb``).
    * - R3
      - serious
      - Each run sees one rounding of the two codes, so an error of 1.6 dB
@@ -268,7 +275,7 @@ note named, from the run that it names.
      - FAIL and RANGE were never high in a co-simulated run.
      - The Icarus testbench also runs through the co-simulation wrapper.
      - ``make test-rtl`` runs it twice; a copy of the wrapper with FAIL and
-       RANGE swapped failed 1102 of 179425 checks.
+       RANGE swapped failed 1088 of 204457 checks.
    * - RV12
      - serious
      - A TEST edge after reset but before CLK starts was never seen.
@@ -280,5 +287,5 @@ note named, from the run that it names.
      - minor
      - A doc quoted a check count that the run did not print.
      - Figures in the docs name the run that printed them.
-     - The sequencer note quotes ``checks = 179425`` from ``make test-rtl``
+     - The sequencer note quotes ``checks = 204457`` from ``make test-rtl``
        as it stands.

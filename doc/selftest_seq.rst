@@ -118,7 +118,7 @@ Timing
      - 2
    * - LNA wake
      - ``T_WAKE``
-     - 5
+     - 10
    * - one trial
      - ``T_SETTLE`` + 1
      - 4
@@ -127,18 +127,22 @@ Timing
      - 20, or 24 with the trial at code 0
    * - switch
      - ``T_SWITCH``
-     - 3
+     - 10
    * - bypass search
      -
      - 20, or 24 with the trial at code 0
 
-A run is busy for 60 cycles (600 ns), and for up to 68 cycles with both extra
+A run is busy for 72 cycles (720 ns), and for up to 80 cycles with both extra
 trials. The values follow the detector: it settles from a cold start within
 100 ns of az, it opens its output switches about 15 ns after az falls, and it
 needs 30 ns after a code change of 8 dB, when the attenuator's gates and the
 preamp have both settled (see the detector note). The LNA reaches 1 dB of its
-final gain within 49 ns of wake at every corner, and the first strobe comes
-80 ns after wake.
+final gain within 71 ns of wake at every corner. Turning the LNA on or off
+kicks the bias line that the detector's current shares, which settles with a
+time constant of about 26 ns (note "Detector upset by the LNA's enable step
+under mismatch"), so the first strobe of each search comes 130 ns after the
+step: ``T_WAKE`` and ``T_SWITCH`` are 10 cycles, where 5 and 3 served the
+nominal corners.
 
 Enables per mode
 ----------------
@@ -268,8 +272,8 @@ Verification
 ``make test-rtl`` runs the self-checking testbench in Icarus 13 twice, once
 on the sequencer and once through ``selftest_cosim`` with the vectors in the
 bit order that ngspice sees, so a swap of two bits in the wrapper fails it
-(a copy of the wrapper with FAIL and RANGE swapped failed 1102 of the
-179425 checks). Both
+(a copy of the wrapper with FAIL and RANGE swapped failed 1088 of the
+204457 checks). Both
 runs use the sequencer's own timing, which the testbench checks against its
 schedule before it starts. A model of
 the analog path lowers the detected level by 1 dB per code from a crossing
@@ -299,7 +303,7 @@ rises and holds. The testbench checks:
 
 The testbench takes the timing above as its own parameters. Each of the two
 runs of ``make test-rtl`` (direct and through the co-simulation wrapper)
-printed ``checks = 179425``, ``failures = 0`` and ``unknown_outputs = 0``.
+printed ``checks = 204457``, ``failures = 0`` and ``unknown_outputs = 0``.
 The sequencer before TEST gated its enables and before the request flop
 failed the new cases (enables held on after TEST fell, and no run from a TEST
 edge before CLK). The sequencer also passes ``verilator --lint-only

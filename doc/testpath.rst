@@ -65,9 +65,11 @@ rf_switch
    isolation. The pins are ``a`` at node T and ``b`` at RFIN or RFOUT.
 
 rf_term
-   43.5 ohm of rppd from RFOUT to a 100 um switch to vss. The resistor value
-   centres R_TERM between ss_hot, where rppd and the switch are both high,
-   and ff_cold. ``on_b`` is not used inside.
+   82 ohm of rppd from RFOUT to a 100 um switch to vss, 79 to 98 ohm with the
+   switch over the corners. The first value, 43.5 ohm, centred R_TERM on
+   50 ohm; the whole path in ac (``tp_path``, below) then read the gain
+   0.95 dB above S21 at tt, and R_TERM is now the value at which it reads
+   S21 best. ``on_b`` is not used inside.
 
 drivers
    Each input drives an inverter to NAME_b, which drives a second inverter
@@ -264,20 +266,20 @@ estimates above, since those blocks were not included.
      - 0.24
      - tp_switch
    * - R_TERM, ohm
-     - 44 to 56
-     - 49.3
-     - 53.2
-     - 54.7
-     - 44.6
-     - 46.0
+     - set by tp_path
+     - 87.8
+     - 95.1
+     - 97.6
+     - 79.0
+     - 81.1
      - tp_term
    * - rf_term off capacitance at RFOUT, fF
      -
-     - 48.8
      - 49.0
-     - 50.0
-     - 47.9
      - 48.8
+     - 49.6
+     - 48.5
+     - 49.2
      - tp_term
    * - rf_pad capacitance, fF
      - 95 to 105
@@ -338,6 +340,48 @@ Misses
 - rf_pad is 107.1 fF at ss_hot and 92.2 fF at ff_cold, outside 5 % (note
   "rf_pad capacitance outside 5 % at two corners").
 
-Not run: any bench with the real LNA input, detector, buffer or comparator in
-place of the estimates, mismatch samples, and the crossings of the
-specification's ranges beyond the five corners.
+The path against S21
+--------------------
+
+``tp_path`` holds four copies of the whole IP (``dablna_analog``, schematic)
+with the sequencer's levels held: the LNA search, the bypass search at the
+same code, and receive mode with 50 ohm ports. It prints ``path_error_db``,
+the gain that the two searches would read at one code less the ac S21 at
+8 GHz, and ``node_t_step_db``, the step of node T between the searches. Runs
+of ``make tp-path CORNER=C``:
+
+.. list-table:: Path error at 8 GHz, dB
+   :header-rows: 1
+
+   * - circuit
+     - ss_cold
+     - tt
+     - ff_hot
+   * - R_TERM 43.5 ohm of rppd, no Lout
+     - 0.94
+     - 0.95
+     - 1.07
+   * - R_TERM 82 ohm of rppd, no Lout
+     - 0.86
+     - 0.58
+     - 0.47
+   * - R_TERM 82 ohm of rppd, Lout 1.5 nH at RFOUT
+     - 0.15
+     - 0.06
+     - 0.07
+
+RFOUT carries about 260 fF in every mode: its pad, S_B and R_TERM off, the
+detector's input, the follower's output and wire. In the ac S21 that
+capacitance loads the follower together with the 50 ohm port; in the bypass
+search it loads the 50 ohm source of node T and S_B, so the reference level
+at RFOUT fell by about 0.4 dB more than the LNA's output. A larger R_TERM
+evens the load that node T sees in the two searches (``node_t_step_db``
+from 0.40 to -0.01 dB at tt) but leaves the capacitance. Lout, a 1.5 nH
+inductor from RFOUT to ground in ``dablna_analog``, tunes it out at 8 GHz in
+every mode; it also matches the receive output better and gives RFOUT its
+DC path to ground (note "LNA core: stack, servo and bias" for S22 and the
+stability factor with it).
+
+Not run: mismatch samples of the block benches. The crossings of the
+specification's ranges beyond the five corners are in the note "Crossings
+outside the sign-off corners".

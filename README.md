@@ -13,8 +13,8 @@ a tester as digital bits, with no RF probing.
 ```
                       receive path
   RFIN --pad--+--Cin--+--Lg--M1(Ls)--L3--X--M2--L5--[SF M3/M4]--Cout--+--pad-- RFOUT
-              |       Lsh       \___C2____/ ^ VB2 servo               |
-              |                                                      +--S_B--+   +--R_TERM (50 ohm, self-test)
+              |       Lsh       \___C2____/ ^ VB2 servo               +--Lout (1.5 nH to ground)
+              |                                                      +--S_B--+   +--R_TERM (88 ohm, self-test)
              S_T                                                     |       |   +--detector (auto-zero)--StrongARM--sequencer
               |                                                      |       |
   TONE --pad--[5-bit rsil attenuator]--[test pad, rppd]--node T------+-------+

@@ -10,7 +10,7 @@ dablna self-test against the ac S21 at 8 GHz
 
 * SELF-TEST COPY
 * EN low, RFIN and RFOUT open, TEST rises at 7 ns; a tone of -10 dBm available at TONE (0.2 V of emf)
-.param period=10n edge=100p vth_volts=16m
+.param period=10n edge=100p vth_volts=22m
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vddd} {period/2} {edge} {edge} {period/2-edge} {period})
 vrst rst_src 0 pwl(0 0 2n 0 {2n+edge} {vddd})

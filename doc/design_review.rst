@@ -204,7 +204,7 @@ note named, from the run that it names.
      - serious
      - Self-test codes reached 3 (bypass, ff_hot) and 28 (LNA, ff_cold), with
        3 codes of mismatch spread at tt.
-     - A threshold of 16 mV that centres both searches, and a detector whose
+     - A threshold of 22 mV that centres both searches, and a detector whose
        gain holds over the corners (note "Detector and comparator").
      - Own row ``selftest_margin`` (at least 4 codes from each end) at every
        corner; ``make selftest-mismatch`` (8 samples at ff_hot and ff_cold),

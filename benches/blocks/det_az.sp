@@ -1,7 +1,7 @@
 det_az: detector zero after auto-zero, its hold over 600 ns, and what a part reads without signal
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=0 threshold=16m az_len=100n
+.param ib=0 threshold=22m az_len=100n
 
 * SEQUENCE
 * en and az rise together at 20 ns while ibias ramps over 40 ns, as the bias

@@ -1,7 +1,7 @@
 det_cross: RF level at RFOUT at which the comparator output flips, for the threshold set at vth
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=0 threshold=16m az_len=100n
+.param ib=0 threshold=22m az_len=100n
 .param period=30n tone_at=250n
 
 * SEQUENCE

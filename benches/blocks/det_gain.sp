@@ -1,7 +1,7 @@
 det_gain: gain of each detector stage at -31 dBm, settling after 10 dB steps and the held level under RF
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=0 threshold=16m az_len=100n
+.param ib=0 threshold=22m az_len=100n
 
 * SEQUENCE
 * Auto-zero, then -21 dBm at RFOUT from 250 ns, -31 dBm from 340 ns, -41 dBm

@@ -12,7 +12,7 @@ vlogic_az az_in 0 {vdd}
 xdrv_en en_in en en_b vdd 0 det_driver
 xdrv_az az_in az az_b vdd 0 det_driver
 xsource en en_b ibias vdd 0 det_source
-vth_src vth_ext 0 16m
+vth_src vth_ext 0 22m
 rth vth_ext vth 1k
 vdrive drive 0 dc 0 ac 1
 xrf drive rf 0 det_rfout

@@ -1,7 +1,7 @@
 det_op: detector operating point at the corner, with its bias current from lna_bias
 .option num_threads=1 reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=0 threshold=16m az_len=100n
+.param ib=0 threshold=22m az_len=100n
 
 * SEQUENCE
 * lna_bias and the detector start together at 20 ns with the LNA mirrors

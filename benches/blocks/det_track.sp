@@ -1,7 +1,7 @@
 det_track: held level under a steady tone over ten strobes, and the 1 dB step after them
 .option num_threads=1 rshunt=1e12
 .include $ROOT/benches/blocks/det_parts.sp
-.param ib=0 threshold=16m az_len=100n level=-35 tol=1e-4
+.param ib=0 threshold=22m az_len=100n level=-35 tol=1e-4
 .csparam tol=tol
 
 * SEQUENCE

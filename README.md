@@ -32,7 +32,7 @@ a tester as digital bits, with no RF probing.
 | TEST | digital in | a rising edge starts a self-test, also one that comes after reset but before CLK starts; an edge during a run is ignored; TEST must stay high through a run, and a run ends, with every self-test enable off at once, when TEST falls |
 | CLK | digital in | 100 MHz sequencer clock, needed only during a self-test and free to stop outside one |
 | RST_N | digital in | asynchronous reset, active low |
-| VTH | analog in | detector threshold, a DC voltage through 1 kohm |
+| VTH | analog in | detector threshold, a DC voltage through 1 kohm; 22 mV in the level plan, which puts both searches 4 codes or more inside their range at every corner |
 | LIM_LO[4:0], LIM_HI[4:0] | digital in | gain limits in dB, static during a run |
 | GAIN[4:0] | digital out | LNA code less bypass code, floored at 0 |
 | DONE, PASS, FAIL, RANGE | digital out | run finished, verdict, and a search that left its code range; PASS needs LIM_LO <= GAIN <= LIM_HI and RANGE low |
@@ -79,32 +79,43 @@ Two commands set up and check everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make signoff` | creates the Python environment, compiles the sequencer for co-simulation, and runs the main job, `signoff run signoff/dablna.toml` |
-| `make test` | runs the sequencer's self-checking Icarus test and the tests of the measurement code |
+| `make signoff` | creates the Python environment, compiles the sequencer for co-simulation, draws and extracts the core, and runs the main job: `signoff run signoff/core.toml` (the drawn core alone), then `signoff run signoff/dablna.toml` (the whole IP on the extracted core) |
+| `make test` | runs the sequencer's self-checking Icarus test (directly and through the co-simulation wrapper), our own layout rule check, and the tests of the measurement, layout-rule and netlist code |
 
 The project needs `signoff`, the sign-off command installed on the machine,
 which runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`, which CI prints. The project also uses ngspice 45 with
-d_cosim, Icarus Verilog 13, GNU make and Python 3 with numpy, scipy,
-scikit-rf, matplotlib and pytest from PyPI (`requirements.txt`). CI
-(`.ci/run`) installs the packages, builds from source, runs `make test` and
-then `signoff run` on every configuration in `signoff/`.
+d_cosim, Icarus Verilog 13, Magic with the IHP SG13G2 kit under `PDK_ROOT`,
+KLayout's Python module (the Python named by `PYTHON_EXE`), GNU make and
+Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest from PyPI
+(`requirements.txt`). CI (`.ci/run`) installs the packages, runs `make all`
+and `make test`, then `signoff run` on every configuration in `signoff/`.
+
+Other targets, each outside sign-off:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws lna_stack, lna_buffer, lna_bias and lna_core with Magic (`layout/core.tcl`) into `build/layout/` |
+| `make pex` | extracts the three cells and merges their fingers (`dablna/fingers.py`) into `build/pex/`, the netlists that the benches simulate |
+| `make layout-rules`, `make layout-picture` | our own check of LU.b and the wide-line spaces; the picture `doc/core_layout.png` |
+| `make crossings` | each block's shortest bench at the five crossings of process, supply, temperature and passives that the sign-off corners leave out |
+| `make selftest-mismatch` | eight mismatch samples of the self-test at ff_hot and at ff_cold |
+| `make iip3` | the two-tone IIP3 at typical |
+| `make testpath`, `make detector` | the block benches of the self-test path and of the detector and comparator, each with a single-bench form such as `make tp-atten CORNER=ss_hot` |
+| `make lna-op CORNER=C` | every LNA core device's operating point in receive, self-test and power-down |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file; `dablna_analog` is the level the benches include |
+| `layout/` | the Magic script that draws the core, and our own rule check and picture |
 | `rtl/` | the sequencer and its co-simulation wrapper |
 | `benches/` | the ngspice decks of the sign-off benches; `benches/blocks/` holds the block benches, run by make targets |
-| `dablna/` | measurement code that turns ngspice output into figures |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `dablna/` | measurement code that turns ngspice output into figures, and the finger merge |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `mk/` | the make targets of each part |
 | `doc/` | design notes, the review table and the notes on design failures |
-| `tests/` | the tests of the measurement code and of the sequencer |
-
-Block benches outside sign-off: `make testpath` (attenuator, test pad,
-switches, termination, drivers, pads), `make detector` (detector and
-comparator), `make iip3` (two-tone IIP3 at typical), each with a single-bench
-form such as `make tp-atten CORNER=ss_hot`.
+| `tests/` | the tests of the measurement code, the layout rule check and the sequencer, and the planted faults |

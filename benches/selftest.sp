@@ -4,9 +4,11 @@ dablna self-test against the ac S21 at 8 GHz
 .param end_of_levels=1
 .include $ROOT/benches/selftest_seq.inc
 .include $ROOT/benches/harness.inc
-.option num_threads=1 klu reltol=7e-4
+.option num_threads=1 klu reltol=7e-4 rshunt=1e12
 * reltol of 7e-4 because at the default 1e-3 the run stops with a timestep too small at the
-* first attenuator code change at ss_cold
+* first attenuator code change at ss_cold. rshunt puts 1 Tohm from every node to ground, 1 pA
+* at 1 V, so the operating point at ss_cold converges with the detector's held nodes, which
+* have no DC path while their switches are off (it failed once with a threshold of 22 mV).
 
 * SELF-TEST COPY
 * EN low, RFIN and RFOUT open, TEST rises at 7 ns; a tone of -10 dBm available at TONE (0.2 V of emf)

@@ -87,5 +87,17 @@ S11 at most -13.45 dB and mu at least 1.0069 (ff_hot). The power bench read
 1.17 uA and the wakeup bench 27.5 ns. The cost is S22, which rose from -10.2 to -4.8 dB at ff_hot and from -9.3
 to -6.0 dB at tt (no row).
 
-The row is judged on the extracted core, and the figure there is in the
-README.
+On the extracted core
+---------------------
+
+The row is judged on the extracted core. The whole sign-off run ``signoff
+run signoff/dablna.toml``, with the core extracted, Lout at RFOUT and the
+fingers merged, gave -12.17 dBm at tt with an IM3 slope of 3.01 and a
+two-tone gain of 18.70 dB: 0.17 dB short of the stretch row, which is listed
+in ``signoff/pending``. The extracted core has about 1 dB more gain at 8 GHz
+than the schematic (18.95 against 17.69 dB at tt), since Magic's RF
+transistors are simulated finger by finger with less gate resistance, and
+the intercept referred to the input falls by about as much, as it would
+where the follower sets it (see "Which stage limits"). Lout moves
+S22 back to -8.2 dB at tt and -6.8 dB at ff_hot. No further attempt was
+made on the row.

@@ -53,10 +53,9 @@ over the corners. The M1 and M4 mirrors have series switches of 16 um.
 Figures at every corner
 -----------------------
 
-From ``signoff sim signoff/dablna.toml sparam servo startup --corner
-ss_cold,ss_hot,tt,ff_cold,ff_hot`` (the receive operating point, the servo
-bench and the start-up bench), with the detector current from ``make lna-op``
-in the self-test LNA search:
+From the whole sign-off run ``signoff run signoff/dablna.toml`` on the
+extracted core (lna_stack, lna_buffer and lna_bias as drawn, fingers merged),
+with Lout at RFOUT and R_TERM at 88 ohm:
 
 .. list-table::
    :header-rows: 1
@@ -70,27 +69,27 @@ in the self-test LNA search:
    * - M1 drain current (mA)
      - 2.42
      - 4.12
-     - 4.07
+     - 4.06
      - 3.91
      - 6.38
    * - node X (V)
-     - 0.268
+     - 0.267
      - 0.342
      - 0.331
-     - 0.313
+     - 0.312
      - 0.406
    * - M1 VDS above VDSAT (mV)
-     - 56.7
-     - 51.5
-     - 50.0
-     - 46.8
-     - 44.5
+     - 56.5
+     - 51.2
+     - 49.8
+     - 46.7
+     - 44.4
    * - VDD less VB2 (mV)
-     - 131.9
-     - 26.5
-     - 141.1
-     - 257.6
-     - 126.2
+     - 132.1
+     - 26.6
+     - 141.3
+     - 257.9
+     - 126.4
    * - xmi1 VDS above VDSAT (mV)
      - 260
      - 170
@@ -104,35 +103,86 @@ in the self-test LNA search:
      - 407
      - 304
    * - servo phase margin (deg)
-     - 71.7
-     - 102.7
-     - 79.2
-     - 64.9
-     - 95.2
+     - 66.3
+     - 101.0
+     - 74.3
+     - 58.3
+     - 91.5
    * - servo unity-gain frequency (MHz)
-     - 18.0
-     - 3.6
-     - 19.1
-     - 29.7
-     - 16.2
+     - 16.6
+     - 3.3
+     - 17.4
+     - 27.0
+     - 14.5
    * - servo DC loop gain (dB)
      - 45.2
      - 15.9
-     - 37.1
+     - 37.2
      - 52.3
      - 28.2
    * - start-up injector after start (% of the reference)
      - 1.7e-8
-     - 4.3e-5
+     - 4.2e-5
      - 4.6e-5
      - 1.3e-5
      - 2.5e-3
-   * - detector bias current idet (uA)
-     - 7.02
-     - 11.44
-     - 11.23
-     - 10.69
-     - 16.85
+   * - bias reference current at 2 us (uA)
+     - 14.5
+     - 23.9
+     - 21.0
+     - 17.6
+     - 28.4
+   * - lowest S21, 6.2 to 9.7 GHz (dB)
+     - 12.11
+     - 13.52
+     - 14.72
+     - 15.16
+     - 15.99
+   * - S21 at 8 GHz (dB)
+     - 16.71
+     - 17.84
+     - 18.95
+     - 19.41
+     - 20.02
+   * - highest S11 (dB)
+     - -10.94
+     - -12.34
+     - -13.60
+     - -14.67
+     - -13.28
+   * - highest S22 (dB)
+     - -10.48
+     - -8.95
+     - -8.15
+     - -7.70
+     - -6.83
+   * - stability factor mu, lowest
+     - 1.193
+     - 1.212
+     - 1.230
+     - 1.243
+     - 1.258
+   * - highest NF (dB)
+     - 3.04
+     - 3.62
+     - 3.06
+     - 2.58
+     - 3.18
+   * - wake-up to within 1 dB (ns)
+     - 71.8
+     - 60.4
+     - 41.2
+     - 56.0
+     - 32.3
+
+In the same run the supply power at tt is 12.13 mW, the power-down current at
+ff_hot 1.13 uA, and the IIP3 at tt -12.17 dBm (stretch row, missed by
+0.17 dB). Before Lout, the same core gave S22 of -5.7 dB at tt and -4.6 dB at
+ff_hot and mu of 1.004 at tt (``signoff sim signoff/dablna.toml sparam
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot``); Lout took S21 at ss_cold from
+11.61 to 12.11 dB and left NF within 0.01 dB. The detector bias current in
+the self-test LNA search is 7.02 uA at ss_cold to 16.85 uA at ff_hot (``make
+lna-op``, schematic, before the layout).
 
 M1's current spans 2.4 to 6.4 mA because the constant-gm reference rises
 with temperature and with the resistor corner. Node X leaves 0.28 to 0.36 V

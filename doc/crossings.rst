@@ -45,20 +45,11 @@ each of them, outside CI:
 Runs
 ----
 
-- LNA and test-path benches: ``signoff sim benches/blocks/crossings.toml
-  sparam noise startup servo powerdown tp_atten tp_pad tp_switch tp_term
-  tp_drivers tp_rfpad det_cross det_cmp --corner
-  ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2`` (the
-  command of ``make crossings``), with the LNA core's three cells as Magic
-  extracted them, fingers not yet merged; 20 minutes. ``det_cross`` failed
-  to start in that run, because its bias fixture still had the pins of the
-  lna_bias before the servo moved; it was mended and run again alone
-  (``signoff sim benches/blocks/crossings.toml det_cross --corner
-  ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 3``).
-- The merged-finger netlists that sign-off now simulates give the same
-  S21, S11 and NF at tt within 0.01 dB (``signoff sim signoff/dablna.toml
-  sparam noise --corner tt``, both ways), so these figures were not run
-  again.
+``make crossings`` on the circuit as it stands (extracted LNA core with
+merged fingers, Lout at RFOUT, R_TERM at 88 ohm, threshold 22 mV), 13.3
+minutes with three jobs; its figures are in ``build/blocks/crossings.txt``.
+An earlier run before Lout, with Magic's unmerged netlists, gave the same
+operating points and the same misses.
 
 LNA core
 --------
@@ -73,29 +64,35 @@ LNA core
      - ff_wcs_cold
      - ff_wcs_hot
    * - S21 min (dB), at least 10
-     - 14.55
-     - 13.19
-     - 13.34
-     - 13.35
-     - 14.89
+     - 14.97
+     - 13.64
+     - 13.78
+     - 13.75
+     - 15.26
    * - S11 max (dB), at most -6
-     - -12.57
-     - -12.18
-     - -10.66
-     - -11.93
-     - -13.68
+     - -12.31
+     - -12.64
+     - -10.47
+     - -12.54
+     - -14.24
+   * - S22 max (dB)
+     - -7.07
+     - -9.25
+     - -7.83
+     - -8.59
+     - -7.54
    * - NF max (dB), at most 5.5
-     - 3.31
+     - 3.32
      - 2.78
      - 3.60
      - 2.79
      - 3.32
    * - stability mu min, at least 1
-     - 1.0035
-     - 1.0041
-     - 1.0035
-     - 1.0056
-     - 1.0051
+     - 1.254
+     - 1.218
+     - 1.236
+     - 1.217
+     - 1.236
    * - M1 current (mA)
      - 5.95
      - 3.19
@@ -128,10 +125,10 @@ LNA core
      - 0.0035
    * - power-down current (uA), at most 2
      - 1.04
-     - **no result**
+     - 0.10
      - 0.19
-     - 0.21
-     - 1.17
+     - 0.22
+     - 1.18
 
 At ss_bcs_hot the constant-gm reference, which sets its current by the
 rppd resistor and the MOS mobility, gives M1 5.25 mA where ss_hot gives
@@ -149,14 +146,8 @@ ff_hot_low, the low supply with fast hot MOS, leaves M1 24.8 mV above VDSAT,
 corners, with the servo in regulation (46 mV of room). It is recorded here
 and not listed, because the row is set at the sign-off corners.
 
-The power-down bench did not converge at ss_bcs_cold with Magic's
-finger-by-finger netlist ("timestep too small" in the transient's operating
-point), as it did not at ss_cold; with the merged fingers it converges at
-ss_cold (0.126 uA, ``signoff sim signoff/dablna.toml power powerdown
---corner ss_cold``). ss_bcs_cold was not run again.
-
-Test path
----------
+Test path and detector
+----------------------
 
 .. list-table::
    :header-rows: 1
@@ -198,17 +189,23 @@ Test path
      - 59.3
      - 57.7
    * - R_TERM (ohm)
-     - 46.8
-     - 45.8
-     - 47.2
-     - 52.0
-     - 53.6
+     - 81.8
+     - 80.1
+     - 82.3
+     - 94.0
+     - 96.4
    * - rf_pad capacitance (fF)
      - 98.2
      - 92.6
      - 98.2
      - 101.1
      - 106.6
+   * - detector crossing at RFOUT, 22 mV threshold (dBm)
+     - -32.43
+     - -32.42
+     - -32.93
+     - -37.18
+     - -34.89
    * - comparator offset (mV)
      - -0.036
      - -0.004
@@ -222,11 +219,10 @@ Test path
      - 0.54
      - 0.56
 
-Each stays within the spread of the sign-off corners that the test-path note
-gives, and the S_T and S_B difference stays above the 0.1 dB budget as it does
-there (``testpath_st_sb`` in ``signoff/pending``).
-
-Detector crossing
------------------
-
-DET_CROSS_RESULTS
+The S_T and S_B difference in their own terminations stays above the
+0.1 dB budget as it does at the sign-off corners (``testpath_st_sb`` in
+``signoff/pending``). The detector crossing spans 4.8 dB over the crossings,
+from -32.4 dBm (ff_hot_low) to -37.2 dBm (ff_wcs_cold): fast MOS with
+high-resistance rppd makes the detector most sensitive, which moves both
+searches up by the same few codes. The self-test bench was not run at the
+crossings.

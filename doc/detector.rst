@@ -96,4 +96,104 @@ the bypass search (``det_source`` in ``benches/blocks/det_parts.sp``), so
 each corner sees the current that the IP gives it. ``IB=8u`` on a make target
 puts an ideal ramped source in its place.
 
-RESULTS_PLACEHOLDER
+Self-test results
+-----------------
+
+From the whole sign-off run ``signoff run signoff/dablna.toml`` (extracted
+LNA core, Lout, R_TERM at 88 ohm, threshold 22 mV, ``T_WAKE`` and
+``T_SWITCH`` of 10 cycles). In that run the ss_cold operating point did not
+converge; ss_cold is from the same deck with 1 Tohm shunts added (``signoff
+sim signoff/dablna.toml selftest --corner ss_cold``). ``error_db`` is the
+unquantised gain's distance from the ac S21 at 8 GHz plus 1 dB of worst-case
+quantisation; ``gain_error_db`` is GAIN's own distance from S21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - LNA code
+     - bypass code
+     - GAIN
+     - S21 at 8 GHz (dB)
+     - unquantised gain (dB)
+     - error_db
+     - gain_error_db
+     - code margin
+   * - tt
+     - 25
+     - 7
+     - 18
+     - 18.95
+     - 18.81
+     - 1.14
+     - 0.95
+     - 6
+   * - ss_cold
+     - SSCOLD_LNA
+     - SSCOLD_BYP
+     - SSCOLD_GAIN
+     - SSCOLD_S21
+     - SSCOLD_UNQ
+     - SSCOLD_ERR
+     - SSCOLD_GERR
+     - SSCOLD_MARGIN
+   * - ss_hot
+     - 23
+     - 5
+     - 18
+     - 17.84
+     - 17.40
+     - 1.43
+     - 0.16
+     - 5
+   * - ff_cold
+     - 26
+     - 7
+     - 19
+     - 19.41
+     - 19.57
+     - 1.16
+     - 0.41
+     - 5
+   * - ff_hot
+     - 25
+     - 5
+     - 20
+     - 20.02
+     - 19.95
+     - 1.07
+     - 0.02
+     - 5
+
+Over the eight mismatch samples at tt in the same run, ``error_db`` is 1.01 to
+1.51 dB (sample 7), ``gain_error_db`` 0.00 to 0.81 dB, the LNA code 24 to 27
+and the bypass code 5 to 9, so no search left its range and the least code
+margin is 4 (samples 2 and 7). The step check, the largest departure of a
+one-code step from 1 dB, is at most 0.36 dB in every run.
+
+Before the output inductor Lout and R_TERM at 88 ohm, the same runs read
+``error_db`` of 1.81 dB at tt, 2.12 dB at ff_hot and 2.36 dB at ss_cold: the
+path itself read about 0.95 dB high (note "Self-test path and drivers",
+section "The path against S21"). Before ``T_WAKE`` and ``T_SWITCH`` grew, three of the eight samples
+failed (note "Detector upset by the LNA's enable step under mismatch"). With
+Lout, the first threshold of 16 mV left the LNA code at 28 at ff_cold, three
+codes from the end, and 22 mV centres the searches again.
+
+Mismatch at the fast corners
+----------------------------
+
+``make selftest-mismatch`` runs eight samples at ff_hot and eight at ff_cold,
+outside CI:
+
+MISMATCH_RESULTS
+
+Run time
+--------
+
+Each self-test run of the whole sign-off run above took 7.0 to 8.3 minutes
+(tt 7.9 minutes) with eight runs sharing the machine's eight cores. Before
+the longer waits, a 660 ns run at tt took 23.7 minutes with Magic's
+finger-by-finger netlists (about eight other runs sharing the machine) and
+7.9 minutes with the fingers merged (three others). A run at tt alone on an
+idle core was not timed, so the 6 minutes that the review asked for is not
+shown.

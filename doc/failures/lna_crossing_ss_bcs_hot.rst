@@ -6,7 +6,7 @@ first on the schematic, then on the extracted core: at ss_bcs_hot (ss MOS,
 bcs passives, 1.14 V, 85 C) M1 carries 5.25 mA, keeps 5.8 mV of VDS above
 VDSAT, VB2 sits 0.16 mV under VDD, and the servo's ac run finds no unity
 crossing because the loop has left regulation. S21, S11 and NF still hold
-there (13.34 dB, -10.66 dB, 3.60 dB).
+there (13.78 dB, -10.47 dB, 3.60 dB, with Lout).
 
 Cause: the constant-gm reference sets gm by its rppd resistor, so its current
 goes as one over the MOS mobility and the square of the resistance. Slow hot

@@ -243,7 +243,11 @@ note named, from the run that it names.
        triode at ss_cold.
      - The squarer is driven at its source and every stage is biased from a
        Widlar reference (note "Detector and comparator").
-     - ``make det-op`` at ss_cold prints each device's VDS above VDSAT;
+     - ``make det-op CORNER=ss_cold`` prints each device's VDS above VDSAT,
+       in auto-zero and in hold; on 2026-12-25 the least was 79.7 mV
+       (the squarer and its replica), every other device 128 mV or more;
+       at ff_hot the least was 27.2 mV (the diode xbias_in), then 61.4 mV
+       (the first preamp pair);
        ``make det-cross`` at every corner and crossing.
    * - RV8
      - serious

@@ -96,6 +96,18 @@ the bypass search (``det_source`` in ``benches/blocks/det_parts.sp``), so
 each corner sees the current that the IP gives it. ``IB=8u`` on a make target
 puts an ideal ramped source in its place.
 
+Crossing level
+--------------
+
+``det_cross`` with lna_bias feeding ``ibias`` and the 22 mV threshold
+(``signoff sim benches/blocks/detector.toml det_cross`` at the five sign-off
+corners, 2026-12-25) finds the comparator's first high decision at an RFOUT
+level of -34.42 dBm at tt, -35.29 dBm at ss_cold, -34.20 dBm at ss_hot,
+-34.42 dBm at ff_cold and -33.43 dBm at ff_hot: 1.9 dB over the corners, with
+the detected level at the flip 22.2 to 22.3 mV against the 22 mV threshold.
+Both searches cross at that one level, so the spread moves both codes
+together and GAIN does not see it.
+
 Self-test results
 -----------------
 
@@ -103,7 +115,7 @@ From the whole sign-off run ``signoff run signoff/dablna.toml`` (extracted
 LNA core, Lout, R_TERM at 88 ohm, threshold 22 mV, ``T_WAKE`` and
 ``T_SWITCH`` of 10 cycles). In that run the ss_cold operating point did not
 converge; ss_cold is from the same deck with 1 Tohm shunts added (``signoff
-sim signoff/dablna.toml selftest --corner ss_cold``). ``error_db`` is the
+sim signoff/dablna.toml selftest --corner ss_cold``, run on 2026-12-25). ``error_db`` is the
 unquantised gain's distance from the ac S21 at 8 GHz plus 1 dB of worst-case
 quantisation; ``gain_error_db`` is GAIN's own distance from S21.
 
@@ -129,14 +141,14 @@ quantisation; ``gain_error_db`` is GAIN's own distance from S21.
      - 0.95
      - 6
    * - ss_cold
-     - SSCOLD_LNA
-     - SSCOLD_BYP
-     - SSCOLD_GAIN
-     - SSCOLD_S21
-     - SSCOLD_UNQ
-     - SSCOLD_ERR
-     - SSCOLD_GERR
-     - SSCOLD_MARGIN
+     - 24
+     - 7
+     - 17
+     - 16.71
+     - 16.90
+     - 1.19
+     - 0.29
+     - 7
    * - ss_hot
      - 23
      - 5

@@ -25,7 +25,7 @@ xcmp outp outn clk cmp vdd 0 comparator
 xcmp_load cmp 0 cap_cmim w=3u l=3u
 
 .control
-save i(videt) v(ibias) v(xdet.sig) v(xdet.sig_buf) v(xdet.casc) v(xdet.casc_mid) v(xdet.drain_sq) v(xdet.source_sq) v(xdet.pre_sq) v(xdet.tail_a) v(xdet.mid_sq) v(xdet.mid_pre_sq) v(xdet.tail_b) v(xdet.pos) v(xdet.neg) v(xdet.buf_p) v(xdet.buf_n) v(xdet.ref_bias) v(xdet.refp) v(xdet.refn) v(outp) v(outn) v(xdet.vsq) v(xdet.src_sq)
+save i(videt) v(ibias) v(xdet.ref_src) v(xdet.sig) v(xdet.sig_buf) v(xdet.casc) v(xdet.casc_mid) v(xdet.drain_sq) v(xdet.source_sq) v(xdet.pre_sq) v(xdet.tail_a) v(xdet.mid_sq) v(xdet.mid_pre_sq) v(xdet.tail_b) v(xdet.pos) v(xdet.neg) v(xdet.buf_p) v(xdet.buf_n) v(xdet.ref_bias) v(xdet.refp) v(xdet.refn) v(outp) v(outn) v(xdet.vsq) v(xdet.src_sq)
 foreach device xbias_in xref_sink xsq_diode xsquare xreplica xcascode_sq xcascode_rep xcasc_top xinbuf_sq xinbuf_rep xinsink_sq xinsink_rep
   save @n.xdet.{$device}.nsg13_lv_nmos[vds] @n.xdet.{$device}.nsg13_lv_nmos[vdss] @n.xdet.{$device}.nsg13_lv_nmos[ids]
 end

@@ -64,7 +64,7 @@ point did not converge in that run and which comes from the same deck with
 | bias current at 200 ns over its value at 2 us | 0.99 to 1.01 | 1.0005 | 1.0009 (ss_cold) | met |
 | bias current at 2 us from an all-zero start | at least 5 uA | 21.0 uA | 14.5 uA (ss_cold) | met |
 | 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 18.56 dB | 16.31 dB (ss_cold) | met |
-| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.14 dB | SSCOLD_WORST | met |
+| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.14 dB | 1.43 dB (ss_hot) | met |
 | the same over 8 mismatch samples at tt | at most 2 dB | | 1.51 dB (sample 7) | met |
 | pass and fail bits agree | 1 | 1 | 1 (all) | met |
 | IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -12.17 dBm | (typical only) | missed by 0.17 dB |

@@ -208,7 +208,10 @@ note named, from the run that it names.
        gain holds over the corners (note "Detector and comparator").
      - Own row ``selftest_margin`` (at least 4 codes from each end) at every
        corner; ``make selftest-mismatch`` (8 samples at ff_hot and ff_cold),
-       recorded in the note "Detector and comparator".
+       recorded in the note "Detector and comparator": on 2026-12-25 every
+       sample stayed in range with ``error_db`` at most 1.24 dB, and four
+       ended 2 or 3 codes from 31, listed as
+       ``selftest_margin_ff_mismatch``.
    * - RV4
      - serious
      - One self-test run took 11 to 13.5 minutes and ``.ci/run`` 28.8

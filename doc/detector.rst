@@ -195,9 +195,196 @@ Mismatch at the fast corners
 ----------------------------
 
 ``make selftest-mismatch`` runs eight samples at ff_hot and eight at ff_cold,
-outside CI:
+outside CI. Its run on 2026-12-25 (six jobs on the eight cores, 24 minutes)
+gave:
 
-MISMATCH_RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - LNA code
+     - bypass code
+     - GAIN
+     - S21 at 8 GHz (dB)
+     - unquantised gain (dB)
+     - ``error_db``
+     - ``gain_error_db``
+     - code margin
+   * - ff_cold nominal
+     - 26
+     - 7
+     - 19
+     - 19.41
+     - 19.57
+     - 1.16
+     - 0.41
+     - 5
+   * - ff_cold sample 1
+     - 27
+     - 7
+     - 20
+     - 19.68
+     - 19.58
+     - 1.10
+     - 0.32
+     - 4
+   * - ff_cold sample 2
+     - 29
+     - 10
+     - 19
+     - 19.10
+     - 19.20
+     - 1.10
+     - 0.10
+     - 2
+   * - ff_cold sample 3
+     - 26
+     - 6
+     - 20
+     - 20.09
+     - 20.12
+     - 1.03
+     - 0.09
+     - 5
+   * - ff_cold sample 4
+     - 27
+     - 8
+     - 19
+     - 19.44
+     - 19.35
+     - 1.10
+     - 0.44
+     - 4
+   * - ff_cold sample 5
+     - 28
+     - 8
+     - 20
+     - 20.04
+     - 20.15
+     - 1.11
+     - 0.04
+     - 3
+   * - ff_cold sample 6
+     - 25
+     - 6
+     - 19
+     - 18.93
+     - 18.89
+     - 1.04
+     - 0.07
+     - 6
+   * - ff_cold sample 7
+     - 28
+     - 8
+     - 20
+     - 19.90
+     - 20.05
+     - 1.15
+     - 0.10
+     - 3
+   * - ff_cold sample 8
+     - 26
+     - 7
+     - 19
+     - 19.05
+     - 19.29
+     - 1.24
+     - 0.05
+     - 5
+   * - ff_hot nominal
+     - 25
+     - 5
+     - 20
+     - 20.02
+     - 19.95
+     - 1.07
+     - 0.02
+     - 5
+   * - ff_hot sample 1
+     - 24
+     - 4
+     - 20
+     - 20.17
+     - 20.14
+     - 1.03
+     - 0.17
+     - 4
+   * - ff_hot sample 2
+     - 29
+     - 9
+     - 20
+     - 19.90
+     - 19.82
+     - 1.08
+     - 0.10
+     - 2
+   * - ff_hot sample 3
+     - 24
+     - 4
+     - 20
+     - 20.19
+     - 20.14
+     - 1.05
+     - 0.19
+     - 4
+   * - ff_hot sample 4
+     - 26
+     - 5
+     - 21
+     - 20.09
+     - 20.20
+     - 1.11
+     - 0.91
+     - 5
+   * - ff_hot sample 5
+     - 26
+     - 5
+     - 21
+     - 20.29
+     - 20.36
+     - 1.06
+     - 0.71
+     - 5
+   * - ff_hot sample 6
+     - 24
+     - 4
+     - 20
+     - 19.85
+     - 19.84
+     - 1.01
+     - 0.15
+     - 4
+   * - ff_hot sample 7
+     - 27
+     - 7
+     - 20
+     - 20.22
+     - 19.99
+     - 1.23
+     - 0.22
+     - 4
+   * - ff_hot sample 8
+     - 24
+     - 4
+     - 20
+     - 19.88
+     - 19.95
+     - 1.07
+     - 0.12
+     - 4
+
+Every sample reads the right bits, stays in range and meets the ``selftest``
+and ``selftest_mismatch`` limits: ``error_db`` is 1.01 to 1.24 dB and
+``gain_error_db`` 0.02 to 0.91 dB. Four of the sixteen samples miss the
+project's aim of 4 codes from either end: ff_cold sample 2 and ff_hot
+sample 2 end their LNA search at 29 (2 codes from 31), and ff_cold samples 5
+and 7 at 28 (3 codes). At the fast corners GAIN is 19 to 21 dB, which leaves
+10 to 12 codes for both margins together, and mismatch moves the crossing
+level, and with it both codes, over 5 codes (LNA code 24 to 29), where
+31 less two margins of 4 and a GAIN of 20 leaves room for 3. No centring of
+the level plan holds 4 codes on both sides there. Which devices' mismatch
+sets the spread of the crossing level was not traced. The miss stands in ``signoff/pending`` as
+``selftest_margin_ff_mismatch``.
 
 Run time
 --------

@@ -48,3 +48,9 @@ follows, which sets the choice:
 At 1e-3 the bypass crossing moves by about 1.2 dB, which is the truncation
 error on the detector's floating nodes. 5e-4 stays within 0.45 dB of the
 1e-4 run and fits the self-test's 13 runs into the sign-off time.
+
+With the shorter sequence and the present detector the deck runs at reltol
+7e-4, the value at which the first attenuator code change at ss_cold no
+longer stops on a time step too small (1e-3 did), with the 15 ps step limit
+and 1 Tohm shunts (``rshunt``). Its accuracy against a run at reltol 1e-4
+and a 5 ps step is in the detector note, section "Run time".

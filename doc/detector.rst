@@ -117,7 +117,9 @@ LNA core, Lout, R_TERM at 88 ohm, threshold 22 mV, ``T_WAKE`` and
 converge; ss_cold is from the same deck with 1 Tohm shunts added (``signoff
 sim signoff/dablna.toml selftest --corner ss_cold``, run on 2026-12-25). ``error_db`` is the
 unquantised gain's distance from the ac S21 at 8 GHz plus 1 dB of worst-case
-quantisation; ``gain_error_db`` is GAIN's own distance from S21.
+quantisation; ``gain_error_db`` is GAIN's own distance from S21. The
+sign-off run inside ``.ci/run`` on a clean clone on 2026-12-25, ss_cold
+included, gave the same codes and the same figures to within 0.01 dB.
 
 .. list-table::
    :header-rows: 1

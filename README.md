@@ -44,10 +44,14 @@ it as extracted (capacitance only, fingers merged); the pads, input network,
 inductors, self-test path, detector and comparator are schematics, with
 estimated wire loads, and the sequencer is its RTL under co-simulation.
 signoff labels a row "met on the schematic" for that reason. The figures are
-from `signoff run signoff/dablna.toml` on 2026-12-24 (signoff 1.6c, 19.4
-minutes on 8 cores), except ss_cold of the self-test rows, whose operating
-point did not converge in that run and which comes from the same deck with
-1 Tohm shunts (`signoff sim signoff/dablna.toml selftest --corner ss_cold`).
+from `signoff run signoff/dablna.toml` inside `.ci/run` on a clean clone on
+2026-12-25 (signoff 1.6c; its spec check took 23.0 minutes and the whole of
+`.ci/run` 25.5 minutes on 8 cores). An earlier whole run on 2026-12-24 gave
+the same figures in the table, but no ss_cold figure of the self-test rows,
+whose operating point did not converge there before the deck's 1 Tohm
+shunts. In the run of 2026-12-25 the operating point of the self-test at tt
+sample 7 converged only through ngspice's transient start (its gmin and
+source stepping failed), which signoff notes.
 
 | figure | limit | tt | worst over the corners | status |
 |---|---|---|---|---|

@@ -391,10 +391,78 @@ sets the spread of the crossing level was not traced. The miss stands in ``signo
 Run time
 --------
 
-Each self-test run of the whole sign-off run above took 7.0 to 8.3 minutes
-(tt 7.9 minutes) with eight runs sharing the machine's eight cores. Before
-the longer waits, a 660 ns run at tt took 23.7 minutes with Magic's
-finger-by-finger netlists (about eight other runs sharing the machine) and
-7.9 minutes with the fingers merged (three others). A run at tt alone on an
-idle core was not timed, so the 6 minutes that the review asked for is not
-shown.
+A self-test run at tt with the deck as it stands (reltol 7e-4, 15 ps step
+limit, merged fingers) took 374 s, 6.2 minutes, of which the transient was
+368 s (``signoff sim signoff/dablna.toml selftest --corner tt --samples 0``
+on 2026-12-25, one other ngspice run on the eight cores). In the sign-off
+run inside ``.ci/run`` the self-test runs shared the cores with the other
+benches, and the spec check of ``signoff/dablna.toml`` took 23.0 minutes.
+Before the longer waits, a 660 ns run at tt took 23.7 minutes with Magic's
+finger-by-finger netlists and 7.9 minutes with the fingers merged, both with
+other runs sharing the machine.
+
+Each setting was set against one run at reltol 1e-4, a 10 ps step limit
+and Magic's unmerged netlists (2026-12-25, 53 minutes), all at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - codes LNA / bypass
+     - unquantised gain (dB)
+     - ``error_db``
+     - ``gain_error_db``
+     - run time (s)
+   * - reltol 1e-4, 10 ps, unmerged
+     - 26 / 7
+     - 18.95
+     - 1.00
+     - 0.05
+     - 3206
+   * - reltol 7e-4, 15 ps, merged (the deck)
+     - 25 / 7
+     - 18.81
+     - 1.14
+     - 0.95
+     - 374
+   * - reltol 7e-4, 10 ps, merged
+     - 25 / 7
+     - 18.80
+     - 1.15
+     - 0.95
+     - 608
+   * - reltol 5e-4, 15 ps, merged
+     - 25 / 7
+     - 18.85
+     - 1.10
+     - 0.95
+     - 727
+   * - reltol 7e-4, 15 ps, unmerged
+     - 25 / 7
+     - 18.81
+     - 1.14
+     - 0.95
+     - 1700
+   * - reltol 7e-4, 20 ps, merged
+     - no result
+     -
+     -
+     -
+     - 570
+
+The times are not all under the same load: the first run shared the eight
+cores with up to eight others (the fast-corner mismatch runs and then
+``.ci/run``), the deck's run with one other, and the last four with up to
+two others each. The ac S21 at 8 GHz is 18.95 dB with merged and with
+unmerged netlists. The deck reads the unquantised gain 0.14 dB low against
+the tight run, all of it from reltol: the 10 ps step changes it by 0.01 dB
+and the merged fingers by less than 0.01 dB. So its ``error_db`` is 0.14 dB
+off where the review asked for 0.1 dB, and reltol 5e-4, which comes within
+0.10 dB, doubles the run time.
+``gain_error_db`` differs by 0.90 dB because the 0.14 dB moves the LNA
+crossing across a code boundary, the rounding that ``error_db`` adds its
+1 dB for. Against the ``selftest`` limit the offset is small: the largest
+``error_db`` of any run is 1.51 dB. The 20 ps step stopped with time
+reversal errors in the co-simulation (note "Self-test deck with a 20 ps step
+limit"). Neither the 6 minutes nor the 0.1 dB is met, and both stand in
+``signoff/pending`` as ``selftest_bench_speed``.

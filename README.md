@@ -84,7 +84,10 @@ mirrors at least 148 mV out of triode, and the start-up injector below
 (`signoff run signoff/core.toml`) passes drc, lvs and pex with its S21 row,
 and reads `SIGNOFF PASS`. The open rows stand in `signoff/pending`, which
 also lists the block figures of the self-test path that miss their budgets
-in the plan, the ss_bcs_hot crossing, and the IIP3 stretch row.
+in the plan, the ss_bcs_hot crossing, the IIP3 stretch row, four
+mismatch samples at the fast corners that end 2 or 3 codes from the top of
+the code range, and the self-test bench's run time and accuracy against the
+review's aims.
 
 ## Use
 

@@ -222,8 +222,9 @@ note named, from the run that it names.
        core.
      - The time of ``.ci/run`` in the README, the self-test bench's in the
        note "Detector and comparator": on 2026-12-25 a run at tt took 6.2
-       minutes and ``.ci/run`` 25.5 minutes on a clean clone. Against a run at reltol 1e-4, a 10 ps step
-       and unmerged netlists the deck reads ``error_db`` 0.14 dB higher
+       minutes and ``.ci/run`` 25.5 minutes on a clean clone. Against a
+       run at reltol 1e-4, a 10 ps step and unmerged netlists the deck
+       reads ``error_db`` 0.14 dB higher
        (note "Detector and comparator", section "Run time"); the 6 minutes
        and the 0.1 dB stay listed as ``selftest_bench_speed``.
    * - RV5

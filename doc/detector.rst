@@ -401,8 +401,11 @@ Before the longer waits, a 660 ns run at tt took 23.7 minutes with Magic's
 finger-by-finger netlists and 7.9 minutes with the fingers merged, both with
 other runs sharing the machine.
 
-Each setting was set against one run at reltol 1e-4, a 10 ps step limit
-and Magic's unmerged netlists (2026-12-25, 53 minutes), all at tt:
+Each setting was compared with one run at reltol 1e-4, a 10 ps step limit
+and Magic's unmerged netlists (2026-12-25, 53 minutes), all at tt. A first
+reference at a 5 ps step gave no result: it had not finished when signoff's
+30-minute time-out stopped it, so the reference ran again at 10 ps with the
+time-out raised in its own copy of the configuration.
 
 .. list-table::
    :header-rows: 1

@@ -53,4 +53,4 @@ With the shorter sequence and the present detector the deck runs at reltol
 7e-4, the value at which the first attenuator code change at ss_cold no
 longer stops on a time step too small (1e-3 did), with the 15 ps step limit
 and 1 Tohm shunts (``rshunt``). Its accuracy against a run at reltol 1e-4
-and a 5 ps step is in the detector note, section "Run time".
+and a 10 ps step is in the detector note, section "Run time".

@@ -47,6 +47,7 @@ def mu(s):
 
 def measure(folder):
     two_port = network(folder)
+    two_port.write_touchstone("receive_path", dir=str(folder))
     frequency = two_port.f
     if not frequency[0] <= TONE <= frequency[-1]:
         raise MeasureError(f"sp_fwd.dat: no data at {TONE:g} Hz")

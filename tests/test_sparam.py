@@ -39,6 +39,16 @@ def test_s21_worst_at_either_edge(tmp_path, low, high):
     assert figures["s21_8g_db"] == pytest.approx(db(low + (high - low) * 1.8 / 3.5), abs=1e-6)
 
 
+def test_touchstone_of_the_run(tmp_path):
+    write_network(tmp_path, 0.1, ramp(4.0, 2.5), 0.01j, -0.2)
+    sparam.measure(tmp_path)
+    written = sparam.skrf.Network(str(tmp_path / "receive_path.s2p"))
+    assert np.allclose(written.f, FREQUENCY)
+    assert np.allclose(written.s[:, 1, 0], ramp(4.0, 2.5), rtol=1e-6)
+    assert np.allclose(written.s[:, 0, 1], 0.01j, atol=1e-9)
+    assert np.allclose(written.s[:, 1, 1], -0.2, atol=1e-9)
+
+
 @pytest.mark.parametrize("low, high", [(0.2, 0.4), (0.4, 0.2)])
 def test_reflections_worst_at_either_edge(tmp_path, low, high):
     write_network(tmp_path, -ramp(low, high), 3.0, 0.0, ramp(high, low) * 1j)

@@ -10,15 +10,13 @@ import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import matplotlib
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from . import noise, sparam, wakeup  # noqa: E402
-from .constants import BAND_HIGH, BAND_LOW  # noqa: E402
-from .wrdata import MeasureError  # noqa: E402
+from . import noise, sparam, wakeup
+from .constants import BAND_HIGH, BAND_LOW
+from .wrdata import MeasureError
 
 OUT = Path("doc/datasheet")
 RTL = Path("rtl/selftest_seq.sv")
@@ -68,6 +66,7 @@ class Run:
     verdict: str
     spec_seconds: float
     corners: list
+    corner_table: list
     rows: list
     extracted: list
     schematics: list
@@ -94,7 +93,7 @@ def read_toml(path):
         raise DatasheetError(f"{path}: not TOML ({error})") from None
 
 
-def number(text, what):
+def parse_number(text, what):
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -123,7 +122,7 @@ def spec_rows(project, name):
     rows, corners = [], []
     for source, own in [(project / path, False) for path in includes] + [(config_path, True)]:
         table = config if own else read_toml(source)
-        corners += [corner["name"] for corner in table.get("corner", [])]
+        corners += table.get("corner", [])
         for spec in table.get("spec", []):
             try:
                 rows.append(Row(
@@ -135,8 +134,8 @@ def spec_rows(project, name):
                 raise DatasheetError(f"{source}: a [[spec]] row has no {error}") from None
     if not rows:
         raise DatasheetError(f"{config_path}: no [[spec]] rows")
-    if not corners:
-        raise DatasheetError(f"{config_path}: no [[corner]]")
+    if not corners or not all("name" in corner for corner in corners):
+        raise DatasheetError(f"{config_path}: no [[corner]], or one with no name")
     if len({row.name for row in rows}) != len(rows):
         raise DatasheetError(f"{config_path}: a [[spec]] row name appears twice")
     return config, corners, rows
@@ -150,20 +149,20 @@ def read_values(path, rows):
         lines = list(csv.reader(handle))
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    for number_, line in enumerate(lines[1:], start=2):
+    for line_number, line in enumerate(lines[1:], start=2):
         if not line:
             continue
         if len(line) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}:{number_}: {len(line)} fields, not 5")
+            raise DatasheetError(f"{path}:{line_number}: {len(line)} fields, not 5")
         name, where, text, unit, netlist = line
         if name not in by_name:
-            raise DatasheetError(f"{path}:{number_}: row {name} is in no [[spec]]")
+            raise DatasheetError(f"{path}:{line_number}: row {name} is in no [[spec]]")
         row = by_name[name]
         if unit != row.unit:
-            raise DatasheetError(f"{path}:{number_}: unit '{unit}', the row has '{row.unit}'")
+            raise DatasheetError(f"{path}:{line_number}: unit '{unit}', the row has '{row.unit}'")
         if not where or not netlist:
-            raise DatasheetError(f"{path}:{number_}: no corner or netlist")
-        row.values.append((where, number(text, f"{path}:{number_}"), netlist))
+            raise DatasheetError(f"{path}:{line_number}: no corner or netlist")
+        row.values.append((where, parse_number(text, f"{path}:{line_number}"), netlist))
 
 
 def read_status(report, path, rows):
@@ -209,12 +208,12 @@ def read_pending(path):
     if not path.is_file():
         raise DatasheetError(f"{path}: missing file")
     entries = []
-    for number_, line in enumerate(path.read_text().splitlines(), start=1):
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
         if len(parts) != 2:
-            raise DatasheetError(f"{path}:{number_}: a key with no reason")
+            raise DatasheetError(f"{path}:{line_number}: a key with no reason")
         entries.append((parts[0], parts[1].strip()))
     return entries
 
@@ -236,7 +235,8 @@ def load(folder, project):
     library = config.get("library", {}).get("cells", [])
     schematics = [cell for cell in library if cell not in extracted]
     return Run(folder=folder, project=project, name=name, version=version, verdict=verdict,
-               spec_seconds=seconds, corners=corners, rows=rows, extracted=extracted,
+               spec_seconds=seconds, corners=[corner["name"] for corner in corners],
+               corner_table=corners, rows=rows, extracted=extracted,
                schematics=schematics, pending=read_pending(project / "signoff" / "pending"))
 
 
@@ -367,6 +367,18 @@ def join_words(words):
     return ", ".join(words[:-1]) + " and " + words[-1]
 
 
+def corner_lines(corners):
+    lines = []
+    for corner in corners:
+        try:
+            models = ", ".join(corner.get(key, "typical") for key in ("res", "cap", "hbt"))
+            lines.append([corner["name"], corner["process"], f"{corner['vdd']:g}",
+                          f"{corner['temp']:g}", models])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"corner {corner.get('name')}: no process, vdd or temp") from None
+    return lines
+
+
 def table_rst(run, context, date):
     first_own = next((row.name for row in run.rows if row.own), None)
     lines = []
@@ -379,6 +391,8 @@ def table_rst(run, context, date):
                f"SIGNOFF {run.verdict} and whose spec check took "
                f"{run.spec_seconds / 60:.1f} minutes.")
     out.append("")
+    out += list_table(["corner", "MOS", "VDD (V)", "temperature (C)", "res, cap, hbt"],
+                      corner_lines(run.corner_table), [16, 10, 12, 18, 44])
     if run.extracted:
         out.append(f"A row marked schematic was simulated with {join_words(run.extracted)} as "
                    f"drawn and extracted, and with {join_words(run.schematics)} as schematics.")
@@ -434,7 +448,8 @@ def timing_rst(parameters):
         ("switch to bypass", "``T_SWITCH``", parameters["T_SWITCH"]),
         ("bypass search", f"{SEARCH_TRIALS} trials", search),
     ]
-    busy = sum(count for name, _, count in steps[1:] if name != "one trial")
+    busy = (parameters["T_AZ"] + parameters["T_HOLD"] + parameters["T_WAKE"] + search
+            + parameters["T_SWITCH"] + search)
     lines = [[name, parameter or "fixed", str(count), f"{count * CLOCK_NS:g}"]
              for name, parameter, count in steps]
     lines.append(["whole run, busy", "from wake to done", str(busy), f"{busy * CLOCK_NS:g}"])
@@ -466,7 +481,7 @@ def post_figures(path, names):
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no {', '.join(missing)}")
-    return {name: number(figures[name], f"{path}: {name}") for name in names}
+    return {name: parse_number(figures[name], f"{path}: {name}") for name in names}
 
 
 def row_limit(run, figure, key):
@@ -535,6 +550,12 @@ def selftest_codes(run):
             for where in selftest_places(run)}
 
 
+def new_figure(width, height):
+    figure = Figure(figsize=(width, height), dpi=DPI)
+    FigureCanvasAgg(figure)
+    return figure
+
+
 def stamp(figure, caption):
     figure.text(0.99, 0.01, caption, ha="right", va="bottom", fontsize=6, color="0.35")
 
@@ -544,7 +565,8 @@ def band(axis):
 
 
 def plot_sparam(curves, run, caption):
-    figure, axes = plt.subplots(1, 3, figsize=(9, 3.0), dpi=DPI)
+    figure = new_figure(9, 3.0)
+    axes = figure.subplots(1, 3)
     limits = [row_limit(run, "sparam.s21_min_db", "minimum"),
               row_limit(run, "sparam.s11_max_db", "maximum"), None]
     for index, (axis, name) in enumerate(zip(axes, ("S21", "S11", "S22"))):
@@ -567,7 +589,8 @@ def plot_sparam(curves, run, caption):
 
 
 def plot_noise(curves, run, caption):
-    figure, axis = plt.subplots(figsize=(5, 3.0), dpi=DPI)
+    figure = new_figure(5, 3.0)
+    axis = figure.subplots()
     for corner, (frequency, nf) in curves.items():
         axis.plot(frequency / 1e9, nf, lw=1, label=corner)
     high = row_limit(run, "noise.nf_max_db", "maximum")
@@ -584,7 +607,8 @@ def plot_noise(curves, run, caption):
 
 
 def plot_wakeup(curves, run, caption):
-    figure, axis = plt.subplots(figsize=(5, 3.0), dpi=DPI)
+    figure = new_figure(5, 3.0)
+    axis = figure.subplots()
     for corner, (time, gain) in curves.items():
         axis.plot(time, gain, lw=1, label=corner)
     high = row_limit(run, "wakeup.settle_ns", "maximum")
@@ -602,7 +626,8 @@ def plot_wakeup(curves, run, caption):
 
 
 def plot_selftest(codes, caption):
-    figure, axis = plt.subplots(figsize=(7, 3.0), dpi=DPI)
+    figure = new_figure(7, 3.0)
+    axis = figure.subplots()
     places = list(codes)
     x = np.arange(len(places))
     for name, marker, text in (("code_lna", "^", "LNA code"), ("code_bypass", "v", "bypass code"),
@@ -622,11 +647,11 @@ def plot_selftest(codes, caption):
 
 
 CURVES = [
-    ("sparam.png", "S21, S11 and S22 at the five corners, the band shaded and the limits "
+    ("sparam.png", "S21, S11 and S22 at every corner, the band shaded and the limits "
      "dashed"),
-    ("noise.png", "Noise figure from .noise at the five corners, the limit dashed"),
+    ("noise.png", "Noise figure from .noise at every corner, the limit dashed"),
     ("wakeup.png", "8 GHz gain of the whole IP after EN rises, from the envelope of the "
-     "wake-up transient at the five corners, the limit on the settling time dashed"),
+     "wake-up transient at every corner, the limit on the settling time dashed"),
     ("selftest.png", "Self-test codes at every corner and mismatch sample, with the ac S21 at "
      "8 GHz of the same run"),
 ]
@@ -672,7 +697,6 @@ def generate(folder, project, out, context, date):
         (out / name).write_text(text)
     for name, figure in figures.items():
         figure.savefig(out / name, dpi=DPI, metadata={"Software": None})
-        plt.close(figure)
         size = (out / name).stat().st_size
         if size > PNG_LIMIT:
             raise DatasheetError(f"{out / name}: {size} bytes, more than {PNG_LIMIT}")

@@ -119,9 +119,8 @@ rising to an 8 GHz output within 1 dB of its final amplitude, is the
 CLK and TEST follow these rules:
 
 - CLK runs at 100 MHz during a self-test and may stop at any other time.
-- A rising edge of TEST starts a run three CLK edges later. An edge that
-  comes after reset but before CLK starts is kept, and the run starts three
-  edges after CLK does.
+- A rising edge of TEST starts a run. An edge that comes after reset but
+  before CLK starts is kept, and the run starts once CLK runs.
 - A TEST edge during a run is ignored, and a TEST held high through reset
   starts no run.
 - TEST must stay high until DONE rises and the results are read. When TEST
@@ -135,25 +134,23 @@ sequencer's RTL:
 
 .. include:: datasheet/timing.rst
 
-The hold of two cycles keeps the LNA off while the detector stores its zero.
-The waits before each search are 10 cycles, because switching the LNA kicks
-the bias line that the detector shares (note "Self-test sequencer", section
-"Timing").
+The hold keeps the LNA off while the detector stores its zero. The LNA wake
+and the switch to bypass are long because switching the LNA kicks the bias
+line that the detector shares, and the first strobe of a search must wait
+for it to settle (note "Self-test sequencer", section "Timing").
 
 Specification
 -------------
 
 Every row of the specification is listed first, and our own rows follow.
-Each row holds at every corner (tt, ss_cold, ss_hot, ff_cold and ff_hot,
-from 1.14 V and -40 C to 1.26 V and 85 C) unless the table names fewer, and
-the self-test rows also hold over eight fixed-seed mismatch samples at tt.
-The typical column gives the figure at tt, and the worst column the figure
-with the least margin to its limit and the corners where it occurs. A
-figure outside its limits counts as worse than any inside. A lower limit
-of 0 under an upper limit only keeps a figure positive, so the worst of
-such a row is its highest figure. signoff's own table takes the margin to
-either limit, which names another corner for rows such as ``wakeup`` and
-``selftest_gain``, with the same figures.
+Each row holds at every corner of the table below unless the row names
+fewer, and the rows on mismatch hold over fixed-seed samples at tt. The
+typical column gives the figure at tt, and the worst column the figure with
+the least margin to its limit and the corners where it occurs. A figure
+outside its limits counts as worse than any inside. A lower limit of 0 under
+an upper limit only keeps a figure positive, so the worst of such a row is
+its highest figure. signoff's own table takes the margin to either limit,
+so for rows such as ``wakeup`` it names the corner nearest 0 instead.
 
 The netlist column says what was simulated: ``extracted`` for rows run on
 extracted layout alone, ``schematic`` where any cell of the bench was still

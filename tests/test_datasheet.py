@@ -16,9 +16,17 @@ kind = "models"
 
 [[corner]]
 name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
 
 [[corner]]
 name = "ss"
+process = "ss"
+vdd = 1.14
+temp = -40
+res = "wcs"
+cap = "wcs"
 
 [[spec]]
 name = "s21"
@@ -284,6 +292,13 @@ def test_table_of_a_run(run):
     assert "- ``datasheet_extra``: an item of our own" in text
     assert "The rows from ``selftest_margin`` on are our own." in text
     assert "with core as drawn and extracted, and with pad as schematics" in text
+    assert "   * - ss\n     - ss\n     - 1.14\n     - -40\n     - wcs, wcs, typical" in text
+
+
+def test_corner_without_a_supply_fails(run, capsys):
+    path = run.parents[2] / "signoff" / "dablna.limits.toml"
+    path.write_text(path.read_text().replace("vdd = 1.14\n", ""))
+    fails(run, capsys, "corner ss: no process, vdd or temp")
 
 
 def test_timing_from_the_rtl(run):

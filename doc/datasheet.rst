@@ -123,9 +123,9 @@ CLK and TEST follow these rules:
   before CLK starts is kept, and the run starts once CLK runs.
 - A TEST edge during a run is ignored, and a TEST held high through reset
   starts no run.
-- TEST must stay high until DONE rises and the results are read. When TEST
-  falls every self-test enable drops at once, also with CLK stopped, and a
-  run not yet done ends with no result.
+- TEST must stay high until DONE rises. When TEST falls every self-test
+  enable drops at once, also with CLK stopped, and a run not yet done ends
+  with no result.
 - LIM_LO and LIM_HI must be static during a run, because they are read at
   the edge that ends the bypass search.
 

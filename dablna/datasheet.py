@@ -162,6 +162,8 @@ def read_values(path, rows):
             raise DatasheetError(f"{path}:{line_number}: unit '{unit}', the row has '{row.unit}'")
         if not where or not netlist:
             raise DatasheetError(f"{path}:{line_number}: no corner or netlist")
+        if any(where == seen for seen, _, _ in row.values):
+            raise DatasheetError(f"{path}:{line_number}: row {name} at {where} a second time")
         row.values.append((where, parse_number(text, f"{path}:{line_number}"), netlist))
 
 

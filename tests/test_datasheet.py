@@ -373,6 +373,13 @@ def test_met_row_without_values_fails(run, capsys):
     fails(run, capsys, "no value of row nf")
 
 
+def test_repeated_value_fails(run, capsys):
+    write_benches(run)
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "s21,ss,11.0,dB,schematic\n")
+    fails(run, capsys, "row s21 at ss a second time")
+
+
 def test_garbled_report_fails(run, capsys):
     write_benches(run)
     (run / "report.json").write_text('{"name": "dablna", ')

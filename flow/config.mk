@@ -35,4 +35,4 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # Decap cells placed before detailed routing break it, so only fillers.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-export NUM_CORES ?= 2
+export NUM_CORES = 2

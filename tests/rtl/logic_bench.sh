@@ -6,6 +6,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-${SIGNOFF_DIR:-$root/build/logic}}
 mkdir -p "$work"
 python=${PYTHON:-$root/build/venv/bin/python}
+test -x "$python" || python=python3
 iverilog=${IVERILOG:-/usr/local/bin/iverilog}
 vvp=${VVP:-/usr/local/bin/vvp}
 flags="-g2012 -Wall -Wno-timescale"

@@ -269,46 +269,97 @@ run folder and points ``sim_args`` at the copy.
 Verification
 ------------
 
-``make test-rtl`` runs the self-checking testbench in Icarus 13 twice, once
-on the sequencer and once through ``selftest_cosim`` with the vectors in the
-bit order that ngspice sees, so a swap of two bits in the wrapper fails it
-(a copy of the wrapper with FAIL and RANGE swapped failed 1088 of the
-204457 checks). Both
-runs use the sequencer's own timing, which the testbench checks against its
-schedule before it starts. A model of
-the analog path lowers the detected level by 1 dB per code from a crossing
-code per search, and the comparator model decides 2 ns after the strobe
-rises and holds. The testbench checks:
+The sequencer has a self-checking testbench around a model of the analog
+path and a reset test, both in Icarus 13. The comparator model answers from
+a table of its decision at every code, one for each path, 2 ns after the
+strobe rises, and holds until the next strobe. Every run is checked cycle
+by cycle against the schedule above (enables, strobe and trial codes), each
+strobe must see a code settled for 3 cycles, the codes are rebuilt from the
+strobes, and the gain, range, pass and fail bits are checked against the
+expected ones at done and six cycles later.
 
-- every cycle of every run against the schedule above (enables, strobe and
-  trial codes), and that each strobe sees a code settled for 3 cycles
-- every pair of crossing codes 0 to 31 in the two searches (1024 runs), with
-  the codes rebuilt from the strobes and the gain, range, pass and fail bits
-  checked against limits equal to the gain, just above it, just below it,
-  drawn from a fixed seed, the wrong way round and over the full range
-- the out-of-range cases (level never above the threshold, always above, and
-  an LNA search that ends at 31) and limits the wrong way round
-- TEST held high after a run, EN toggled during a run, and every enable
-  after done with EN low and high
+The tables come from two sources:
+
+- Model cases. ``python -m dablna.logic_cases FILE`` writes a case file
+  from ``dablna.model``, which the testbench reads with ``+cases=FILE``.
+  Each case is a self-test path, the model's comparator decision at every
+  code for both paths, the trial codes, the limits and the model's result.
+  Three attenuators are used: exact binary steps, uneven steps that still
+  fall with every code, and a short top step (14.6 dB), under which code 16
+  loses less than code 15, so the search meets a level that rises and never
+  ends at 14 or 15. The crossing level is scanned to reach every outcome of
+  the bypass search (0 to 31, 0 out of range and 31), and the LNA gain to
+  reach every outcome of the LNA search for each crossing level, with gains
+  from below the code range to above it. With uneven steps every pair of
+  the 33 outcomes is played (1089 cases), and with the other two steps each
+  outcome of either search once with the other search at some code (128
+  cases), 1217 cases in all.
+- Crossing cases, independent of the model. The level lies above the
+  threshold at every code up to a crossing code. Every pair of crossing
+  codes 0 to 31 (1024 runs) is played, with the out-of-range cases (a level
+  never above the threshold, always above, and a search that ends at 31).
+
+Limits rotate through the gain itself, just above it, just below it, a
+fixed-seed draw, the wrong way round (LIM_LO above LIM_HI, 255 of the model
+cases) and the full range, and in the model cases also one code either
+side of the gain. The testbench also
+plays:
+
+- EN toggled during a run and after done with EN low and high
+- TEST held high after a run, with the results held and no new run
+- a TEST glitch of 4 ns between two clock edges in every eleventh model
+  case (111 runs): every self-test enable drops while TEST is low, the run
+  goes on, and no run follows from the new edge
+- TEST low across one clock edge and high again in the auto-zero and both
+  searches: the run ends with no result, and no run follows while TEST
+  stays high
 - TEST falling in the auto-zero, the LNA search and the bypass search, with
-  CLK running and with CLK stopped low and high first: every self-test enable
-  off at once, EN in control of the receive enables while CLK stays stopped,
-  no result, and a normal run after it
-- a TEST edge after reset while CLK is stopped, which starts a run three edges
-  after CLK starts
-- ``en_bias`` and ``en_lna`` following EN in both directions with CLK stopped
-  low and high, before the first run and after one
-- reset at time zero, during a run and with TEST held high, with every output
-  known
+  CLK running and with CLK stopped low and high first: every self-test
+  enable off at once, EN in control of the receive enables while CLK stays
+  stopped, no result, and a normal run after it
+- a TEST edge after reset while CLK is stopped, which starts a run three
+  edges after CLK starts
+- ``en_bias`` and ``en_lna`` following EN in both directions with CLK
+  stopped low and high, before the first run and after one
+- reset during a run and with TEST held high through it
 
-The testbench takes the timing above as its own parameters. Each of the two
-runs of ``make test-rtl`` (direct and through the co-simulation wrapper)
-printed ``checks = 204457``, ``failures = 0`` and ``unknown_outputs = 0``.
-The sequencer before TEST gated its enables and before the request flop
-failed the new cases (enables held on after TEST fell, and no run from a TEST
-edge before CLK). The sequencer also passes ``verilator --lint-only
--Wall`` and ``yosys read_slang`` with synthesis, which accept ``range`` as a
-port name.
+Note that when TEST comes back high before the sequencer has returned to
+idle, the self-test enables come on again until it does, for at most two
+clock cycles.
+
+The reset test starts with every input unknown, as at power-up. EN is
+driven from the first nanosecond, because the receive enables follow it
+without a clock. Reset falls with CLK and TEST still unknown, TEST then
+falls from unknown (no rising edge), and CLK starts with CMP and both
+limits unknown. A run follows with CMP unknown up to its first strobe, and
+a reset during a second run. The test counts every output bit that is X or
+Z at 149 sample points in and after reset (22 bits each), and fails on any.
+A copy of the sequencer without the reset of ``gain`` read 95 unknown bits.
+
+``make test-rtl`` runs the testbench with the model cases once on the
+sequencer and once through ``selftest_cosim`` with the vectors in the bit
+order that ngspice sees (a copy of the wrapper with FAIL and RANGE swapped
+failed 2132 of the 445183 checks), and then the reset test. The testbench
+takes the sequencer's own timing, which it checks before it starts.
+
+The command bench ``logic`` of ``signoff/dablna.toml``
+(``tests/rtl/logic_bench.sh``) writes the case file, compiles both
+testbenches and runs them in its run folder, and prints the sums of their
+``failures``, ``checks`` and ``unknown_outputs``. It fails when a compile
+fails, a run prints no totals, or the testbench played fewer model cases
+than the file holds. ``signoff sim signoff/dablna.toml logic --corner tt
+--samples 0`` on 2026-12-25 printed ``model_cases = 1217``,
+``failures = 0``, ``checks = 448463`` (445183 in the testbench, 3280 in the
+reset test) and ``unknown_outputs = 0``, in 5 seconds.
+
+The planted fault ``tests/faults/trial_bit_not_cleared.patch`` builds the
+next trial code from the code under trial instead of the kept bits. On a
+copy of the project with it applied, the same command printed
+``failures = 63787``.
+
+The sequencer also passes ``verilator --lint-only -Wall`` and ``yosys
+read_slang`` with synthesis, which accept ``range`` as a port name. Its
+routed block is described in the note "Sequencer flow".
 
 The smoke bench runs the sequencer alone under d_cosim, with a behavioural
 stand-in for the analog path whose searches cross at codes 21 and 8, and

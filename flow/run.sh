@@ -13,7 +13,9 @@ logs=$work/logs/ihp-sg13g2/selftest_seq/base
 reports=$work/reports/ihp-sg13g2/selftest_seq/base
 
 # STOCK FLOW
-# make runs in the run folder, so nothing is written under FLOW_HOME.
+# make runs in the run folder, so nothing is written under FLOW_HOME. A
+# rerun in the same folder starts from synthesis again.
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 start=$(date +%s)
 cd "$work"
 make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \
@@ -25,7 +27,7 @@ make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \
 }
 end=$(date +%s)
 
-# SIGN-OFF TIMING
+# TIMING
 for corner in slow fast; do
   case $corner in
     slow) lib=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib ;;

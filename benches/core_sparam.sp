@@ -14,7 +14,7 @@ xpad_out p2 vdd 0 rf_pad
 xinput p1 g1 0 lna_input
 xls s1 0 ind_q10 l=0.125n
 xl3 d1 x ind_q10 l=2.68n
-xl5 d2 vdd ind_q10 l=2.0n
+xl5 d2 vdd ind_q10 l=1.6n
 xcore g1 s1 d1 x d2 p2 vdd 0 vdd 0 0 vdd idet vdd 0 lna_core
 
 * WIRE LOADS

@@ -10,7 +10,9 @@ xpad_tone tone vdd vss rf_pad
 xinput rfin g1 vss lna_input
 xls s1 vss ind_q10 l=0.125n
 xl3 d1 x ind_q10 l=2.68n
-xl5 d2 vdd ind_q10 l=2.0n
+* L5 at 1.6 nH rather than 2.0 nH raises the second tank's resonance by 12 %, which lifts the IIP3 on
+* the extracted core from -12.17 to -11.64 dBm at tt with the two-tone gain within 0.1 dB
+xl5 d2 vdd ind_q10 l=1.6n
 xcore g1 s1 d1 x d2 rfout en_bias_t en_bias_b en_lna_t en_lna_b en_det_t en_det_b idet vdd vss lna_core
 * RFOUT carries about 260 fF in every mode (pad, S_B and R_TERM off, the detector's input, the
 * follower's output and wire). Lout tunes it out at 8 GHz and gives RFOUT its DC path to ground, so

@@ -75,8 +75,9 @@ Findings on the plan
      - RANGE output: a search that ends at 31, or at 0 with a failed extra
        strobe at 0, sets RANGE and forces FAIL.
      - ``make test-rtl`` with the threshold never crossed, always crossed and
-       the gain above range. The locked logic rows wait for the logic bench
-       around the model, which is not built yet.
+       the gain above range; the ``logic`` bench plays the model's cases
+       with gains inside and outside the code range (locked
+       ``logic_failures`` and ``logic_checks``).
    * - DR8
      - serious
      - One series gate resonator for a power-constrained M1 gives S11 of
@@ -287,8 +288,9 @@ note named, from the run that it names.
      - serious
      - FAIL and RANGE were never high in a co-simulated run.
      - The Icarus testbench also runs through the co-simulation wrapper.
-     - ``make test-rtl`` runs it twice; a copy of the wrapper with FAIL and
-       RANGE swapped failed 1088 of 204457 checks.
+     - ``make test-rtl`` and the ``logic`` bench run it twice; a copy of the
+       wrapper with FAIL and RANGE swapped failed 2132 of the 445183 checks
+       (note "Self-test sequencer").
    * - RV12
      - serious
      - A TEST edge after reset but before CLK starts was never seen.
@@ -300,5 +302,6 @@ note named, from the run that it names.
      - minor
      - A doc quoted a check count that the run did not print.
      - Figures in the docs name the run that printed them.
-     - The sequencer note quotes ``checks = 204457`` from ``make test-rtl``
-       as it stands.
+     - The sequencer note quotes ``checks = 448463`` from
+       ``signoff sim signoff/dablna.toml logic --corner tt --samples 0`` as
+       it stands.

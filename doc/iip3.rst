@@ -99,5 +99,66 @@ than the schematic (18.95 against 17.69 dB at tt), since Magic's RF
 transistors are simulated finger by finger with less gate resistance, and
 the intercept referred to the input falls by about as much, as it would
 where the follower sets it (see "Which stage limits"). Lout moves
-S22 back to -8.2 dB at tt and -6.8 dB at ff_hot. No further attempt was
-made on the row.
+S22 back to -8.2 dB at tt and -6.8 dB at ff_hot.
+
+We then shortened L5, which raises the second tank's resonance and lowers
+the stack's gain at 8 GHz against the follower's. Each step is one
+``signoff sim signoff/dablna.toml iip3 --corner tt --samples 0`` run on the
+extracted core on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L5
+     - IIP3 (dBm)
+     - IM3 slope
+     - two-tone gain (dB)
+   * - 2.0 nH
+     - -12.17
+     - 3.01
+     - 18.70
+   * - 1.8 nH
+     - -12.10
+     -
+     -
+   * - 1.6 nH
+     - -11.64
+     - 3.01
+     - 18.77
+
+The 1.8 nH run printed only its IIP3 in the record that was kept. L5 is now
+1.6 nH, in ``dablna_analog`` and in the core's own bench. With it, one
+``signoff sim signoff/dablna.toml sparam --corner C --samples 0`` run at each
+corner on the extracted core read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lowest S21 in band (dB)
+     - highest S11 (dB)
+     - lowest mu
+   * - tt
+     - 15.95
+     - -11.57
+     -
+   * - ss_cold
+     - 13.58
+     - -12.22
+     -
+   * - ss_hot
+     - 14.81
+     - -11.21
+     - 1.212
+   * - ff_cold
+     - 16.39
+     - -11.97
+     - 1.243
+   * - ff_hot
+     - 17.07
+     - -10.70
+     - 1.193
+
+S22 rose to -7.49 dB at tt and -6.23 dB at ff_hot (no row), and the noise
+bench read 3.58 dB at ss_hot. The figures of every row at every corner are
+those of the whole sign-off run in the README.

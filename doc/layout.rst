@@ -150,7 +150,7 @@ Sign-off
 ``signoff/core.toml`` is the core's configuration of kind analog, with the
 specification's five corners and one row on the core alone. Its bench,
 ``benches/core_sparam.sp``, holds lna_core with lna_input, the Q 10 inductors
-(Ls 0.125 nH, L3 2.68 nH, L5 2.0 nH, as in dablna_analog), rf_pad at both
+(Ls 0.125 nH, L3 2.68 nH, L5 1.6 nH, as in dablna_analog), rf_pad at both
 ports and 50 ohm ports, with the enables of lna_bias tied to the rails as in
 receive mode.
 

@@ -9,7 +9,7 @@ xcout rfout 0 cparasitic c=170f
 xinput rfin g1 0 lna_input
 xls s1 0 ind_q10 l=0.125n
 xl3 d1 x ind_q10 l=2.68n
-xl5 d2 vdd ind_q10 l=2.0n
+xl5 d2 vdd ind_q10 l=1.6n
 xcore g1 s1 d1 x d2 rfout vdd 0 vdd 0 0 vdd 0 vdd 0 lna_core
 .ends
 

@@ -96,7 +96,7 @@ Two commands set up and check everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make signoff` | creates the Python environment, compiles the sequencer for co-simulation, draws and extracts the core, and runs the main job: `signoff run signoff/core.toml` (the drawn core alone), then `signoff run signoff/dablna.toml` (the whole IP on the extracted core) |
-| `make test` | runs the sequencer's self-checking Icarus test (directly and through the co-simulation wrapper), our own layout rule check, and the tests of the measurement, layout-rule and netlist code |
+| `make test` | runs the sequencer's self-checking Icarus testbench on the model's cases (directly and through the co-simulation wrapper) and its reset test, our own layout rule check, and the tests of the measurement, model, datasheet, layout-rule and netlist code |
 
 The project needs `signoff`, the sign-off command installed on the machine,
 which runs every bench at every corner and holds each figure to the
@@ -121,6 +121,9 @@ Other targets, each outside sign-off:
 | `make iip3` | the two-tone IIP3 at typical |
 | `make testpath`, `make detector` | the block benches of the self-test path and of the detector and comparator, each with a single-bench form such as `make tp-atten CORNER=ss_hot` |
 | `make lna-op CORNER=C` | every LNA core device's operating point in receive, self-test and power-down |
+| `make logic` | the sequencer's testbench around the model and its reset test, as the `logic` bench runs them, in `build/logic/` |
+| `make flow` | the kit's OpenROAD flow of the sequencer at 100 MHz and its timing at the slow and fast corners, in `build/flow/` |
+| `make datasheet RUN=DIR` | the datasheet's table and curves in `doc/datasheet/` from the run folder of a whole `signoff run signoff/dablna.toml` |
 
 ## Layout of the project
 
@@ -129,6 +132,7 @@ Other targets, each outside sign-off:
 | `cells/` | one subcircuit a file; `dablna_analog` is the level the benches include |
 | `layout/` | the Magic script that draws the core, and our own rule check and picture |
 | `rtl/` | the sequencer and its co-simulation wrapper |
+| `flow/` | the sequencer's configuration, constraints and timing script for the kit's OpenROAD flow |
 | `benches/` | the ngspice decks of the sign-off benches; `benches/blocks/` holds the block benches, run by make targets |
 | `dablna/` | measurement code that turns ngspice output into figures, and the finger merge |
 | `signoff/` | the configurations, the locked limits and the pending list |

@@ -153,9 +153,11 @@ its highest figure. signoff's own table takes the margin to either limit,
 so for rows such as ``wakeup`` it names the corner nearest 0 instead.
 
 The netlist column says what was simulated: ``extracted`` for rows run on
-extracted layout alone, ``schematic`` where any cell of the bench was still
-a schematic, ``model`` for the Python model, ``RTL`` for the sequencer's
-logic and ``routed netlist`` for its routed flow.
+extracted layout alone, ``extracted core`` for rows run with the drawn core
+extracted and the other blocks of the bench as schematics, ``schematic``
+where every cell of the bench was a schematic, ``model`` for the Python
+model, ``RTL`` for the sequencer's logic and ``routed netlist`` for its
+routed flow.
 
 .. include:: datasheet/table.rst
 

@@ -305,3 +305,63 @@ note named, from the run that it names.
      - The sequencer note quotes ``checks = 448463`` from
        ``signoff sim signoff/dablna.toml logic --corner tt --samples 0`` as
        it stands.
+
+Findings on the whole IP
+------------------------
+
+The drawn and extracted core, the sequencer's testbench around the model and
+its routed block were read against their own runs. Each finding below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - RV14
+     - minor
+     - The extracted core has about 1 dB more gain at 8 GHz than the
+       schematic, and the IIP3 at tt fell to -12.17 dBm against the
+       stretch row's -12 dBm.
+     - L5 at 1.6 nH instead of 2.0 nH, which gave -11.64 dBm with the
+       two-tone gain within 0.1 dB (note "Linearity of the receive path",
+       section "On the extracted core").
+     - ``iip3`` bench on the extracted core; ``sparam`` and ``noise`` at
+       every corner with the new L5.
+   * - RV15
+     - serious
+     - Icarus applies an asynchronous reset only on an edge of ``rst_n`` or
+       ``clk``, so a reset test that holds ``rst_n`` low from time zero
+       with CLK stopped reads unknown outputs whatever the RTL does.
+     - The reset test starts with every input unknown, lowers ``rst_n``
+       after time zero and counts every X or Z output bit at 149 points
+       (note "Self-test sequencer", section "Verification").
+     - ``logic`` bench (locked ``logic_reset``); a copy of the sequencer
+       without the reset of ``gain`` read 95 unknown bits.
+   * - RV16
+     - serious
+     - The sequencer's own testbench ran on a behavioural level alone, so
+       no case tied its codes to the self-test path's attenuator steps and
+       crossing level.
+     - ``dablna.logic_cases`` writes 1217 cases from the model of the
+       self-test path (gains inside and outside the code range, both limit
+       orders, TEST mid-run and falling, EN toggling, CLK stopping).
+     - ``logic`` bench (locked ``logic_failures`` and ``logic_checks``);
+       planted fault ``tests/faults/trial_bit_not_cleared.patch`` read
+       ``failures = 63787``; ``tests/test_logic_cases.py``.
+   * - RV17
+     - minor
+     - In the stock flow the platform's routing tracks miss the cells'
+       grid, and decap cells placed before detailed routing break it.
+     - Tracks on the cells' pitch (``flow/make_tracks.tcl``) and fill
+       cells only (note "Sequencer flow", section "Settings").
+     - ``flow`` bench (locked ``flow_route``, 0 violations).
+   * - RV18
+     - minor
+     - The hold slack of the routed sequencer at the fast corner is
+       0.099 ns, at the margin that the flow's repair aims at.
+     - None needed; the row is met with the 5 % derate in the SDC.
+     - ``flow`` bench (locked ``flow_hold_fast``).

@@ -256,6 +256,14 @@ def test_label_on_the_schematic_by_the_report():
     assert label(row(0, None, values=[("tt", 1.0, "extracted")], on_schematic=True)) == "schematic"
 
 
+def test_label_of_the_extracted_core_among_schematics():
+    mixed = row(0, None, values=[("tt", 1.0, "extracted")], on_schematic=True)
+    assert label(mixed, drawn_core=True) == "extracted core"
+    assert label(mixed, drawn_core=False) == "schematic"
+    schematic = row(0, None, values=[("tt", 1.0, "schematic")], on_schematic=True)
+    assert label(schematic, drawn_core=True) == "schematic"
+
+
 @pytest.mark.parametrize("bench, expected", [("model", "model"), ("logic", "RTL"),
                                              ("flow", "routed netlist")])
 def test_label_by_bench(bench, expected):

@@ -155,7 +155,7 @@ so for rows such as ``wakeup`` it names the corner nearest 0 instead.
 The netlist column says what was simulated: ``extracted`` for rows run on
 extracted layout alone, ``extracted core`` for rows run with the drawn core
 extracted and the other blocks of the bench as schematics, ``schematic``
-where every cell of the bench was a schematic, ``model`` for the Python
+for the other rows that had a schematic in their bench, ``model`` for the Python
 model, ``RTL`` for the sequencer's logic and ``routed netlist`` for its
 routed flow.
 

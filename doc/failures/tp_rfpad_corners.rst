@@ -15,5 +15,30 @@ at ff_cold.
 Fix
 ---
 
-None with these parts. The diodes are fixed by the ESD rating, and the MIM
-capacitor is the only other part allowed, so its share cannot shrink.
+None with these parts. The MIM capacitor is the only other part allowed
+beside the kit's ESD diodes. We ran ``tp_rfpad`` at the five corners on a copy
+of the project with three other pads on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pad
+     - capacitance over the corners (fF)
+     - highest over lowest
+   * - 2 kV diodes and 44.4 fF MIM (as built)
+     - 92.2 to 107.1
+     - 1.162
+   * - 2 kV diodes alone
+     - 51.4 to 57.4
+     - 1.117
+   * - 4 kV diodes alone
+     - 102.8 to 114.8
+     - 1.117
+   * - 2 kV diode to VDD, 4 kV diode to VSS
+     - 82.1 to 92.4
+     - 1.124
+
+A pad inside 100 fF within 5 % needs its highest over lowest at 1.105 or
+less. The diodes alone spread by 11.7 % with temperature, and the MIM
+capacitor moves the same way with the cap corner, so no mix of these parts
+reaches it. The as-built pad is the only one centred on 100 fF at tt.

@@ -202,7 +202,8 @@ every device of the three cells in receive mode, in the self-test LNA search
 and in power-down. After L5 went from 2.0 to 1.6 nH, ``make lna-op`` at ss_cold and at ff_hot
 on 2026-12-25 read M1 56.8 and 45.1 mV above VDSAT, M2 668 and 507 mV,
 M3 595 and 504 mV, and M4 144 and 130 mV, the same in receive mode and in
-the self-test LNA search, within 5 mV of the table below. The main
+the self-test LNA search. Against the table below, M1's VDS is the same
+and M2's rose by 5 mV at ss_cold and 13 mV at ff_hot. The main
 devices in receive mode:
 
 .. list-table::

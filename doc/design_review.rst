@@ -365,3 +365,17 @@ its routed block were read against their own runs. Each finding below held.
        0.099 ns, at the margin that the flow's repair aims at.
      - None needed; the row is met with the 5 % derate in the SDC.
      - ``flow`` bench (locked ``flow_hold_fast``).
+   * - RV19
+     - serious
+     - The comparator's own offset at ff_cold has a sigma of 4.32 mV over 8
+       samples, a fifth of the 22 mV threshold, which auto-zero does not
+       reach. It sets the spread of the crossing under mismatch (sigma
+       0.99 dB), so four of sixteen samples at the fast corners end 2 or 3
+       codes from 31.
+     - None taken. Five resizings of the StrongARM gave at best 1.4 times
+       less referred to the detector, and the best of them loads the stores
+       (note "Detector and comparator", section "Mismatch at the fast
+       corners").
+     - ``signoff sim benches/blocks/detector.toml det_cmp --corner ff_cold
+       --samples 8``, ``make det-cross CORNER=ff_cold SAMPLES=8`` and ``make
+       selftest-mismatch``; listed as ``selftest_margin_ff_mismatch``.

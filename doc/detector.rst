@@ -384,9 +384,72 @@ and 7 at 28 (3 codes). At the fast corners GAIN is 19 to 21 dB, which leaves
 10 to 12 codes for both margins together, and mismatch moves the crossing
 level, and with it both codes, over 5 codes (LNA code 24 to 29), where
 31 less two margins of 4 and a GAIN of 20 leaves room for 3. No centring of
-the level plan holds 4 codes on both sides there. Which devices' mismatch
-sets the spread of the crossing level was not traced. The miss stands in ``signoff/pending`` as
-``selftest_margin_ff_mismatch``.
+the level plan holds 4 codes on both sides there. The miss stands in
+``signoff/pending`` as ``selftest_margin_ff_mismatch``.
+
+We then traced the spread at ff_cold with the block benches on 2026-12-25.
+``make det-cross CORNER=ff_cold SAMPLES=8`` put the crossing at -35.1 to
+-32.3 dBm (sigma 0.99 dB), and the detected signal at the comparator's flip
+at 18.2 to 30.9 mV against the 22 mV threshold (sigma 4.27 mV). The same
+deck with the MOS mismatch alone (resistors and capacitors at their corner
+values, seeds 1 to 6, ngspice on copies of the run's deck) gave -35.9 to
+-33.2 dBm, so the transistors carry the spread. ``signoff sim
+benches/blocks/detector.toml det_cmp --corner ff_cold --samples 8`` then
+read the comparator's own offset at a sigma of 4.32 mV (-6.4 to 8.4 mV),
+nearly all of the spread at the flip, against the 0.8 mV that the input
+pair's area alone gives. Auto-zero does not reach the comparator.
+
+Five resizings of the comparator, each run through the same ``det_cmp``
+command on a copy of the project, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparator
+     - offset sigma (mV)
+     - hold ratio
+     - offset over hold ratio (mV)
+     - decision (ns)
+   * - as built
+     - 4.32
+     - 0.806
+     - 5.36
+     - 0.54
+   * - latch pairs at 4 times the area
+     - 5.09
+     - 0.806
+     - 6.31
+     - 0.72
+   * - input pair and its kickback copies at 4 times the area
+     - 3.38
+     - 0.495
+     - 6.84
+     - 0.85
+   * - latch pairs, reset devices and the SR latch's inputs at 4 times
+     - 3.68
+     - 0.806
+     - 4.56
+     - 0.74
+   * - input pair, reset devices and the SR latch's inputs at 4 times
+     - 2.63
+     - 0.489
+     - 5.38
+     - 0.91
+   * - every device of the StrongARM at 4 times
+     - 1.82
+     - 0.487
+     - 3.74
+     - 1.07
+
+The hold ratio is the share of the detector's step that reaches the
+comparator through the 600 fF stores, and the threshold is applied after
+it, so the offset over the hold ratio is what moves the crossing. A larger
+input pair loads the stores and nearly halves the ratio, which would also
+move the crossing by about 2 dB of RF level, since the detected signal goes
+as the power. Eight samples estimate a sigma to about 25 %,
+so only the last row is clearly better, by 1.4 times, and it costs the
+level plan. None was taken. A preamplifier ahead of the latch, or an
+auto-zero that takes in the comparator, is the way to a smaller offset.
 
 Run time
 --------

@@ -4,7 +4,7 @@ dablna power-down current after receive and after a self-test that TEST ends, wi
 .include $ROOT/benches/selftest_seq.inc
 .include $ROOT/benches/harness.inc
 * 1 Tohm from every node to ground lets the run through the attenuator's switching at ff_hot_low,
-* where it stopped on a time step too small; it adds about 1 nA to the supply current
+* where it stopped on a time step too small; at ff_hot it moved the power-down current by 0.25 nA
 .option num_threads=1 method=gear rshunt=1e12
 
 * TEST is high through reset, so no run starts. EN falls at 150 ns after a receive burst and CLK stops

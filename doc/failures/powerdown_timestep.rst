@@ -17,5 +17,6 @@ The deck now puts 1 Tohm from every node to ground (``rshunt``), as the
 self-test deck does. On a copy of the project at ff_hot_low it then ran
 through and read 1.0447 uA in power-down and 13.94 mA in receive
 (``signoff sim benches/blocks/crossings.toml powerdown --corner
-ff_hot_low``, 2026-12-25). The shunts add about 1 nA at 1.2 V to the
-supply current, against the 2 uA of the row.
+ff_hot_low``, 2026-12-25). At ff_hot the power-down current went from
+1.13483 to 1.13508 uA with the shunts (``signoff sim signoff/dablna.toml
+powerdown --corner ff_hot --samples 0``), against the 2 uA of the row.

@@ -8,9 +8,11 @@ vdd vdd 0 {vdd}
 xdut rfin rfout tone vth en_bias en_lna en_st en_sb en_term en_det az strobe
 + code0 code1 code2 code3 code4 cmp vdd 0 dablna_analog
 
-* SOURCE AT 290 K, NOISELESS LOAD
+* NOISELESS SOURCE AND LOAD
+* dablna.noise adds the source's own noise at 290 K, because ngspice 45 gives a resistor with
+* temp=16.85 the noise of 317 K
 vsn nsrc 0 dc 0 ac 1
-rsn nsrc rfin 50 temp=16.85
+rsn nsrc rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 rtone tone 0 50
 

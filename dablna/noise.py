@@ -9,9 +9,9 @@ from .wrdata import read
 
 
 def noise_factor(inoise):
-    # inoise is referred to the emf of the source, whose own resistor is the
-    # reference noise at T0.
-    return inoise**2 / (4 * BOLTZMANN * T0 * Z0)
+    # inoise is the circuit's noise referred to the emf of a noiseless source,
+    # so the source's own noise at T0 is added here
+    return 1 + inoise**2 / (4 * BOLTZMANN * T0 * Z0)
 
 
 def measure(folder):

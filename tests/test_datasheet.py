@@ -164,7 +164,7 @@ def make_project(root):
 def write_benches(run):
     frequency = np.linspace(0.1e9, 30e9, 120)
     band = np.linspace(6.2e9, 9.7e9, 8)
-    inoise = np.sqrt(NOISE_FACTOR * 4 * BOLTZMANN * 290 * 50) * np.ones_like(band)
+    inoise = np.sqrt((NOISE_FACTOR - 1) * 4 * BOLTZMANN * 290 * 50) * np.ones_like(band)
 
     step = 1 / (8e9 * 16)
     time = np.arange(0, 60e-9, step)

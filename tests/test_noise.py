@@ -13,7 +13,7 @@ FREQUENCY = np.linspace(5e9, 11e9, 37)     # misses 6.2, 8 and 9.7 GHz
 
 
 def write_noise(folder, factor, frequency=FREQUENCY):
-    inoise = np.sqrt(factor * 4 * k * 290 * 50)
+    inoise = np.sqrt((factor - 1) * 4 * k * 290 * 50)
     write(folder / "noise.dat", "frequency", frequency,
           {"inoise_spectrum": inoise, "onoise_spectrum": 3 * inoise})
 

@@ -25,7 +25,7 @@ xr p3 p4 vdd lna_dut
 vs4 n4 0 dc 0 ac 1
 rl4 n4 p4 50
 vsn nn 0 dc 0 ac 1
-rsn nn pn 50 temp=16.85
+rsn nn pn 50 noisy=0
 xn pn po vdd lna_dut
 rln po 0 50 noisy=0
 
@@ -86,7 +86,7 @@ print s11m[0] s11m[1]
 
 noise v(po) vsn lin 15 6.2e9 9.7e9
 setplot previous
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf = 10*log10(1+inoise_spectrum^2/(4*1.380649e-23*290*50))
 let f = vecmax(nf)
 echo "nf_max = $&f"
 .endc

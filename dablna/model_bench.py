@@ -1,0 +1,316 @@
+"""The model bench: block simulations, the model from them, and the transistors beside it.
+
+One ngspice run at the corner that signoff gives holds three kinds of circuit, which share
+only ideal sources:
+- the receive path as benches/sparam.sp builds it (50 ohm ports with pads), with a copy of
+  M1, M2, M3 and M4 whose terminals follow the IP's nodes: the transistors' S21 and .noise,
+  and the devices' operating points, from which the model takes gm, gds and the capacitances;
+- each passive block of the receive path (dablna.model_netlist) once for each of its ports,
+  that port driven and the others held at AC ground: its admittance matrix.
+The model (dablna.model) then solves the nodal equations with those values.
+
+    build/venv/bin/python -m dablna.model_bench [--band] [--folder DIR]
+"""
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .constants import BAND_HIGH, BAND_LOW, TONE
+from .model_netlist import CONTROL_PINS, NetlistError, parts, read_project
+from .wrdata import MeasureError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+OP_NAMES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cdb", "cjd", "csb",
+            "cjs", "rg", "sid", "sig", "cigid", "ids", "vds", "vdss")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+# dablna_analog's pins as the receive path's deck connects them
+TOP_NETS = {"0": "0", "vss": "0", "vdd": "vdd", "rfin": "p1", "rfout": "p2"}
+
+
+# inner nodes whose ac voltage the run keeps, to compare the model node by node
+PROBES = {"g1": "g1", "s1": "s1", "d1": "d1", "x": "x", "xcore.xstack.g2": "g2", "d2": "d2",
+          "xcore.xbuffer.src": "src"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def frequencies(band):
+    """ac and noise sweep: 8 GHz alone, or the band in 0.1 GHz steps, which holds 8 GHz."""
+    if band:
+        count = int(round((BAND_HIGH - BAND_LOW) / 0.1e9)) + 1
+        return f"lin {count} {BAND_LOW:g} {BAND_HIGH:g}"
+    return f"lin 1 {TONE:g} {TONE:g}"
+
+
+def block_name(block, driven):
+    return f"b{block}_{driven}"
+
+
+def deck(header, netlist, transistors, blocks, sweep):
+    lines = ["dablna model: receive path, device copies and passive blocks",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT}/cells/lna_core.spice",
+             f".include {ROOT}/cells/dablna_analog.spice",
+             f".include {ROOT}/benches/receive_mode.inc",
+             ".option num_threads=1", "",
+             "* RECEIVE PATH, as benches/sparam.sp; the source at 290 K and the load noiseless",
+             "vdd vdd 0 {vdd}",
+             "xdut p1 p2 tone vth en_bias en_lna en_st en_sb en_term en_det az strobe",
+             "+ code0 code1 code2 code3 code4 cmp vdd 0 dablna_analog",
+             "vs1 n1 0 dc 0 ac 1", "rs1 n1 p1 50 temp=16.85", "rs2 p2 0 50 noisy=0",
+             "rtone tone 0 50", "",
+             "* DEVICE COPIES: one instance of each modelled device, m=1, terminals from the IP"]
+    currents = []
+    for k, mos in enumerate(transistors):
+        d, g, s, b = (TOP_NETS.get(n, f"xdut.{n}") for n in mos.nets)
+        lines.append(f"xsh{k} sh{k}_d sh{k}_g sh{k}_s sh{k}_b {mos.model} {mos.params}")
+        for term, node in zip("dgsb", (d, g, s, b)):
+            lines.append(f"esh{k}_{term} sh{k}_{term} 0 {node} 0 1")
+    lines.append("")
+    lines.append("* DEVICE Y: each modelled device, all its fingers, its bias from the IP through a")
+    lines.append("* low-pass (1 Mohm, 1 F: DC only), one terminal driven at a time, body at ground")
+    for k, mos in enumerate(transistors):
+        nodes = [TOP_NETS.get(n, f"xdut.{n}") for n in mos.nets[:3]]
+        for term, node in zip("dgs", nodes):
+            lines.append(f"rlp{k}_{term} {node} lp{k}_{term} 1meg")
+            lines.append(f"clp{k}_{term} lp{k}_{term} 0 1")
+        for driven in range(3):
+            terms = []
+            for j, term in enumerate("dgs"):
+                lines.append(f"edy{k}_{driven}_{term} dy{k}_{driven}_{term}e 0 lp{k}_{term} 0 1")
+                lines.append(f"vdy{k}_{driven}_{term} dy{k}_{driven}_{term}e dy{k}_{driven}_{term} "
+                             f"dc 0 ac {1 if j == driven else 0}")
+                currents.append(f"i(vdy{k}_{driven}_{term})")
+                terms.append(f"dy{k}_{driven}_{term}")
+            body = TOP_NETS.get(mos.nets[3], "0")
+            lines.append(f"xdy{k}_{driven} {' '.join(terms)} {body} {mos.model} {mos.params} m={mos.m}")
+    lines.append("")
+    lines.append("* PASSIVE BLOCKS: one copy for each port, that port driven, the others at AC ground")
+    for k, blk in enumerate(blocks):
+        pins = " ".join([*(f"p{j}" for j in range(len(blk.ports))), "vdd", *blk.pins])
+        lines.append(f".subckt blk{k} {pins}")
+        lines.extend(blk.lines)
+        lines.append(f".ends blk{k}")
+        for driven in range(len(blk.ports)):
+            name = block_name(k, driven)
+            nets = []
+            for j in range(len(blk.ports)):
+                source = f"v{name}_{j}"
+                lines.append(f"{source} {name}_{j} 0 dc 0 ac {1 if j == driven else 0}")
+                currents.append(f"i({source})")
+                nets.append(f"{name}_{j}")
+            lines.append(f"x{name} {' '.join(nets)} vdd {' '.join(blk.pins)} blk{k}")
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op"]
+    for k in range(len(transistors)):
+        for name in OP_NAMES:
+            lines.append(f"let op_{k}_{name} = @n.xsh{k}.n{transistors[k].model}[{name}]")
+            lines.append(f'echo "op {k} {name} $&op_{k}_{name}"')
+    lines.append(f"ac {sweep}")
+    probes = " ".join(f"v(xdut.{n})" for n in PROBES)
+    lines.append(f"wrdata model_ac.dat v(p2) v(p1) {probes} " + " ".join(currents))
+    lines.append(f"noise v(p2) vs1 {sweep}")
+    lines.append("setplot noise1")
+    lines.append("wrdata model_noise.dat inoise_spectrum onoise_spectrum")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spiceinit():
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                      *(f"osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/{f}" for f in OSDI),
+                      ""])
+
+
+def run_ngspice(folder, name, text, log_name):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / name).write_text(text)
+    with open(folder / log_name, "w") as log:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    output = (folder / log_name).read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice {name} exited with {done.returncode}; see {folder / log_name}")
+    for bad in ("Error", "error:", "Fatal", "singular matrix", "Timestep too small"):
+        for line in output.splitlines():
+            if bad in line and "no error" not in line.lower():
+                raise BenchError(f"ngspice {name}: {line.strip()}")
+    return output
+
+
+def read_op(output, count):
+    """op values of each device copy, from the echo lines; every one must be a number."""
+    ops = [dict() for _ in range(count)]
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "op":
+            k, name = int(words[1]), words[2]
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise MeasureError(f"op {k} {name}: not a number: {words[3]}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"op {k} {name} is not a number")
+            ops[k][name] = value
+    for k, op in enumerate(ops):
+        missing = [name for name in OP_NAMES if name not in op]
+        if missing:
+            raise MeasureError(f"device copy {k}: no {', '.join(missing)} in the output")
+    return ops
+
+
+def device_matrices(table, transistors):
+    """Admittance matrix (d, g, s) of each device, all fingers, body at ground."""
+    matrices = []
+    for k, _ in enumerate(transistors):
+        y = np.zeros((len(table.scale), 3, 3), dtype=complex)
+        for driven in range(3):
+            for j, term in enumerate("dgs"):
+                # the source's current flows from its + node, on the bias side, to the device
+                # and back: the current into the device is its negative
+                y[:, j, driven] = -table.complex(f"i(vdy{k}_{driven}_{term})")
+        matrices.append(y)
+    return matrices
+
+
+def block_matrices(table, blocks):
+    """Admittance matrix of each block at each frequency: Y[:, row, col]."""
+    matrices = []
+    for k, blk in enumerate(blocks):
+        n = len(blk.ports)
+        y = np.zeros((len(table.scale), n, n), dtype=complex)
+        for driven in range(n):
+            name = block_name(k, driven)
+            for j in range(n):
+                # the current into the block at port j is the source's current out of its + node
+                y[:, j, driven] = -table.complex(f"i(v{name}_{j})")
+        if not np.all(np.isfinite(y)):
+            raise MeasureError(f"block {blk.name}: admittance is not a number")
+        matrices.append(y)
+    return matrices
+
+
+def receive_network(omega, temp_k, transistors, devices, capacitors, blocks, matrices, index):
+    net = model.Network(omega, temp_k)
+    for mos, dev in zip(transistors, devices):
+        net.transistor(*mos.nodes, dev)
+    for _, a, b, c in capacitors:
+        net.capacitor(a, b, c)
+    for blk, y in zip(blocks, matrices):
+        net.block(blk.ports, y[index])
+    return net
+
+
+def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
+    """The model's S21 and noise factor at each frequency, and the transistors' beside them."""
+    ops = read_op(output, len(transistors))
+    table = read(Path(folder) / "model_ac.dat", "frequency")
+    device_y = device_matrices(table, transistors)
+    noise = read(Path(folder) / "model_noise.dat", "frequency")
+    freq = table.scale
+    if len(noise.scale) != len(freq) or not np.allclose(noise.scale, freq, rtol=1e-9):
+        raise MeasureError("model_ac.dat and model_noise.dat have different frequencies")
+    matrices = block_matrices(table, blocks)
+    s21_tr = 2 * table.complex("v(p2)")
+    factor_tr = noise.real("inoise_spectrum") ** 2 / (4 * model.BOLTZMANN * model.T_REF * model.Z_PORT)
+    s21_model, factor_model, by_freq = [], [], []
+    for index, f in enumerate(freq):
+        devices = [model.device_from_y(y[index], 2 * math.pi * f, mos.m * op["sid"])
+                   for y, mos, op in zip(device_y, transistors, ops)]
+        net = receive_network(2 * math.pi * f, temp_k, transistors, devices, capacitors,
+                              blocks, matrices, index)
+        by_freq.append(devices)
+        s21, factor = model.two_port(net, "rfin", "rfout")
+        s21_model.append(s21)
+        factor_model.append(factor)
+    return {"freq": freq, "s21_model": np.array(s21_model), "s21_tr": s21_tr,
+            "nf_model": 10 * np.log10(factor_model), "nf_tr": 10 * np.log10(factor_tr),
+            "devices": [{mos.role or mos.name: dev for mos, dev in zip(transistors, devices)}
+                        for devices in by_freq]}
+
+
+def at_tone(result, key):
+    index = int(np.argmin(np.abs(result["freq"] - TONE)))
+    if abs(result["freq"][index] - TONE) > 1e3:
+        raise MeasureError(f"no point at {TONE:g} Hz")
+    if key == "devices":
+        return result[key][index]
+    return result[key][index]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dablna.model_bench", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--band", action="store_true", help="S21 and NF over the band too")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    start = time.time()
+    try:
+        folder = Path(args.folder or "")
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+        transistors, capacitors, blocks = parts(read_project(netlist, ROOT))
+        roles = sorted(m.role for m in transistors if m.role)
+        if roles != ["m1", "m2", "m3", "m4"]:
+            raise NetlistError(f"found devices {roles}, not m1, m2, m3 and m4")
+        text = deck(header, netlist, transistors, blocks, frequencies(args.band))
+        output = run_ngspice(folder, "model.sp", text, "model_spice.log")
+        result = evaluate(folder, transistors, capacitors, blocks, output, temp_k)
+    except KeyError as missing:
+        print(f"model: environment lacks {missing}", file=sys.stderr)
+        return 1
+    except (BenchError, MeasureError, NetlistError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    s21_model = model.db20(at_tone(result, "s21_model"))
+    s21_tr = model.db20(at_tone(result, "s21_tr"))
+    nf_model = at_tone(result, "nf_model")
+    nf_tr = at_tone(result, "nf_tr")
+    figures = {
+        "s21_error_db": abs(s21_model - s21_tr),
+        "s21_model_db": s21_model,
+        "s21_transistors_db": s21_tr,
+        "nf_model_db": nf_model,
+        "nf_transistors_db": nf_tr,
+        "nf_error_db": abs(nf_model - nf_tr),
+    }
+    for role, dev in sorted(at_tone(result, "devices").items()):
+        figures[f"{role}_gm_ms"] = abs(dev.gm) * 1e3
+        figures[f"{role}_gds_ms"] = dev.gds * 1e3
+        figures[f"{role}_cgs_ff"] = dev.cgs * 1e15
+        figures[f"{role}_cgd_ff"] = dev.cgd * 1e15
+    if args.band:
+        s21_m = 20 * np.log10(np.abs(result["s21_model"]))
+        s21_t = 20 * np.log10(np.abs(result["s21_tr"]))
+        figures["band_s21_error_max_db"] = np.max(np.abs(s21_m - s21_t))
+        figures["band_nf_error_max_db"] = np.max(np.abs(result["nf_model"] - result["nf_tr"]))
+        with open(folder / "model_band.csv", "w") as out:
+            out.write("freq_ghz,s21_model_db,s21_transistors_db,nf_model_db,nf_transistors_db\n")
+            for i, f in enumerate(result["freq"]):
+                out.write(f"{f / 1e9:.2f},{s21_m[i]:.4f},{s21_t[i]:.4f},"
+                          f"{result['nf_model'][i]:.4f},{result['nf_tr'][i]:.4f}\n")
+    figures["model_run_s"] = time.time() - start
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

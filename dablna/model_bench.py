@@ -137,10 +137,12 @@ def run_ngspice(folder, name, text, log_name):
     folder = Path(folder)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / name).write_text(text)
-    with open(folder / log_name, "w") as log:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
+    # ngspice's notes go to stderr and would break the echo lines on stdout
+    err_name = Path(log_name).with_suffix(".err")
+    with open(folder / log_name, "w") as log, open(folder / err_name, "w") as err:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=err)
     output = (folder / log_name).read_text(errors="replace")
+    output += (folder / err_name).read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"ngspice {name} exited with {done.returncode}; see {folder / log_name}")
     for bad in ("Error", "error:", "Fatal", "singular matrix", "Timestep too small"):

@@ -83,6 +83,101 @@ def unquantised_gain_db(path):
     return path.lna_gain_db + path.sb_loss_db - path.st_loss_db
 
 
+def exact_path(path):
+    """The same path with binary steps of 1 dB and S_T equal to S_B: what GAIN should read."""
+    return SelftestPath(path.tone_dbm, path.code0_loss_db, tuple(float(1 << bit) for bit in range(CODE_BITS)),
+                        path.pad_loss_db, path.sb_loss_db, path.sb_loss_db, path.lna_gain_db,
+                        path.crossing_dbm)
+
+
+def available_dbm(emf_v, r_source=50.0):
+    return 10 * math.log10(emf_v ** 2 / (8 * r_source) / 1e-3)
+
+
+def path_from_voltages(emf_v, atn_by_code, bypass, lna, tone_dbm, lna_gain_db, crossing_dbm):
+    """Self-test path from ac voltages of the IP held in the two searches at code 0.
+
+    atn_by_code maps each code of 0, 1, 2, 4, 8 and 16 to the attenuator's output voltage in the
+    bypass search, bypass holds (atn, node_t, rfout) there at code 0 and lna (node_t, rfin) in the
+    LNA search, all for an emf of emf_v behind 50 ohm at TONE. S_T's loss runs from node T of the
+    bypass search to RFIN of the LNA search, so it also carries the change of node T's load
+    between the two searches.
+    """
+    codes = [0] + [1 << bit for bit in range(CODE_BITS)]
+    missing = [code for code in codes if code not in atn_by_code]
+    if missing:
+        raise ValueError(f"no attenuator output at code {missing}")
+    if len(bypass) != 3 or len(lna) != 2:
+        raise ValueError(f"bypass needs atn, node_t and rfout, lna node_t and rfin: {bypass}, {lna}")
+    magnitudes = [abs(atn_by_code[code]) for code in codes] + [abs(v) for v in (*bypass, *lna)]
+    if not all(math.isfinite(v) and v > 0 for v in magnitudes):
+        raise ValueError(f"self-test voltages must be finite and not zero: {atn_by_code}, {bypass}, {lna}")
+    atn, node_t, rfout = (abs(v) for v in bypass)
+    rfin = abs(lna[1])
+    reference = abs(atn_by_code[0])
+    steps = tuple(20 * math.log10(reference / abs(atn_by_code[1 << bit])) for bit in range(CODE_BITS))
+    return SelftestPath(tone_dbm=tone_dbm, code0_loss_db=20 * math.log10(emf_v / 2 / atn),
+                        step_db=steps, pad_loss_db=20 * math.log10(atn / node_t),
+                        st_loss_db=20 * math.log10(node_t / rfin),
+                        sb_loss_db=20 * math.log10(node_t / rfout),
+                        lna_gain_db=lna_gain_db, crossing_dbm=crossing_dbm)
+
+
+def attenuator_outputs(y_by_code, v_tone, v_atn, emf_v=1.0, r_source=50.0):
+    """The attenuator's output at each code between the TONE side and the load that the path
+    gives it, both taken from the voltages at code 0 and the two-port y of code 0.
+
+    y_by_code maps a code to the attenuator's 2 by 2 admittance matrix (TONE side first).
+    """
+    if 0 not in y_by_code:
+        raise ValueError("the attenuator's admittance at code 0 is needed")
+    y0 = np.asarray(y_by_code[0], dtype=complex)
+    if y0.shape != (2, 2) or v_tone == 0 or v_atn == 0:
+        raise ValueError(f"code 0 needs a 2 by 2 admittance and voltages not zero: {y0}")
+    g_source = 1 / r_source
+    y_tone = ((emf_v - v_tone) * g_source - y0[0] @ [v_tone, v_atn]) / v_tone
+    y_load = -(y0[1] @ [v_tone, v_atn]) / v_atn
+    outputs = {}
+    for code, y in y_by_code.items():
+        y = np.asarray(y, dtype=complex)
+        if y.shape != (2, 2) or not np.all(np.isfinite(y)):
+            raise ValueError(f"the attenuator's admittance at code {code} is not 2 by 2 numbers")
+        nodal = y + np.diag([g_source + y_tone, y_load])
+        outputs[code] = np.linalg.solve(nodal, [emf_v * g_source, 0])[1]
+    return outputs
+
+
+# DETECTOR
+# The squarer is driven at its source. A tone of amplitude a there adds a mean drain current
+# of a^2/4 times d2Id/dVs2, which the chain behind it turns into the held level S.
+@dataclass(frozen=True)
+class SquareLaw:
+    coupling: float         # squarer source amplitude per RFOUT amplitude, at the tone
+    curvature: float        # d2Id/dVs2 of the squarer, A/V^2
+    gain_v_per_a: float     # held level per ampere of added drain current
+
+    def __post_init__(self):
+        values = (self.coupling, self.curvature, self.gain_v_per_a)
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ValueError(f"square law needs positive coupling, curvature and gain: {values}")
+
+    def level_v(self, amplitude_v):
+        """Held level for an RFOUT amplitude."""
+        return self.gain_v_per_a * self.curvature * (self.coupling * amplitude_v) ** 2 / 4
+
+    def v_per_mw(self):
+        """Held level for 1 mW at RFOUT, the level taken as amplitude^2 / (2 x 50 ohm)."""
+        return self.level_v(math.sqrt(2 * Z_PORT * 1e-3))
+
+
+def curvature(currents, step_v):
+    """d2I/dV2 from three currents at -step, 0 and +step."""
+    low, mid, high = currents
+    if step_v <= 0 or not all(math.isfinite(i) for i in currents):
+        raise ValueError(f"curvature needs three finite currents and a positive step: {currents}")
+    return (high - 2 * mid + low) / step_v ** 2
+
+
 # RECEIVE PATH
 # A small-signal nodal model at one frequency: Y V = I, with the transistors as their
 # gm, gmb, gds, Cgs, Cgd, Cgb, Cdb, Csb and gate resistance, and each passive part as the
@@ -261,3 +356,62 @@ def db20(value):
 
 def db10(value):
     return 10 * math.log10(value)
+
+
+# RECEIVE PATH, CLOSED FORM
+# A designer's view of the same stages: each inductor with the series loss of ind_q10, a tank
+# as R, L and C in parallel, a common-source stage as -gm Z, the follower as gm over its
+# source's conductance, and the pads as ABCD matrices between 50 ohm ports.
+Q_INDUCTOR = 10.0
+F_Q = 8.0e9                 # Hz, where ind_q10 has its Q
+
+
+def inductor_q10(omega, inductance):
+    """Impedance of ind_q10: L in series with the resistance that gives Q of 10 at 8 GHz."""
+    return 2 * math.pi * F_Q * inductance / Q_INDUCTOR + 1j * omega * inductance
+
+
+def parallel_resistance(z):
+    """The resistance across a reactance that gives the same impedance z."""
+    return abs(z) ** 2 / z.real
+
+
+def tank_impedance(omega, r_parallel, inductance, capacitance):
+    return 1 / (1 / r_parallel + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+
+
+def tuned_stage_gain(gm, z_load):
+    """Common-source stage into its load: v_out / v_in."""
+    return -gm * z_load
+
+
+def follower_gain(gm, gmb, gds, z_load):
+    """Source follower with its body at ground: v_out / v_in."""
+    return gm / (gm + gmb + gds + 1 / z_load)
+
+
+def series_abcd(z):
+    return np.array([[1, z], [0, 1]], dtype=complex)
+
+
+def shunt_abcd(y):
+    return np.array([[1, 0], [y, 1]], dtype=complex)
+
+
+def abcd_s21(abcd, z0=Z_PORT):
+    (a, b), (c, d) = abcd
+    return 2 / (a + b / z0 + c * z0 + d)
+
+
+def pi_pad_s21(r_in, r_series, r_out, z0=Z_PORT):
+    chain = shunt_abcd(1 / r_in) @ series_abcd(r_series) @ shunt_abcd(1 / r_out)
+    return abcd_s21(chain, z0)
+
+
+def worst(errors):
+    """Index and magnitude of the largest error in either sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError(f"errors must be finite and not empty: {errors}")
+    index = int(np.argmax(np.abs(errors)))
+    return index, float(abs(errors[index]))

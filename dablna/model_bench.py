@@ -17,6 +17,7 @@ import os
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +43,22 @@ PROBES = {"g1": "g1", "s1": "s1", "d1": "d1", "x": "x", "xcore.xstack.g2": "g2",
           "xcore.xbuffer.src": "src"}
 
 
+# SELF-TEST
+TONE_DBM = -10.0            # available at TONE, as benches/selftest.sp
+VTH = 0.022                 # V, the threshold of the level plan
+ATTENUATOR_CODES = (0, 1, 2, 4, 8, 16)
+SQUARER = "xsquare"
+SQUARER_STEP = 5e-3         # V, for the squarer's curvature
+CHAIN_FREQ = 1e6            # Hz, the held level's transfer
+# nodes that only off switches tie to their reference after auto-zero; the operating point
+# must put them there, as the charge held from auto-zero does
+FLOATING = (("xdet.pre_sq", "xdet.rep_buf"), ("xdet.pre_rep", "xdet.rep_buf"),
+            ("xdet.mid_pre_sq", "xdet.mid_rep"), ("xdet.mid_pre_rep", "xdet.mid_rep"),
+            ("outp", "xdet.refp"), ("outn", "xdet.refn"))
+FLOAT_LIMIT = 5e-3          # V
+ATTENUATOR_CHECK_DB = 0.05
+
+
 class BenchError(Exception):
     pass
 
@@ -58,7 +75,76 @@ def block_name(block, driven):
     return f"b{block}_{driven}"
 
 
-def deck(header, netlist, transistors, blocks, sweep):
+def squarer_line(subckts):
+    """Model and parameters of the detector's squarer, from its netlist."""
+    if "detector" not in subckts:
+        raise NetlistError("no subcircuit detector")
+    for line in subckts["detector"][1]:
+        words = line.split()
+        if words[0].lower() == SQUARER:
+            if len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                raise NetlistError(f"the squarer is not a kit transistor: {line}")
+            return " ".join(words[5:])
+    raise NetlistError(f"no {SQUARER} in the detector")
+
+
+def selftest_lines(squarer):
+    """The IP held in each search, the detector with az low, and copies of its squarer."""
+    lines = ["", "* SELF-TEST PATH",
+             "* The IP held in the bypass and in the LNA search at code 0, az high so that the held",
+             "* nodes have an operating point (as tp_path); 1 V of emf behind 50 ohm at TONE, RFIN and",
+             "* RFOUT open, VTH at its level through 1 kohm"]
+    for name, lna in (("tb0", False), ("tl0", True)):
+        levels = selftest_levels(lna, az=True, code=0)
+        lines += [f"x{name} {name}_rfin {name}_rfout {name}_tone {name}_vth {levels} {name}_cmp vdd 0 "
+                  "dablna_analog",
+                  f"v{name} {name}_emf 0 dc 0 ac 1", f"r{name} {name}_emf {name}_tone 50",
+                  f"v{name}_vth {name}_vref 0 {VTH}", f"r{name}_vth {name}_vref {name}_vth 1k",
+                  f"c{name}_cmp {name}_cmp 0 2f"]
+    lines += ["", "* ATTENUATOR Y: at each code of one bit, each side driven in turn, the other at AC ground"]
+    for code in ATTENUATOR_CODES:
+        controls = " ".join("vdd 0" if code >> bit & 1 else "0 vdd" for bit in range(model.CODE_BITS))
+        for driven in range(2):
+            name = f"at{code}_{driven}"
+            for side in range(2):
+                lines.append(f"v{name}_{side} {name}_{side} 0 dc 0 ac {1 if side == driven else 0}")
+            lines.append(f"x{name} {name}_0 {name}_1 {controls} 0 attenuator")
+    lines += ["", "* DETECTOR AFTER AUTO-ZERO",
+              "* The bypass search at code 31 with az low. An ac current from the squarer's drain to its",
+              "* source stands for the mean current that the tone adds, and the held level follows it",
+              f"xtd td_rfin td_rfout td_tone td_vth {selftest_levels(False, az=False, code=31)} td_cmp vdd 0 "
+              "dablna_analog",
+              "rtd td_tone 0 50", f"vtd_vth td_vref 0 {VTH}", "rtd_vth td_vref td_vth 1k",
+              "ctd_cmp td_cmp 0 2f",
+              "itd xtd.xdet.source_sq xtd.xdet.src_sq dc 0 ac 1",
+              "* Only off switches reach the held nodes, and their leakage would carry them off. 10 Mohm",
+              "* to a copy of each one's reference puts it where auto-zero left it, a high-pass near",
+              "* 30 kHz that takes 0.1 % off at 1 MHz"]
+    for k, (node, reference) in enumerate(FLOATING):
+        lines += [f"efl{k} fl{k} 0 xtd.{reference} 0 1", f"rfl{k} xtd.{node} fl{k} 10meg"]
+    lines += ["",
+              "* SQUARER COPIES: gate, drain and source from the detector above, the source moved by",
+              "* -step, 0 and +step"]
+    for k, offset in enumerate((-SQUARER_STEP, 0.0, SQUARER_STEP)):
+        lines += [f"esq{k}_g sq{k}_g 0 xtd.xdet.vsq 0 1",
+                  f"esq{k}_d sq{k}_de 0 xtd.xdet.source_sq 0 1",
+                  f"vsq{k}_d sq{k}_de sq{k}_d dc 0",
+                  f"esq{k}_s sq{k}_se 0 xtd.xdet.src_sq 0 1",
+                  f"vsq{k}_s sq{k}_s sq{k}_se dc {offset:g}",
+                  f"xsq{k} sq{k}_d sq{k}_g sq{k}_s 0 {squarer}"]
+    return lines
+
+
+def selftest_levels(lna, az, code):
+    """Control pins en_bias to code4 as the sequencer holds them in a search."""
+    high, low = "vdd", "0"
+    pins = [high, high if lna else low, high if lna else low, low if lna else high, high, high,
+            high if az else low, low]
+    pins += [high if code >> bit & 1 else low for bit in range(model.CODE_BITS)]
+    return " ".join(pins)
+
+
+def deck(header, netlist, transistors, blocks, sweep, squarer):
     lines = ["dablna model: receive path, device copies and passive blocks",
              f".include {header}", f".include {netlist}",
              f".include {ROOT}/cells/lna_core.spice",
@@ -112,17 +198,32 @@ def deck(header, netlist, transistors, blocks, sweep):
                 currents.append(f"i({source})")
                 nets.append(f"{name}_{j}")
             lines.append(f"x{name} {' '.join(nets)} vdd {' '.join(blk.pins)} blk{k}")
+    lines += selftest_lines(squarer)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op"]
     for k in range(len(transistors)):
         for name in OP_NAMES:
             lines.append(f"let op_{k}_{name} = @n.xsh{k}.n{transistors[k].model}[{name}]")
             lines.append(f'echo "op {k} {name} $&op_{k}_{name}"')
+    for k in range(3):
+        lines.append(f"let sq_{k} = i(vsq{k}_d)")
+        lines.append(f'echo "det sq{k} $&sq_{k}"')
+    for node, reference in FLOATING:
+        name = node.split(".")[-1]
+        lines.append(f"let float_{name} = v(xtd.{node}) - v(xtd.{reference})")
+        lines.append(f'echo "det {name} $&float_{name}"')
     lines.append(f"ac {sweep}")
     probes = " ".join(f"v(xdut.{n})" for n in PROBES)
+    path = "v(tb0_tone) v(xtb0.atn) v(xtb0.node_t) v(tb0_rfout) v(xtl0.node_t) v(tl0_rfin) "
+    path += "v(tl0_rfout) v(xtb0.xdet.src_sq) "
+    path += " ".join(f"i(vat{code}_{driven}_{side})" for code in ATTENUATOR_CODES
+                     for driven in range(2) for side in range(2))
     lines.append(f"wrdata model_ac.dat v(p2) v(p1) {probes} " + " ".join(currents))
+    lines.append(f"wrdata model_path.dat {path}")
     lines.append(f"noise v(p2) vs1 {sweep}")
     lines.append("setplot noise1")
     lines.append("wrdata model_noise.dat inoise_spectrum onoise_spectrum")
+    lines.append(f"ac lin 1 {CHAIN_FREQ:g} {CHAIN_FREQ:g}")
+    lines.append("wrdata model_det.dat v(xtd.outp) v(xtd.outn) v(xtd.xdet.rep) v(xtd.xdet.sig)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -243,13 +344,95 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
                         for devices in by_freq]}
 
 
-def at_tone(result, key):
-    index = int(np.argmin(np.abs(result["freq"] - TONE)))
-    if abs(result["freq"][index] - TONE) > 1e3:
+def read_detector(output):
+    """Squarer currents and floating-node offsets from the echo lines."""
+    values = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "det":
+            try:
+                values[words[1]] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"det {words[1]}: not a number: {words[2]}") from None
+    floating = [(node.split(".")[-1], reference) for node, reference in FLOATING]
+    wanted = ["sq0", "sq1", "sq2", *(node for node, _ in floating)]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} of the detector in the output")
+    for node, reference in floating:
+        if not abs(values[node]) <= FLOAT_LIMIT:
+            raise MeasureError(f"detector after auto-zero: {node} is {values[node] * 1e3:.1f} mV "
+                               f"from {reference}, not the level it holds")
+    return values
+
+
+def selftest(folder, output, s21_model_db, s21_tr_db):
+    """The self-test code from the path and detector blocks, with the model's S21 and with the
+    transistors' S21 on the exact path."""
+    detector = read_detector(output)
+    table = read(Path(folder) / "model_path.dat", "frequency")
+    index = tone_index(table.scale)
+
+    def volts(name):
+        return table.complex(name)[index]
+
+    y_by_code = {}
+    for code in ATTENUATOR_CODES:
+        y = np.zeros((2, 2), dtype=complex)
+        for driven in range(2):
+            for side in range(2):
+                y[side, driven] = -volts(f"i(vat{code}_{driven}_{side})")
+        y_by_code[code] = y
+    bypass = (volts("v(xtb0.atn)"), volts("v(xtb0.node_t)"), volts("v(tb0_rfout)"))
+    lna = (volts("v(xtl0.node_t)"), volts("v(tl0_rfin)"))
+    atn_by_code = model.attenuator_outputs(y_by_code, volts("v(tb0_tone)"), bypass[0])
+    if abs(model.db20(atn_by_code[0] / bypass[0])) > ATTENUATOR_CHECK_DB:
+        raise MeasureError("the attenuator's two-port at code 0 does not give the path's voltage: "
+                           f"{atn_by_code[0]} against {bypass[0]}")
+    coupling = abs(volts("v(xtb0.xdet.src_sq)") / volts("v(tb0_rfout)"))
+
+    chain = read(Path(folder) / "model_det.dat", "frequency")
+    held = chain.complex("v(xtd.outp)")[0] - chain.complex("v(xtd.outn)")[0]
+    if not held.real > abs(held.imag):
+        raise MeasureError(f"held level per ampere of squarer current is {held}, not positive")
+    law = model.SquareLaw(coupling, model.curvature([detector[f"sq{k}"] for k in range(3)], SQUARER_STEP),
+                          abs(held))
+    crossing = model.crossing_dbm(VTH, law.v_per_mw())
+
+    path = model.path_from_voltages(1.0, atn_by_code, bypass, lna, TONE_DBM, s21_model_db, crossing)
+    found = model.result(path, 0, model.CODE_MAX)
+    exact = model.result(model.exact_path(replace(path, lna_gain_db=s21_tr_db)), 0, model.CODE_MAX)
+    errors = [model.attenuation_db(path, code) - path.code0_loss_db - code
+              for code in range(model.CODE_MAX + 1)]
+    lna_gain = model.db20(volts("v(tl0_rfout)") / volts("v(tl0_rfin)"))
+    return {
+        "selftest_code_model": found["gain"],
+        "selftest_code_transistors": exact["gain"],
+        "selftest_code_error": found["gain"] - exact["gain"],
+        "selftest_lna_code_model": found["lna_code"],
+        "selftest_bypass_code_model": found["bypass_code"],
+        "selftest_range_model": int(found["range"]),
+        "selftest_unquantised_db": model.unquantised_gain_db(path),
+        "selftest_crossing_dbm": crossing,
+        "selftest_square_law_v_per_mw": law.v_per_mw(),
+        "selftest_code0_loss_db": path.code0_loss_db,
+        "selftest_step_error_max_db": model.worst(errors)[1],
+        "selftest_pad_loss_db": path.pad_loss_db,
+        "selftest_st_loss_db": path.st_loss_db,
+        "selftest_sb_loss_db": path.sb_loss_db,
+        "selftest_lna_gain_transistors_db": lna_gain,
+    }, path, law
+
+
+def tone_index(freq):
+    index = int(np.argmin(np.abs(freq - TONE)))
+    if abs(freq[index] - TONE) > 1e3:
         raise MeasureError(f"no point at {TONE:g} Hz")
-    if key == "devices":
-        return result[key][index]
-    return result[key][index]
+    return index
+
+
+def at_tone(result, key):
+    return result[key][tone_index(result["freq"])]
 
 
 def main(argv=None):
@@ -264,13 +447,18 @@ def main(argv=None):
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-        transistors, capacitors, blocks = parts(read_project(netlist, ROOT))
+        subckts = read_project(netlist, ROOT)
+        transistors, capacitors, blocks = parts(subckts)
         roles = sorted(m.role for m in transistors if m.role)
         if roles != ["m1", "m2", "m3", "m4"]:
             raise NetlistError(f"found devices {roles}, not m1, m2, m3 and m4")
-        text = deck(header, netlist, transistors, blocks, frequencies(args.band))
+        text = deck(header, netlist, transistors, blocks, frequencies(args.band),
+                    squarer_line(subckts))
         output = run_ngspice(folder, "model.sp", text, "model_spice.log")
         result = evaluate(folder, transistors, capacitors, blocks, output, temp_k)
+        s21_model = model.db20(at_tone(result, "s21_model"))
+        s21_tr = model.db20(at_tone(result, "s21_tr"))
+        selftest_figures, path, law = selftest(folder, output, s21_model, s21_tr)
     except KeyError as missing:
         print(f"model: environment lacks {missing}", file=sys.stderr)
         return 1
@@ -278,8 +466,6 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    s21_model = model.db20(at_tone(result, "s21_model"))
-    s21_tr = model.db20(at_tone(result, "s21_tr"))
     nf_model = at_tone(result, "nf_model")
     nf_tr = at_tone(result, "nf_tr")
     figures = {
@@ -295,6 +481,7 @@ def main(argv=None):
         figures[f"{role}_gds_ms"] = dev.gds * 1e3
         figures[f"{role}_cgs_ff"] = dev.cgs * 1e15
         figures[f"{role}_cgd_ff"] = dev.cgd * 1e15
+    figures.update(selftest_figures)
     if args.band:
         s21_m = 20 * np.log10(np.abs(result["s21_model"]))
         s21_t = 20 * np.log10(np.abs(result["s21_tr"]))

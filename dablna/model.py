@@ -297,15 +297,17 @@ class Network:
         """A current g (V(in_p) - V(in_n)) from out_p through the part to out_n."""
         self.stamps.append(([out_p, out_n], [in_p, in_n], np.array([[g, -g], [-g, g]])))
 
-    def transistor(self, d, g, s, dev):
-        """A device's branches, its two controlled currents and its drain noise."""
+    def transistor(self, d, g, s, dev, active=True):
+        """A device's branches, its two controlled currents and its drain noise; without the
+        currents when not active."""
         # the losses of the gate's branches (gate resistance) are thermal noise
         for a, b, y in ((g, s, dev.y_gs), (g, d, dev.y_gd), (g, GROUND, dev.y_gb)):
             self.admittance(a, b, y, noisy=GATE_NOISE)
         for a, b, y in ((d, s, dev.y_ds), (d, GROUND, dev.y_db), (s, GROUND, dev.y_sb)):
             self.admittance(a, b, y, noisy=False)
-        self.transconductance(d, s, g, s, dev.gm)
-        self.transconductance(d, s, GROUND, s, dev.gmb)
+        if active:
+            self.transconductance(d, s, g, s, dev.gm)
+            self.transconductance(d, s, GROUND, s, dev.gmb)
         self.noise.append(([d, s], np.array([[dev.sid, -dev.sid], [-dev.sid, dev.sid]])))
 
     def matrix(self):
@@ -326,6 +328,10 @@ class Network:
         """Voltage at out for a unit current into each node: a row of the impedance matrix."""
         z = np.linalg.inv(self.matrix())
         return z[self.index(out)]
+
+    def impedance(self, node):
+        """Driving-point impedance at node."""
+        return self.transfer(node)[self.index(node)]
 
     def output_noise(self, out, z_row=None):
         """Noise voltage density squared at out, V^2/Hz, from every noise source."""

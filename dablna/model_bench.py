@@ -57,6 +57,9 @@ FLOATING = (("xdet.pre_sq", "xdet.rep_buf"), ("xdet.pre_rep", "xdet.rep_buf"),
             ("outp", "xdet.refp"), ("outn", "xdet.refn"))
 FLOAT_LIMIT = 5e-3          # V
 ATTENUATOR_CHECK_DB = 0.05
+SWEEP_TONE_DBM = (-25.0, 5.01, 0.25)
+SWEEP_VTH = (5e-3, 80.01e-3, 0.5e-3)
+MARGIN = 4                  # codes, as the selftest_margin row
 
 
 class BenchError(Exception):
@@ -305,10 +308,12 @@ def block_matrices(table, blocks):
     return matrices
 
 
-def receive_network(omega, temp_k, transistors, devices, capacitors, blocks, matrices, index):
+def receive_network(omega, temp_k, transistors, devices, capacitors, blocks, matrices, index,
+                    passive=(), left_out=()):
     net = model.Network(omega, temp_k)
     for mos, dev in zip(transistors, devices):
-        net.transistor(*mos.nodes, dev)
+        if mos.role not in left_out:
+            net.transistor(*mos.nodes, dev, active=mos.role not in passive)
     for _, a, b, c in capacitors:
         net.capacitor(a, b, c)
     for blk, y in zip(blocks, matrices):
@@ -338,7 +343,29 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
         s21, factor = model.two_port(net, "rfin", "rfout")
         s21_model.append(s21)
         factor_model.append(factor)
-    return {"freq": freq, "s21_model": np.array(s21_model), "s21_tr": s21_tr,
+    index = tone_index(freq)
+    devices = {mos.role: dev for mos, dev in zip(transistors, by_freq[index])}
+    pieces = (2 * math.pi * freq[index], temp_k, transistors, by_freq[index], capacitors, blocks,
+              matrices, index)
+
+    def terminated(**changes):
+        net = receive_network(*pieces, **changes)
+        for port in ("rfin", "rfout"):
+            net.resistor(port, model.GROUND, model.Z_PORT, noisy=False)
+        return net
+
+    m2, m3 = devices["m2"], devices["m3"]
+    closed = {
+        "stage2_gain_closed_form_db": model.db20(model.tuned_stage_gain(
+            m2.gm, terminated(passive=("m2",)).impedance("d2"))),
+        "stage2_gain_transistors_db": model.db20(table.complex("v(xdut.d2)")[index]
+                                                 / table.complex("v(xdut.xcore.xstack.g2)")[index]),
+        "follower_gain_closed_form_db": model.db20(model.follower_gain(
+            m3.gm, m3.gmb, m3.gds, terminated(left_out=("m3",)).impedance("src"))),
+        "follower_gain_transistors_db": model.db20(table.complex("v(xdut.xcore.xbuffer.src)")[index]
+                                                   / table.complex("v(xdut.d2)")[index]),
+    }
+    return {"freq": freq, "s21_model": np.array(s21_model), "s21_tr": s21_tr, "closed_form": closed,
             "nf_model": 10 * np.log10(factor_model), "nf_tr": 10 * np.log10(factor_tr),
             "devices": [{mos.role or mos.name: dev for mos, dev in zip(transistors, devices)}
                         for devices in by_freq]}
@@ -424,6 +451,56 @@ def selftest(folder, output, s21_model_db, s21_tr_db):
     }, path, law
 
 
+def selftest_sweep(folder, path, law):
+    """Codes against the tone level and against VTH, the other held at its level; the span of
+    each over which both searches end at least MARGIN codes inside their range."""
+    rows = []
+    for tone in np.arange(*SWEEP_TONE_DBM):
+        rows.append(("tone_dbm", tone, model.result(replace(path, tone_dbm=tone), 0, model.CODE_MAX)))
+    for vth in np.arange(*SWEEP_VTH):
+        crossing = model.crossing_dbm(vth, law.v_per_mw())
+        rows.append(("vth_mv", vth * 1e3, model.result(replace(path, crossing_dbm=crossing), 0,
+                                                       model.CODE_MAX)))
+    with open(Path(folder) / "model_selftest.csv", "w") as out:
+        out.write("swept,value,lna_code,bypass_code,gain,range\n")
+        for swept, value, found in rows:
+            out.write(f"{swept},{value:.4g},{found['lna_code']},{found['bypass_code']},"
+                      f"{found['gain']},{int(found['range'])}\n")
+    figures = {}
+    for swept in ("tone_dbm", "vth_mv"):
+        inside = [(value, found) for name, value, found in rows
+                  if name == swept and not found["range"]
+                  and min(found["bypass_code"], model.CODE_MAX - found["lna_code"]) >= MARGIN]
+        if not inside:
+            raise MeasureError(f"no {swept} of the sweep keeps both searches {MARGIN} codes inside")
+        stem = swept.rsplit("_", 1)[0]
+        unit = swept.rsplit("_", 1)[1]
+        figures[f"sweep_{stem}_low_{unit}"] = min(value for value, _ in inside)
+        figures[f"sweep_{stem}_high_{unit}"] = max(value for value, _ in inside)
+        figures[f"sweep_{stem}_gain_min"] = min(found["gain"] for _, found in inside)
+        figures[f"sweep_{stem}_gain_max"] = max(found["gain"] for _, found in inside)
+    return figures
+
+
+def band(folder, result):
+    """S21 and NF over the band, model and transistors, and the worst errors."""
+    freq = result["freq"]
+    s21_model = 20 * np.log10(np.abs(result["s21_model"]))
+    s21_tr = 20 * np.log10(np.abs(result["s21_tr"]))
+    s21_at, s21_error = model.worst(s21_model - s21_tr)
+    nf_at, nf_error = model.worst(result["nf_model"] - result["nf_tr"])
+    with open(Path(folder) / "model_band.csv", "w") as out:
+        out.write("freq_ghz,s21_model_db,s21_transistors_db,nf_model_db,nf_transistors_db\n")
+        for i, f in enumerate(freq):
+            out.write(f"{f / 1e9:.2f},{s21_model[i]:.4f},{s21_tr[i]:.4f},"
+                      f"{result['nf_model'][i]:.4f},{result['nf_tr'][i]:.4f}\n")
+    return {"band_s21_error_max_db": s21_error, "band_s21_error_at_ghz": freq[s21_at] / 1e9,
+            "band_nf_error_max_db": nf_error, "band_nf_error_at_ghz": freq[nf_at] / 1e9,
+            "band_s21_min_model_db": np.min(s21_model), "band_s21_min_transistors_db": np.min(s21_tr),
+            "band_nf_max_model_db": np.max(result["nf_model"]),
+            "band_nf_max_transistors_db": np.max(result["nf_tr"])}
+
+
 def tone_index(freq):
     index = int(np.argmin(np.abs(freq - TONE)))
     if abs(freq[index] - TONE) > 1e3:
@@ -439,6 +516,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dablna.model_bench", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--band", action="store_true", help="S21 and NF over the band too")
+    parser.add_argument("--selftest-sweep", action="store_true",
+                        help="the model's self-test codes against tone level and VTH too")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     start = time.time()
@@ -481,17 +560,16 @@ def main(argv=None):
         figures[f"{role}_gds_ms"] = dev.gds * 1e3
         figures[f"{role}_cgs_ff"] = dev.cgs * 1e15
         figures[f"{role}_cgd_ff"] = dev.cgd * 1e15
+    figures.update(result["closed_form"])
     figures.update(selftest_figures)
-    if args.band:
-        s21_m = 20 * np.log10(np.abs(result["s21_model"]))
-        s21_t = 20 * np.log10(np.abs(result["s21_tr"]))
-        figures["band_s21_error_max_db"] = np.max(np.abs(s21_m - s21_t))
-        figures["band_nf_error_max_db"] = np.max(np.abs(result["nf_model"] - result["nf_tr"]))
-        with open(folder / "model_band.csv", "w") as out:
-            out.write("freq_ghz,s21_model_db,s21_transistors_db,nf_model_db,nf_transistors_db\n")
-            for i, f in enumerate(result["freq"]):
-                out.write(f"{f / 1e9:.2f},{s21_m[i]:.4f},{s21_t[i]:.4f},"
-                          f"{result['nf_model'][i]:.4f},{result['nf_tr'][i]:.4f}\n")
+    try:
+        if args.band:
+            figures.update(band(folder, result))
+        if args.selftest_sweep:
+            figures.update(selftest_sweep(folder, path, law))
+    except (MeasureError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     figures["model_run_s"] = time.time() - start
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -1,15 +1,19 @@
 """The model bench: block simulations, the model from them, and the transistors beside it.
 
-One ngspice run at the corner that signoff gives holds three kinds of circuit, which share
-only ideal sources:
+One ngspice run at the corner that signoff gives holds these circuits, which share only ideal
+sources:
 - the receive path as benches/sparam.sp builds it (50 ohm ports with pads), with a copy of
   M1, M2, M3 and M4 whose terminals follow the IP's nodes: the transistors' S21 and .noise,
   and the devices' operating points, from which the model takes gm, gds and the capacitances;
 - each passive block of the receive path (dablna.model_netlist) once for each of its ports,
-  that port driven and the others held at AC ground: its admittance matrix.
-The model (dablna.model) then solves the nodal equations with those values.
+  that port driven and the others held at AC ground: its admittance matrix;
+- the IP held in the bypass and in the LNA search at code 0, the attenuator's two-port at each
+  code of one bit, the detector held after auto-zero and three copies of its squarer: the
+  self-test path's losses and steps, and the detector's square law.
+The model (dablna.model) then solves the nodal equations with those values and runs the
+sequencer's search on the self-test path.
 
-    build/venv/bin/python -m dablna.model_bench [--band] [--folder DIR]
+    build/venv/bin/python -m dablna.model_bench [--band] [--selftest-sweep] [--folder DIR]
 """
 import argparse
 import math
@@ -50,12 +54,12 @@ ATTENUATOR_CODES = (0, 1, 2, 4, 8, 16)
 SQUARER = "xsquare"
 SQUARER_STEP = 5e-3         # V, for the squarer's curvature
 CHAIN_FREQ = 1e6            # Hz, the held level's transfer
-# nodes that only off switches tie to their reference after auto-zero; the operating point
-# must put them there, as the charge held from auto-zero does
-FLOATING = (("xdet.pre_sq", "xdet.rep_buf"), ("xdet.pre_rep", "xdet.rep_buf"),
-            ("xdet.mid_pre_sq", "xdet.mid_rep"), ("xdet.mid_pre_rep", "xdet.mid_rep"),
-            ("outp", "xdet.refp"), ("outn", "xdet.refn"))
-FLOAT_LIMIT = 5e-3          # V
+# nodes that only off switches tie to their reference after auto-zero, and how far the operating
+# point may put them from it: the preamp inputs set the pairs' currents, the hold nodes only
+# the bias of the comparator's gates
+FLOATING = (("xdet.pre_sq", "xdet.rep_buf", 5e-3), ("xdet.pre_rep", "xdet.rep_buf", 5e-3),
+            ("xdet.mid_pre_sq", "xdet.mid_rep", 5e-3), ("xdet.mid_pre_rep", "xdet.mid_rep", 5e-3),
+            ("outp", "xdet.refp", 50e-3), ("outn", "xdet.refn", 50e-3))
 ATTENUATOR_CHECK_DB = 0.05
 SWEEP_TONE_DBM = (-25.0, 5.01, 0.25)
 SWEEP_VTH = (5e-3, 80.01e-3, 0.5e-3)
@@ -123,7 +127,7 @@ def selftest_lines(squarer):
               "* Only off switches reach the held nodes, and their leakage would carry them off. 10 Mohm",
               "* to a copy of each one's reference puts it where auto-zero left it, a high-pass near",
               "* 30 kHz that takes 0.1 % off at 1 MHz"]
-    for k, (node, reference) in enumerate(FLOATING):
+    for k, (node, reference, _) in enumerate(FLOATING):
         lines += [f"efl{k} fl{k} 0 xtd.{reference} 0 1", f"rfl{k} xtd.{node} fl{k} 10meg"]
     lines += ["",
               "* SQUARER COPIES: gate, drain and source from the detector above, the source moved by",
@@ -210,7 +214,7 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
     for k in range(3):
         lines.append(f"let sq_{k} = i(vsq{k}_d)")
         lines.append(f'echo "det sq{k} $&sq_{k}"')
-    for node, reference in FLOATING:
+    for node, reference, _ in FLOATING:
         name = node.split(".")[-1]
         lines.append(f"let float_{name} = v(xtd.{node}) - v(xtd.{reference})")
         lines.append(f'echo "det {name} $&float_{name}"')
@@ -381,13 +385,13 @@ def read_detector(output):
                 values[words[1]] = float(words[2])
             except ValueError:
                 raise MeasureError(f"det {words[1]}: not a number: {words[2]}") from None
-    floating = [(node.split(".")[-1], reference) for node, reference in FLOATING]
-    wanted = ["sq0", "sq1", "sq2", *(node for node, _ in floating)]
+    floating = [(node.split(".")[-1], reference, limit) for node, reference, limit in FLOATING]
+    wanted = ["sq0", "sq1", "sq2", *(node for node, _, _ in floating)]
     missing = [name for name in wanted if name not in values]
     if missing:
         raise MeasureError(f"no {', '.join(missing)} of the detector in the output")
-    for node, reference in floating:
-        if not abs(values[node]) <= FLOAT_LIMIT:
+    for node, reference, limit in floating:
+        if not abs(values[node]) <= limit:
             raise MeasureError(f"detector after auto-zero: {node} is {values[node] * 1e3:.1f} mV "
                                f"from {reference}, not the level it holds")
     return values

@@ -94,14 +94,16 @@ def available_dbm(emf_v, r_source=50.0):
     return 10 * math.log10(emf_v ** 2 / (8 * r_source) / 1e-3)
 
 
-def path_from_voltages(emf_v, atn_by_code, bypass, lna, tone_dbm, lna_gain_db, crossing_dbm):
+def path_from_voltages(emf_v, atn_by_code, bypass, lna, tone_dbm, lna_gain_db, crossing_dbm,
+                       lna_s11=0.0):
     """Self-test path from ac voltages of the IP held in the two searches at code 0.
 
     atn_by_code maps each code of 0, 1, 2, 4, 8 and 16 to the attenuator's output voltage in the
     bypass search, bypass holds (atn, node_t, rfout) there at code 0 and lna (node_t, rfin) in the
     LNA search, all for an emf of emf_v behind 50 ohm at TONE. S_T's loss runs from node T of the
-    bypass search to RFIN of the LNA search, so it also carries the change of node T's load
-    between the two searches.
+    bypass search to the wave incident on RFIN in the LNA search, v(rfin) / (1 + S11) with the
+    LNA's reflection lna_s11, so that S21 is the LNA's gain in that search. It also carries the
+    change of node T's load between the two searches.
     """
     codes = [0] + [1 << bit for bit in range(CODE_BITS)]
     missing = [code for code in codes if code not in atn_by_code]
@@ -113,7 +115,9 @@ def path_from_voltages(emf_v, atn_by_code, bypass, lna, tone_dbm, lna_gain_db, c
     if not all(math.isfinite(v) and v > 0 for v in magnitudes):
         raise ValueError(f"self-test voltages must be finite and not zero: {atn_by_code}, {bypass}, {lna}")
     atn, node_t, rfout = (abs(v) for v in bypass)
-    rfin = abs(lna[1])
+    if not np.isfinite(lna_s11) or abs(lna_s11) >= 1:
+        raise ValueError(f"the LNA's reflection must be a number inside the unit circle: {lna_s11}")
+    rfin = abs(lna[1] / (1 + lna_s11))
     reference = abs(atn_by_code[0])
     steps = tuple(20 * math.log10(reference / abs(atn_by_code[1 << bit])) for bit in range(CODE_BITS))
     return SelftestPath(tone_dbm=tone_dbm, code0_loss_db=20 * math.log10(emf_v / 2 / atn),
@@ -354,6 +358,11 @@ def two_port(network, port1, port2):
     source = 4 * BOLTZMANN * T_REF / Z_PORT * abs(z_row[i1]) ** 2
     factor = network.output_noise(port2, z_row) / source
     return s21, factor
+
+
+def reflection(network, port):
+    """S11 at a port that two_port has terminated: 2 v(port) - 1 for 1 V of emf behind 50 ohm."""
+    return 2 * network.impedance(port) / Z_PORT - 1
 
 
 def db20(value):

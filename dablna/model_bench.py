@@ -337,7 +337,7 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
     matrices = block_matrices(table, blocks)
     s21_tr = 2 * table.complex("v(p2)")
     factor_tr = noise.real("inoise_spectrum") ** 2 / (4 * model.BOLTZMANN * model.T_REF * model.Z_PORT)
-    s21_model, factor_model, by_freq = [], [], []
+    s21_model, s11_model, factor_model, by_freq = [], [], [], []
     for index, f in enumerate(freq):
         devices = [model.device_from_y(y[index], 2 * math.pi * f, mos.m * op["sid"])
                    for y, mos, op in zip(device_y, transistors, ops)]
@@ -346,6 +346,7 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
         by_freq.append(devices)
         s21, factor = model.two_port(net, "rfin", "rfout")
         s21_model.append(s21)
+        s11_model.append(model.reflection(net, "rfin"))
         factor_model.append(factor)
     index = tone_index(freq)
     devices = {mos.role: dev for mos, dev in zip(transistors, by_freq[index])}
@@ -370,6 +371,7 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
                                                    / table.complex("v(xdut.d2)")[index]),
     }
     return {"freq": freq, "s21_model": np.array(s21_model), "s21_tr": s21_tr, "closed_form": closed,
+            "s11_model": np.array(s11_model), "s11_tr": 2 * table.complex("v(p1)") - 1,
             "nf_model": 10 * np.log10(factor_model), "nf_tr": 10 * np.log10(factor_tr),
             "devices": [{mos.role or mos.name: dev for mos, dev in zip(transistors, devices)}
                         for devices in by_freq]}
@@ -397,7 +399,7 @@ def read_detector(output):
     return values
 
 
-def selftest(folder, output, s21_model_db, s21_tr_db):
+def selftest(folder, output, s21_model_db, s21_tr_db, s11_model):
     """The self-test code from the path and detector blocks, with the model's S21 and with the
     transistors' S21 on the exact path."""
     detector = read_detector(output)
@@ -430,12 +432,14 @@ def selftest(folder, output, s21_model_db, s21_tr_db):
                           abs(held))
     crossing = model.crossing_dbm(VTH, law.v_per_mw())
 
-    path = model.path_from_voltages(1.0, atn_by_code, bypass, lna, TONE_DBM, s21_model_db, crossing)
+    path = model.path_from_voltages(1.0, atn_by_code, bypass, lna, TONE_DBM, s21_model_db, crossing,
+                                    s11_model)
     found = model.result(path, 0, model.CODE_MAX)
     exact = model.result(model.exact_path(replace(path, lna_gain_db=s21_tr_db)), 0, model.CODE_MAX)
     errors = [model.attenuation_db(path, code) - path.code0_loss_db - code
               for code in range(model.CODE_MAX + 1)]
     lna_gain = model.db20(volts("v(tl0_rfout)") / volts("v(tl0_rfin)"))
+    in_path = model.db20(volts("v(tl0_rfout)") / volts("v(tb0_rfout)"))
     return {
         "selftest_code_model": found["gain"],
         "selftest_code_transistors": exact["gain"],
@@ -444,6 +448,7 @@ def selftest(folder, output, s21_model_db, s21_tr_db):
         "selftest_bypass_code_model": found["bypass_code"],
         "selftest_range_model": int(found["range"]),
         "selftest_unquantised_db": model.unquantised_gain_db(path),
+        "selftest_unquantised_transistors_db": in_path,
         "selftest_crossing_dbm": crossing,
         "selftest_square_law_v_per_mw": law.v_per_mw(),
         "selftest_code0_loss_db": path.code0_loss_db,
@@ -541,7 +546,8 @@ def main(argv=None):
         result = evaluate(folder, transistors, capacitors, blocks, output, temp_k)
         s21_model = model.db20(at_tone(result, "s21_model"))
         s21_tr = model.db20(at_tone(result, "s21_tr"))
-        selftest_figures, path, law = selftest(folder, output, s21_model, s21_tr)
+        selftest_figures, path, law = selftest(folder, output, s21_model, s21_tr,
+                                               at_tone(result, "s11_model"))
     except KeyError as missing:
         print(f"model: environment lacks {missing}", file=sys.stderr)
         return 1

@@ -1,0 +1,525 @@
+Model of the receive path and the self-test
+===========================================
+
+The model predicts S21 and the noise figure of the receive path at 8 GHz, and
+the GAIN code that a self-test reads, from the small-signal parameters of
+the devices and from the passive blocks, each taken from a block simulation
+at the corner. It lives in ``dablna/model.py``. The model bench
+(``dablna/model_bench.py``) makes those block simulations and the
+transistors' own S21 and ``.noise`` in one ngspice run, and prints the model
+beside the transistors. Its locked row is ``model.s21_error_db``, the model's
+S21 at 8 GHz against the transistors' S21 of the same run, at most 0.5 dB.
+
+Receive path
+------------
+
+The model holds the nodes RFIN, G1, S1, D1, X, G2, D2, the follower's source
+and VB4. Each of M1, M2, M3 and M4, with all its fingers, is one device with
+these branches, body at ground and y = g + jωC:
+
+- y_gs, y_gd and y_ds between its terminals, and y_gb, y_db and y_sb to the
+  body,
+- a current gm (V_G - V_S) and a current gmb (V_B - V_S) from drain to source.
+  gm and gmb are complex, their phase being the channel's delay.
+
+The network is Y V = I, and we stamp each part into it:
+
+- a device's six branches as admittances and its two currents as
+  transconductances,
+- each plain capacitor of the extracted core between two model nodes at its
+  value,
+- each passive block as its own admittance matrix at its ports.
+
+S21 between the 50 ohm ports is 2 V(RFOUT) for 1 V of emf behind 50 ohm at
+RFIN. The noise factor is the output noise of every source over that of the
+50 ohm source at 290 K, with the load noiseless. A passive block adds thermal
+noise of correlation 2kT(Y + Y^H) at the corner's temperature, the gate
+branches of a device add the same for their loss, and a device's channel
+adds its drain noise current between drain and source.
+
+The designer's view of the same stages is kept beside the solver in closed
+form, and the tests check it against known answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - equation
+   * - ind_q10 of inductance L
+     - Z = ω_Q L / 10 + jωL, with ω_Q = 2π x 8 GHz, so that Q is 10 at 8 GHz
+       and the parallel resistance there is 101 times the series one
+   * - tank
+     - Z = 1 / (1/R_p + jωC + 1/(jωL))
+   * - common-source stage
+     - A = -gm Z_load, -gm R_p at resonance
+   * - source follower
+     - A = gm / (gm + gmb + gds + 1/Z_load)
+   * - pad between 50 ohm ports
+     - S21 = 2 / (A + B/50 + 50 C + D) of its ABCD matrix
+
+The bench prints two of them from the model's own parameters. M2's stage is
+-gm2 Z(D2), where Z(D2) is the impedance at D2 with M2's currents removed,
+and the follower is the equation above with Z_load the impedance at the
+follower's source with M3 removed. The closed form reads the second stage
+0.5 to 0.65 dB below the transistors' V(D2)/V(G2), since it leaves out the
+current that Cgd2 feeds forward, and the follower within 0.11 dB.
+
+Where the parameters come from
+------------------------------
+
+Every value is simulated in the bench's run at the corner, on the netlist
+that signoff gives it (the drawn core extracted, the rest schematic).
+Nothing is typed in but the tone level and the threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation
+   * - gm, gmb and the six branches of M1 to M4 and of the other devices on
+       model nodes
+     - a copy of each device with all its fingers, its terminals biased from
+       the IP's nodes through a DC-only low-pass, each terminal driven in
+       turn (its 3 by 3 admittance matrix)
+   * - drain noise of each device
+     - the operating point of a one-instance copy whose terminals follow the
+       IP's nodes, times its instance count
+   * - Ls, L3, L5 and Lout (ind_q10), the input network (Lsh, Cin, Lg), the
+       pads, C2, C3, Cout, RD1, RD2, the bias resistors and wire loads, and
+       the self-test path, R_TERM and the detector while off
+     - each block of parts joined by nets that the model does not hold,
+       driven port by port with the other ports at AC ground
+   * - code-0 loss, test pad and S_B loss
+     - the IP held in the bypass search at code 0, 1 V of emf behind 50 ohm
+       at TONE
+   * - S_T loss
+     - the IP held in the LNA search at code 0, from node T of the bypass
+       search to the wave incident on RFIN, V(RFIN) / (1 + S11) with the
+       model's S11
+   * - attenuator steps
+     - the attenuator's two-port at codes 1, 2, 4, 8 and 16, between the
+       source and load admittances that the path gives it at code 0
+   * - squarer coupling
+     - V(source of the squarer) / V(RFOUT) at 8 GHz in the bypass search
+   * - squarer curvature d²Id/dVs²
+     - three copies of the squarer whose gate and drain follow the
+       detector's and whose source sits 5 mV below, at and above it
+   * - held level per ampere
+     - a 1 MHz ac current from the squarer's drain to its source in the IP
+       held in the bypass search after auto-zero (az low)
+   * - tone level and threshold
+     - -10 dBm available at TONE and 22 mV, as in the self-test deck
+
+After auto-zero only off switches reach the far plates of the coupling
+capacitors and the hold capacitors, and an operating point puts them where
+leakage takes them. The bench ties each through 10 Mohm to a copy of its
+reference, and it stops with no figure when a preamp input sits more than
+5 mV, or a hold node more than 50 mV, from it (note "Held detector nodes off
+their level in the model bench"). It also stops when the attenuator's
+two-port at code 0 misses the path's own voltage by more than 0.05 dB, when
+the held level per ampere is not positive, when the curvature is not
+positive, and on any ngspice error, missing value or line that it does not
+read.
+
+Self-test code
+--------------
+
+The level at RFOUT in dBm, as amplitude² / (2 x 50 ohm), is in the bypass
+search
+
+   P(code) = P_tone - L0 - Σ b_k s_k - L_pad - L_SB
+
+and in the LNA search
+
+   P(code) = P_tone - L0 - Σ b_k s_k - L_pad - L_ST + S21
+
+with b_k the bits of the code and s_k their steps. The model takes its own
+S21 as the LNA's gain in its search. The squarer, driven at its source with
+amplitude a = H A for an RFOUT amplitude A, adds a mean drain current
+a² d²Id/dVs² / 4, and the chain behind it holds
+
+   S = G_hold (d²Id/dVs²) (H A)² / 4
+
+so S rises 2 dB for each dB of A. The comparator is high while S is above VTH,
+so the crossing level is 10 log10(VTH / k) in dBm, with k the held level for
+1 mW at RFOUT. The model then runs the sequencer's search (the same trials as
+``selftest_seq``: a bit is kept while the comparator is still high) for each
+search, and GAIN is the LNA code less the bypass code, floored at 0.
+
+``selftest_code_model`` is that GAIN. We compare it with
+``selftest_code_transistors``, the code that the transistors' S21 of the same
+run implies through the same search on the exact path: the same code-0 loss,
+test pad, S_B loss and crossing level, steps of exactly 1, 2, 4, 8 and 16 dB,
+and S_T equal to S_B. ``selftest_code_error`` is the first less the second,
+so it is what the path's step errors, the two switches' difference and the
+model's S21 error do to GAIN.
+
+Results per corner
+------------------
+
+Runs of ``signoff sim signoff/dablna.toml model --corner C --samples 0``,
+one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
+2026-12-25 (extracted core). The row holds at every corner.
+
+.. list-table:: Receive path at 8 GHz
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``s21_error_db``
+     - 0.0037
+     - 0.0057
+     - 0.0044
+     - 0.0030
+     - 0.0010
+   * - ``s21_model_db``
+     - 18.950
+     - 16.708
+     - 17.838
+     - 19.408
+     - 20.014
+   * - ``s21_transistors_db``
+     - 18.946
+     - 16.703
+     - 17.834
+     - 19.405
+     - 20.012
+   * - ``nf_model_db``
+     - 2.51
+     - 2.41
+     - 3.02
+     - 2.04
+     - 2.66
+   * - ``nf_transistors_db``
+     - 2.78
+     - 2.67
+     - 3.28
+     - 2.33
+     - 2.95
+   * - ``nf_error_db``
+     - 0.27
+     - 0.25
+     - 0.25
+     - 0.28
+     - 0.28
+   * - M1 gm, gds (mS)
+     - 33.8, 3.52
+     - 26.2, 2.21
+     - 31.4, 3.47
+     - 35.2, 3.40
+     - 41.2, 5.14
+   * - M1 Cgs, Cgd (fF)
+     - 110, 48
+     - 109, 46
+     - 107, 46
+     - 118, 51
+     - 115, 50
+   * - M2 gm, gds (mS)
+     - 29.3, 1.41
+     - 22.7, 0.87
+     - 26.9, 1.46
+     - 30.9, 1.23
+     - 36.1, 2.09
+   * - M3 gm, gds (mS)
+     - 34.6, 1.71
+     - 26.9, 1.08
+     - 30.3, 1.54
+     - 37.6, 1.72
+     - 41.8, 2.41
+   * - second stage, closed form and transistors (dB)
+     - 16.52, 17.11
+     - 15.79, 16.37
+     - 15.96, 16.50
+     - 16.97, 17.61
+     - 16.76, 17.36
+   * - follower, closed form and transistors (dB)
+     - -5.93, -6.02
+     - -6.60, -6.71
+     - -6.51, -6.61
+     - -5.59, -5.67
+     - -5.57, -5.64
+
+The S21 agreement is close by construction, since every part enters with
+its own simulated admittance at the corner. The row therefore checks that
+the netlist is read completely and that the stamps are right, more than it
+checks a simplification. The closed-form rows show what the textbook
+equations give with the same parameters.
+
+The model's NF is 0.25 to 0.28 dB below the transistors' at every corner. The
+drain noise of the PSP operating point and the thermal noise of the gate
+branches do not cover all of the devices' noise. Taking each device's gate
+resistance as a noise voltage in series with its gate, in a trial on the
+files of the tt run, raised the model's NF by 0.03 dB, and the gate
+branches' own noise accounts for 0.05 dB, so neither closes the gap. We have
+not traced the rest.
+
+.. list-table:: Self-test at 8 GHz, same runs
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``selftest_code_model`` (LNA, bypass code)
+     - 18 (25, 7)
+     - 15 (23, 8)
+     - 16 (23, 7)
+     - 19 (26, 7)
+     - 19 (25, 6)
+   * - ``selftest_code_transistors``
+     - 19
+     - 17
+     - 18
+     - 19
+     - 20
+   * - ``selftest_code_error``
+     - -1
+     - -2
+     - -2
+     - 0
+     - -1
+   * - unquantised gain, model (dB)
+     - 17.79
+     - 15.30
+     - 16.30
+     - 18.59
+     - 19.08
+   * - the path's own gain in ac, transistors (dB)
+     - 19.14
+     - 17.06
+     - 17.96
+     - 19.68
+     - 20.16
+   * - the LNA's gain in its search, transistors (dB)
+     - 20.28
+     - 18.38
+     - 19.49
+     - 20.54
+     - 21.26
+   * - L0, L_pad (dB)
+     - 4.29, 10.05
+     - 3.98, 10.12
+     - 4.91, 9.96
+     - 3.85, 10.15
+     - 4.74, 9.96
+   * - L_ST, L_SB (dB)
+     - 4.00, 2.84
+     - 4.17, 2.76
+     - 4.79, 3.25
+     - 3.45, 2.63
+     - 4.12, 3.18
+   * - worst code against its nominal attenuation (dB)
+     - 0.04
+     - 0.30
+     - 0.56
+     - 0.72
+     - 0.51
+   * - ``selftest_crossing_dbm``
+     - -34.80
+     - -35.37
+     - -34.83
+     - -34.82
+     - -33.90
+   * - square law (V/mW)
+     - 66.4
+     - 75.7
+     - 66.8
+     - 66.7
+     - 54.0
+
+The model's GAIN reads one or two codes below the exact path at four
+corners, because S_T loses 0.8 to 1.5 dB more than S_B and the steps depart
+from their nominal values by up to 0.72 dB. In the IP that extra loss is
+mostly taken back in the LNA search, where the LNA sees node T through S_T
+and drives R_TERM, the detector and the pad instead of 50 ohm, and its gain
+is 1.1 to 1.7 dB above S21. R_TERM was set where the path reads S21 (note
+"Self-test path and drivers", section "The path against S21"). The model
+holds S_T's loss but takes S21 for the gain, so its unquantised gain is 1.1
+to 1.8 dB below the path's own.
+
+The whole sign-off run with the transistors and the sequencer (note
+"Detector and comparator", section "Self-test results") read LNA codes of
+25, 24, 23, 26 and 25 and bypass codes of 7, 7, 5, 7 and 5 at tt, ss_cold,
+ss_hot, ff_cold and ff_hot. The model's LNA code is the same at four corners
+and one lower at ss_cold, and its bypass code is the same at tt and ff_cold
+and one or two higher at the others. The model's crossing level is 0.1 to
+0.6 dB below the transient crossings of ``det_cross`` (-34.42, -35.29,
+-34.20, -34.42 and -33.43 dBm, note "Detector and comparator", section
+"Crossing level"). The model takes the held level's gain at 1 MHz, where it
+lags by 7 degrees at tt, and it does not see how far the level has settled
+at the strobe 20 ns into a trial.
+
+Band record
+-----------
+
+``make model-band`` runs the bench with ``--band`` at the five corners one
+after another (36 points from 6.2 to 9.7 GHz, one ngspice run per corner) and
+writes ``build/model/band-C.csv`` and ``build/model/band.txt``. Its run on
+2026-12-25 gave:
+
+.. list-table:: Over the band, dB
+   :header-rows: 1
+
+   * - corner
+     - lowest S21, model
+     - lowest S21, transistors
+     - worst S21 error (at GHz)
+     - highest NF, model
+     - highest NF, transistors
+     - worst NF error (at GHz)
+   * - tt
+     - 14.72
+     - 14.71
+     - 0.004 (9.7)
+     - 2.86
+     - 3.06
+     - 0.31 (6.2)
+   * - ss_cold
+     - 12.11
+     - 12.11
+     - 0.007 (9.7)
+     - 2.86
+     - 3.04
+     - 0.29 (6.2)
+   * - ss_hot
+     - 13.52
+     - 13.51
+     - 0.005 (9.7)
+     - 3.43
+     - 3.62
+     - 0.29 (6.2)
+   * - ff_cold
+     - 15.16
+     - 15.15
+     - 0.003 (9.7)
+     - 2.36
+     - 2.58
+     - 0.32 (6.2)
+   * - ff_hot
+     - 15.99
+     - 15.99
+     - 0.001 (9.7)
+     - 2.96
+     - 3.18
+     - 0.32 (6.2)
+
+The transistors' lowest S21 at tt, 14.71 dB, is the sparam bench's
+``s21_min_db`` of 14.717 dB from the same corner.
+
+Self-test record
+----------------
+
+``make model-selftest`` runs the bench with ``--selftest-sweep`` at the five
+corners. It sweeps the tone from -25 to 5 dBm in 0.25 dB steps with VTH at
+22 mV, and VTH from 5 to 80 mV in 0.5 mV steps with the tone at -10 dBm, and
+writes every code to ``build/model/selftest-C.csv``. The table gives the span
+over which both searches end at least 4 codes inside their range, as the
+``selftest_margin`` row asks, and GAIN over that span. Its run on 2026-12-25
+gave:
+
+.. list-table:: Spans with a margin of 4 codes, from the model
+   :header-rows: 1
+
+   * - corner
+     - tone (dBm)
+     - GAIN over the tone span
+     - VTH (mV)
+     - GAIN over the VTH span
+   * - tt
+     - -13.5 to -7.5
+     - 17 to 18
+     - 12.5 to 50.5
+     - 17 to 18
+   * - ss_cold
+     - -14.5 to -6.25
+     - 15 to 16
+     - 9 to 63
+     - 15 to 16
+   * - ss_hot
+     - -12.75 to -5.5
+     - 16 to 17
+     - 7.5 to 42
+     - 16 to 17
+   * - ff_cold
+     - -14 to -8.5
+     - 18 to 19
+     - 15.5 to 55.5
+     - 18 to 19
+   * - ff_hot
+     - -12 to -7.75
+     - 19 to 20
+     - 13 to 35.5
+     - 19 to 20
+
+The level plan's -10 dBm and 22 mV lie inside every span. The tone has the
+least room above -10 dBm at ff_cold (1.5 dB) and below it at ff_hot (2 dB).
+VTH has the least room above 22 mV at ff_hot (13.5 mV) and below it at
+ff_cold (6.5 mV).
+
+Planted fault
+-------------
+
+The planted fault types M1's source inductor as 1.25 nH for 0.125 nH in
+``dablna_analog``. We applied it with ``patch -p1`` to a copy of the tree and
+ran ``signoff sim signoff/dablna.toml sparam --corner tt --samples 0`` and
+the same for ``model`` in that copy, and the sparam bench in the clean tree,
+on 2026-12-25. The clean model figures are those of the tt run above.
+
+.. list-table:: At tt, dB
+   :header-rows: 1
+
+   * - figure
+     - clean
+     - patched
+   * - ``sparam.s21_min_db`` (row s21, at least 10)
+     - 14.72, met
+     - 9.25, missed
+   * - ``sparam.s11_max_db`` (row s11, at most -6)
+     - -13.60, met
+     - -4.81, missed
+   * - ``sparam.s21_8g_db``
+     - 18.95
+     - 13.76
+   * - ``model.s21_transistors_db``
+     - 18.946
+     - 13.752
+   * - ``model.s21_model_db``
+     - 18.950
+     - 13.781
+   * - ``model.s21_error_db``
+     - 0.004
+     - 0.029
+   * - ``model.nf_model_db``, ``model.nf_transistors_db``
+     - 2.51, 2.78
+     - 3.48, 3.69
+   * - ``model.selftest_code_model``, ``model.selftest_code_transistors``
+     - 18, 19
+     - 13, 14
+
+The s21 row fails, and the model's S21 falls by 5.17 dB with the
+transistors' 5.19 dB, because the model reads Ls from the same netlist. The
+model's GAIN falls with it by 5 codes. Taking S_T's loss to the incident
+wave matters here. The patched input reflects 0.57 of the wave at 8 GHz
+(S11 of -4.9 dB), which puts RFIN 3.7 dB above the incident wave, against
+0.03 dB in the clean circuit.
+
+Open
+----
+
+- The model's NF is 0.25 to 0.32 dB below the transistors' over the band
+  and corners. The missing noise is not traced.
+- The model takes S21 as the LNA's gain in its search, which is 1.1 to
+  1.7 dB below the transistors' gain there, so its GAIN reads one or two
+  codes low at four corners. Modelling R_TERM and the detector on, and node T
+  through S_T as the source, needs those blocks in their self-test state.
+- The held level is taken at 1 MHz and the detector's settling at the
+  strobe is not modelled, which leaves the model's crossing 0.1 to 0.6 dB
+  below the transient crossings.
+- Not run: mismatch samples, the crossings outside the five corners, and the
+  bench on the schematic core (``--schematic``).

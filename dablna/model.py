@@ -16,7 +16,7 @@ class SelftestPath:
     pad_loss_db: float      # test_pad
     st_loss_db: float       # S_T, node T to the LNA input
     sb_loss_db: float       # S_B, node T to RFOUT
-    lna_gain_db: float      # LNA input to RFOUT, loaded by R_TERM
+    lna_gain_db: float      # LNA input to RFOUT in its search
     crossing_dbm: float     # level at RFOUT at which the detector meets VTH
 
     def __post_init__(self):
@@ -94,13 +94,13 @@ def available_dbm(emf_v, r_source=50.0):
     return 10 * math.log10(emf_v ** 2 / (8 * r_source) / 1e-3)
 
 
-def path_from_voltages(emf_v, atn_by_code, bypass, lna, tone_dbm, lna_gain_db, crossing_dbm,
+def path_from_voltages(emf_v, atn_by_code, bypass, rfin_lna, tone_dbm, lna_gain_db, crossing_dbm,
                        lna_s11=0.0):
     """Self-test path from ac voltages of the IP held in the two searches at code 0.
 
     atn_by_code maps each code of 0, 1, 2, 4, 8 and 16 to the attenuator's output voltage in the
-    bypass search, bypass holds (atn, node_t, rfout) there at code 0 and lna (node_t, rfin) in the
-    LNA search, all for an emf of emf_v behind 50 ohm at TONE. S_T's loss runs from node T of the
+    bypass search, bypass holds (atn, node_t, rfout) there at code 0 and rfin_lna is RFIN in the
+    LNA search at code 0, all for an emf of emf_v behind 50 ohm at TONE. S_T's loss runs from node T of the
     bypass search to the wave incident on RFIN in the LNA search, v(rfin) / (1 + S11) with the
     LNA's reflection lna_s11, so that S21 is the LNA's gain in that search. It also carries the
     change of node T's load between the two searches.
@@ -109,15 +109,16 @@ def path_from_voltages(emf_v, atn_by_code, bypass, lna, tone_dbm, lna_gain_db, c
     missing = [code for code in codes if code not in atn_by_code]
     if missing:
         raise ValueError(f"no attenuator output at code {missing}")
-    if len(bypass) != 3 or len(lna) != 2:
-        raise ValueError(f"bypass needs atn, node_t and rfout, lna node_t and rfin: {bypass}, {lna}")
-    magnitudes = [abs(atn_by_code[code]) for code in codes] + [abs(v) for v in (*bypass, *lna)]
+    if len(bypass) != 3:
+        raise ValueError(f"bypass needs atn, node_t and rfout: {bypass}")
+    magnitudes = [abs(atn_by_code[code]) for code in codes] + [abs(v) for v in (*bypass, rfin_lna)]
     if not all(math.isfinite(v) and v > 0 for v in magnitudes):
-        raise ValueError(f"self-test voltages must be finite and not zero: {atn_by_code}, {bypass}, {lna}")
+        raise ValueError(f"self-test voltages must be finite and not zero: {atn_by_code}, {bypass}, "
+                         f"{rfin_lna}")
     atn, node_t, rfout = (abs(v) for v in bypass)
     if not np.isfinite(lna_s11) or abs(lna_s11) >= 1:
         raise ValueError(f"the LNA's reflection must be a number inside the unit circle: {lna_s11}")
-    rfin = abs(lna[1] / (1 + lna_s11))
+    rfin = abs(rfin_lna / (1 + lna_s11))
     reference = abs(atn_by_code[0])
     steps = tuple(20 * math.log10(reference / abs(atn_by_code[1 << bit])) for bit in range(CODE_BITS))
     return SelftestPath(tone_dbm=tone_dbm, code0_loss_db=20 * math.log10(emf_v / 2 / atn),

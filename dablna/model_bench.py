@@ -220,7 +220,7 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
         lines.append(f'echo "det {name} $&float_{name}"')
     lines.append(f"ac {sweep}")
     probes = " ".join(f"v(xdut.{n})" for n in PROBES)
-    path = "v(tb0_tone) v(xtb0.atn) v(xtb0.node_t) v(tb0_rfout) v(xtl0.node_t) v(tl0_rfin) "
+    path = "v(tb0_tone) v(xtb0.atn) v(xtb0.node_t) v(tb0_rfout) v(tl0_rfin) "
     path += "v(tl0_rfout) v(xtb0.xdet.src_sq) "
     path += " ".join(f"i(vat{code}_{driven}_{side})" for code in ATTENUATOR_CODES
                      for driven in range(2) for side in range(2))
@@ -230,7 +230,7 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
     lines.append("setplot noise1")
     lines.append("wrdata model_noise.dat inoise_spectrum onoise_spectrum")
     lines.append(f"ac lin 1 {CHAIN_FREQ:g} {CHAIN_FREQ:g}")
-    lines.append("wrdata model_det.dat v(xtd.outp) v(xtd.outn) v(xtd.xdet.rep) v(xtd.xdet.sig)")
+    lines.append("wrdata model_det.dat v(xtd.outp) v(xtd.outn)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -417,7 +417,6 @@ def selftest(folder, output, s21_model_db, s21_tr_db, s11_model):
                 y[side, driven] = -volts(f"i(vat{code}_{driven}_{side})")
         y_by_code[code] = y
     bypass = (volts("v(xtb0.atn)"), volts("v(xtb0.node_t)"), volts("v(tb0_rfout)"))
-    lna = (volts("v(xtl0.node_t)"), volts("v(tl0_rfin)"))
     atn_by_code = model.attenuator_outputs(y_by_code, volts("v(tb0_tone)"), bypass[0])
     if abs(model.db20(atn_by_code[0] / bypass[0])) > ATTENUATOR_CHECK_DB:
         raise MeasureError("the attenuator's two-port at code 0 does not give the path's voltage: "
@@ -432,8 +431,8 @@ def selftest(folder, output, s21_model_db, s21_tr_db, s11_model):
                           abs(held))
     crossing = model.crossing_dbm(VTH, law.v_per_mw())
 
-    path = model.path_from_voltages(1.0, atn_by_code, bypass, lna, TONE_DBM, s21_model_db, crossing,
-                                    s11_model)
+    path = model.path_from_voltages(1.0, atn_by_code, bypass, volts("v(tl0_rfin)"), TONE_DBM,
+                                    s21_model_db, crossing, s11_model)
     found = model.result(path, 0, model.CODE_MAX)
     exact = model.result(model.exact_path(replace(path, lna_gain_db=s21_tr_db)), 0, model.CODE_MAX)
     errors = [model.attenuation_db(path, code) - path.code0_loss_db - code
@@ -561,6 +560,8 @@ def main(argv=None):
         "s21_error_db": abs(s21_model - s21_tr),
         "s21_model_db": s21_model,
         "s21_transistors_db": s21_tr,
+        "s11_model_db": model.db20(at_tone(result, "s11_model")),
+        "s11_transistors_db": model.db20(at_tone(result, "s11_tr")),
         "nf_model_db": nf_model,
         "nf_transistors_db": nf_tr,
         "nf_error_db": abs(nf_model - nf_tr),

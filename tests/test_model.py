@@ -79,8 +79,7 @@ def test_path_from_voltages_of_a_known_path():
     steps = {0: atn, **{1 << bit: atn * 10 ** (-(1 << bit) / 20) for bit in range(5)}}
     node_t = atn * 10 ** (-12 / 20)
     bypass = (atn, node_t, node_t * 10 ** (-1 / 20))
-    lna = (node_t * 0.9, node_t * 10 ** (-2 / 20))
-    found = model.path_from_voltages(1.0, steps, bypass, lna, -10, 15, -40)
+    found = model.path_from_voltages(1.0, steps, bypass, node_t * 10 ** (-2 / 20), -10, 15, -40)
     assert found.code0_loss_db == pytest.approx(3)
     assert found.step_db == pytest.approx((1, 2, 4, 8, 16))
     assert found.pad_loss_db == pytest.approx(12)
@@ -189,9 +188,9 @@ def test_worst_error_in_either_order_and_sign():
 def test_garbled_model_inputs_fail():
     atn = {0: 0.5, 1: 0.45, 2: 0.4, 4: 0.3, 16: 0.1}
     with pytest.raises(ValueError):
-        model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), (0.1, 0.08), -10, 15, -40)
+        model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), 0.08, -10, 15, -40)
     with pytest.raises(ValueError):
-        model.path_from_voltages(1.0, {**atn, 8: 0.0}, (0.5, 0.1, 0.09), (0.1, 0.08), -10, 15, -40)
+        model.path_from_voltages(1.0, {**atn, 8: 0.0}, (0.5, 0.1, 0.09), 0.08, -10, 15, -40)
     with pytest.raises(ValueError):
         model.SquareLaw(coupling=0.5, curvature=-6e-3, gain_v_per_a=4e5)
     with pytest.raises(ValueError):
@@ -206,9 +205,9 @@ def test_garbled_model_inputs_fail():
 
 def test_switch_loss_is_taken_to_the_incident_wave():
     atn = {0: 0.5, 1: 0.45, 2: 0.4, 4: 0.3, 8: 0.2, 16: 0.1}
-    matched = model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), (0.1, 0.08), -10, 15, -40)
+    matched = model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), 0.08, -10, 15, -40)
     # RFIN at 1.2 times the incident wave when S11 is 0.2
-    mismatched = model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), (0.1, 0.08), -10, 15, -40, 0.2)
+    mismatched = model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), 0.08, -10, 15, -40, 0.2)
     assert mismatched.st_loss_db - matched.st_loss_db == pytest.approx(20 * math.log10(1.2))
     with pytest.raises(ValueError):
-        model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), (0.1, 0.08), -10, 15, -40, 1.0)
+        model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), 0.08, -10, 15, -40, 1.0)

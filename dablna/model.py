@@ -94,16 +94,15 @@ def available_dbm(emf_v, r_source=50.0):
     return 10 * math.log10(emf_v ** 2 / (8 * r_source) / 1e-3)
 
 
-def path_from_voltages(emf_v, atn_by_code, bypass, rfin_lna, tone_dbm, lna_gain_db, crossing_dbm,
-                       lna_s11=0.0):
+def path_from_voltages(emf_v, atn_by_code, bypass, rfin_lna, tone_dbm, lna_gain_db, crossing_dbm):
     """Self-test path from ac voltages of the IP held in the two searches at code 0.
 
     atn_by_code maps each code of 0, 1, 2, 4, 8 and 16 to the attenuator's output voltage in the
     bypass search, bypass holds (atn, node_t, rfout) there at code 0 and rfin_lna is RFIN in the
     LNA search at code 0, all for an emf of emf_v behind 50 ohm at TONE. S_T's loss runs from node T of the
-    bypass search to the wave incident on RFIN in the LNA search, v(rfin) / (1 + S11) with the
-    LNA's reflection lna_s11, so that S21 is the LNA's gain in that search. It also carries the
-    change of node T's load between the two searches.
+    bypass search to RFIN of the LNA search, so it also carries the change of node T's load
+    between the two searches, and lna_gain_db is then the LNA's voltage gain from RFIN to RFOUT
+    in that search.
     """
     codes = [0] + [1 << bit for bit in range(CODE_BITS)]
     missing = [code for code in codes if code not in atn_by_code]
@@ -116,9 +115,7 @@ def path_from_voltages(emf_v, atn_by_code, bypass, rfin_lna, tone_dbm, lna_gain_
         raise ValueError(f"self-test voltages must be finite and not zero: {atn_by_code}, {bypass}, "
                          f"{rfin_lna}")
     atn, node_t, rfout = (abs(v) for v in bypass)
-    if not np.isfinite(lna_s11) or abs(lna_s11) >= 1:
-        raise ValueError(f"the LNA's reflection must be a number inside the unit circle: {lna_s11}")
-    rfin = abs(rfin_lna / (1 + lna_s11))
+    rfin = abs(rfin_lna)
     reference = abs(atn_by_code[0])
     steps = tuple(20 * math.log10(reference / abs(atn_by_code[1 << bit])) for bit in range(CODE_BITS))
     return SelftestPath(tone_dbm=tone_dbm, code0_loss_db=20 * math.log10(emf_v / 2 / atn),
@@ -333,6 +330,12 @@ class Network:
         """Voltage at out for a unit current into each node: a row of the impedance matrix."""
         z = np.linalg.inv(self.matrix())
         return z[self.index(out)]
+
+    def voltage_gain(self, node_in, node_out):
+        """v(node_out) / v(node_in) for a current into node_in alone."""
+        z = np.linalg.inv(self.matrix())
+        i, o = self.index(node_in), self.index(node_out)
+        return z[o, i] / z[i, i]
 
     def impedance(self, node):
         """Driving-point impedance at node."""

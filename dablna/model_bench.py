@@ -64,6 +64,11 @@ ATTENUATOR_CHECK_DB = 0.05
 SWEEP_TONE_DBM = (-25.0, 5.01, 0.25)
 SWEEP_VTH = (5e-3, 80.01e-3, 0.5e-3)
 MARGIN = 4                  # codes, as the selftest_margin row
+# the sequencer's levels in the LNA search at code 0
+SEARCH_LEVELS = {"en_bias": "vdd", "en_lna": "vdd", "en_st": "vdd", "en_sb": "0", "en_term": "vdd",
+                 "en_det": "vdd", "az": "vdd", "strobe": "0", "code0": "0", "code1": "0", "code2": "0",
+                 "code3": "0", "code4": "0"}
+BIAS_NET = "idet"
 
 
 class BenchError(Exception):
@@ -78,8 +83,8 @@ def frequencies(band):
     return f"lin 1 {TONE:g} {TONE:g}"
 
 
-def block_name(block, driven):
-    return f"b{block}_{driven}"
+def block_name(block, driven, search=False):
+    return f"{'s' if search else 'b'}{block}_{driven}"
 
 
 def squarer_line(subckts):
@@ -205,6 +210,24 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
                 currents.append(f"i({source})")
                 nets.append(f"{name}_{j}")
             lines.append(f"x{name} {' '.join(nets)} vdd {' '.join(blk.pins)} blk{k}")
+    lines.append("")
+    lines.append("* PASSIVE BLOCKS IN THE LNA SEARCH: each block with control pins once more at the search's")
+    lines.append("* levels, the detector's bias current from the IP held in that search")
+    for k, blk in enumerate(blocks):
+        if not blk.pins:
+            continue
+        levels = " ".join(SEARCH_LEVELS[pin] for pin in blk.pins)
+        for driven in range(len(blk.ports)):
+            name = block_name(k, driven, search=True)
+            nets = []
+            for j in range(len(blk.ports)):
+                source = f"v{name}_{j}"
+                lines.append(f"{source} {name}_{j} 0 dc 0 ac {1 if j == driven else 0}")
+                currents.append(f"i({source})")
+                nets.append(f"{name}_{j}")
+            lines.append(f"x{name} {' '.join(nets)} vdd {levels} blk{k}")
+            if any(BIAS_NET in line.split()[1:-1] for line in blk.lines):
+                lines.append(f"e{name}_bias x{name}.{BIAS_NET} 0 xtl0.{BIAS_NET} 0 1")
     lines += selftest_lines(squarer)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op"]
     for k in range(len(transistors)):
@@ -295,14 +318,18 @@ def device_matrices(table, transistors):
     return matrices
 
 
-def block_matrices(table, blocks):
-    """Admittance matrix of each block at each frequency: Y[:, row, col]."""
+def block_matrices(table, blocks, search=False):
+    """Admittance matrix of each block at each frequency: Y[:, row, col]; in the LNA search,
+    those of the blocks with control pins and None for the others."""
     matrices = []
     for k, blk in enumerate(blocks):
+        if search and not blk.pins:
+            matrices.append(None)
+            continue
         n = len(blk.ports)
         y = np.zeros((len(table.scale), n, n), dtype=complex)
         for driven in range(n):
-            name = block_name(k, driven)
+            name = block_name(k, driven, search)
             for j in range(n):
                 # the current into the block at port j is the source's current out of its + node
                 y[:, j, driven] = -table.complex(f"i(v{name}_{j})")
@@ -359,6 +386,11 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
             net.resistor(port, model.GROUND, model.Z_PORT, noisy=False)
         return net
 
+    in_search = [y if y is not None else receive for y, receive
+                 in zip(block_matrices(table, blocks, search=True), matrices)]
+    search = receive_network(*pieces[:6], in_search, index)
+    search_gain = search.voltage_gain("rfin", "rfout")
+
     m2, m3 = devices["m2"], devices["m3"]
     closed = {
         "stage2_gain_closed_form_db": model.db20(model.tuned_stage_gain(
@@ -372,6 +404,7 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
     }
     return {"freq": freq, "s21_model": np.array(s21_model), "s21_tr": s21_tr, "closed_form": closed,
             "s11_model": np.array(s11_model), "s11_tr": 2 * table.complex("v(p1)") - 1,
+            "search_gain": search_gain,
             "nf_model": 10 * np.log10(factor_model), "nf_tr": 10 * np.log10(factor_tr),
             "devices": [{mos.role or mos.name: dev for mos, dev in zip(transistors, devices)}
                         for devices in by_freq]}
@@ -399,9 +432,9 @@ def read_detector(output):
     return values
 
 
-def selftest(folder, output, s21_model_db, s21_tr_db, s11_model):
-    """The self-test code from the path and detector blocks, with the model's S21 and with the
-    transistors' S21 on the exact path."""
+def selftest(folder, output, s21_tr_db, search_gain):
+    """The self-test code from the path and detector blocks and the model's LNA in its search,
+    and the code of the transistors' S21 on the exact path."""
     detector = read_detector(output)
     table = read(Path(folder) / "model_path.dat", "frequency")
     index = tone_index(table.scale)
@@ -432,7 +465,7 @@ def selftest(folder, output, s21_model_db, s21_tr_db, s11_model):
     crossing = model.crossing_dbm(VTH, law.v_per_mw())
 
     path = model.path_from_voltages(1.0, atn_by_code, bypass, volts("v(tl0_rfin)"), TONE_DBM,
-                                    s21_model_db, crossing, s11_model)
+                                    model.db20(search_gain), crossing)
     found = model.result(path, 0, model.CODE_MAX)
     exact = model.result(model.exact_path(replace(path, lna_gain_db=s21_tr_db)), 0, model.CODE_MAX)
     errors = [model.attenuation_db(path, code) - path.code0_loss_db - code
@@ -456,6 +489,7 @@ def selftest(folder, output, s21_model_db, s21_tr_db, s11_model):
         "selftest_st_loss_db": path.st_loss_db,
         "selftest_sb_loss_db": path.sb_loss_db,
         "selftest_lna_gain_transistors_db": lna_gain,
+        "selftest_lna_gain_model_db": model.db20(search_gain),
     }, path, law
 
 
@@ -545,8 +579,7 @@ def main(argv=None):
         result = evaluate(folder, transistors, capacitors, blocks, output, temp_k)
         s21_model = model.db20(at_tone(result, "s21_model"))
         s21_tr = model.db20(at_tone(result, "s21_tr"))
-        selftest_figures, path, law = selftest(folder, output, s21_model, s21_tr,
-                                               at_tone(result, "s11_model"))
+        selftest_figures, path, law = selftest(folder, output, s21_tr, result["search_gain"])
     except KeyError as missing:
         print(f"model: environment lacks {missing}", file=sys.stderr)
         return 1

@@ -203,11 +203,12 @@ def test_garbled_model_inputs_fail():
         model.Device.simple(OMEGA, float("nan"), 0.0, 0.0, 0.0)
 
 
-def test_switch_loss_is_taken_to_the_incident_wave():
-    atn = {0: 0.5, 1: 0.45, 2: 0.4, 4: 0.3, 8: 0.2, 16: 0.1}
-    matched = model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), 0.08, -10, 15, -40)
-    # RFIN at 1.2 times the incident wave when S11 is 0.2
-    mismatched = model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), 0.08, -10, 15, -40, 0.2)
-    assert mismatched.st_loss_db - matched.st_loss_db == pytest.approx(20 * math.log10(1.2))
-    with pytest.raises(ValueError):
-        model.path_from_voltages(1.0, atn, (0.5, 0.1, 0.09), 0.08, -10, 15, -40, 1.0)
+
+def test_voltage_gain_does_not_depend_on_the_source():
+    net = model.Network(OMEGA, 290.0)
+    net.resistor("in", "out", 30.0, noisy=False)
+    net.resistor("out", model.GROUND, 10.0, noisy=False)
+    net.resistor("in", model.GROUND, 1e3, noisy=False)
+    assert net.voltage_gain("in", "out") == pytest.approx(0.25)
+    net.resistor("in", model.GROUND, 50.0, noisy=False)
+    assert net.voltage_gain("in", "out") == pytest.approx(0.25)

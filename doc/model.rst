@@ -94,8 +94,12 @@ Nothing is typed in but the tone level and the threshold.
        at TONE
    * - S_T loss
      - the IP held in the LNA search at code 0, from node T of the bypass
-       search to the wave incident on RFIN, V(RFIN) / (1 + S11) with the
-       model's S11
+       search to RFIN
+   * - the LNA's gain in its search
+     - the receive path's network with every block that has control pins
+       (the self-test path, R_TERM, the detector and comparator) in the
+       search's state, driven port by port like the others, the detector's
+       bias current from the IP held in the LNA search
    * - attenuator steps
      - the attenuator's two-port at codes 1, 2, 4, 8 and 16, between the
        source and load admittances that the path gives it at code 0
@@ -131,12 +135,17 @@ search
 
 and in the LNA search
 
-   P(code) = P_tone - L0 - Σ b_k s_k - L_pad - L_ST + S21
+   P(code) = P_tone - L0 - Σ b_k s_k - L_pad - L_ST + G
 
-with b_k the bits of the code and s_k their steps. The model takes its own
-S21 as the LNA's gain in its search. The squarer, driven at its source with
-amplitude a = H A for an RFOUT amplitude A, adds a mean drain current
-a² d²Id/dVs² / 4, and the chain behind it holds
+with b_k the bits of the code and s_k their steps. G is the model's voltage
+gain from RFIN to RFOUT in the LNA search. There the LNA sees node T through
+S_T and drives R_TERM, the detector and the pad instead of 50 ohm, so the
+model solves the receive network once more with those blocks in their
+search state. G does not depend on the source at RFIN.
+
+The squarer, driven at its source with amplitude a = H A for an RFOUT
+amplitude A, adds a mean drain current a² d²Id/dVs² / 4, and the chain
+behind it holds
 
    S = G_hold (d²Id/dVs²) (H A)² / 4
 
@@ -150,9 +159,10 @@ search, and GAIN is the LNA code less the bypass code, floored at 0.
 ``selftest_code_transistors``, the code that the transistors' S21 of the same
 run implies through the same search on the exact path: the same code-0 loss,
 test pad, S_B loss and crossing level, steps of exactly 1, 2, 4, 8 and 16 dB,
-and S_T equal to S_B. ``selftest_code_error`` is the first less the second,
-so it is what the path's step errors, the two switches' difference and the
-model's S21 error do to GAIN.
+S_T equal to S_B, and the transistors' S21 as the LNA's gain.
+``selftest_code_error`` is the first less the second. It is what the path's
+step errors, the two switches' difference and the LNA's gain in its search
+against S21 do to GAIN, as the model sees them.
 
 Results per corner
 ------------------
@@ -188,6 +198,18 @@ one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
      - 17.834
      - 19.405
      - 20.012
+   * - ``s11_model_db``
+     - -13.61
+     - -10.95
+     - -12.35
+     - -14.68
+     - -16.64
+   * - ``s11_transistors_db``
+     - -13.61
+     - -10.95
+     - -12.34
+     - -14.67
+     - -16.63
    * - ``nf_model_db``
      - 2.51
      - 2.41
@@ -199,7 +221,7 @@ one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
      - 2.67
      - 3.28
      - 2.33
-     - 2.95
+     - 2.94
    * - ``nf_error_db``
      - 0.27
      - 0.25
@@ -267,11 +289,11 @@ not traced the rest.
      - ff_cold
      - ff_hot
    * - ``selftest_code_model`` (LNA, bypass code)
-     - 18 (25, 7)
-     - 15 (23, 8)
-     - 16 (23, 7)
      - 19 (26, 7)
-     - 19 (25, 6)
+     - 17 (25, 8)
+     - 18 (25, 7)
+     - 20 (27, 7)
+     - 20 (26, 6)
    * - ``selftest_code_transistors``
      - 19
      - 17
@@ -279,29 +301,29 @@ not traced the rest.
      - 19
      - 20
    * - ``selftest_code_error``
-     - -1
-     - -2
-     - -2
      - 0
-     - -1
+     - 0
+     - 0
+     - 1
+     - 0
    * - unquantised gain, model (dB)
-     - 17.79
-     - 15.30
-     - 16.30
-     - 18.59
-     - 19.08
+     - 19.14
+     - 17.07
+     - 17.96
+     - 19.68
+     - 20.16
    * - the path's own gain in ac, transistors (dB)
      - 19.14
      - 17.06
      - 17.96
      - 19.68
      - 20.16
-   * - the LNA's gain in its search, transistors (dB)
-     - 20.28
-     - 18.38
-     - 19.49
-     - 20.54
-     - 21.26
+   * - the LNA's gain in its search, model and transistors (dB)
+     - 20.28, 20.28
+     - 18.38, 18.38
+     - 19.49, 19.49
+     - 20.54, 20.54
+     - 21.26, 21.26
    * - L0, L_pad (dB)
      - 4.29, 10.05
      - 3.98, 10.12
@@ -309,11 +331,11 @@ not traced the rest.
      - 3.85, 10.15
      - 4.74, 9.96
    * - L_ST, L_SB (dB)
-     - 4.00, 2.84
-     - 4.17, 2.76
-     - 4.79, 3.25
-     - 3.45, 2.63
-     - 4.12, 3.18
+     - 3.98, 2.84
+     - 4.07, 2.76
+     - 4.78, 3.25
+     - 3.49, 2.63
+     - 4.29, 3.18
    * - worst code against its nominal attenuation (dB)
      - 0.04
      - 0.30
@@ -333,27 +355,28 @@ not traced the rest.
      - 66.7
      - 54.0
 
-The model's GAIN reads one or two codes below the exact path at four
-corners, because S_T loses 0.8 to 1.5 dB more than S_B and the steps depart
-from their nominal values by up to 0.72 dB. In the IP that extra loss is
-mostly taken back in the LNA search, where the LNA sees node T through S_T
-and drives R_TERM, the detector and the pad instead of 50 ohm, and its gain
-is 1.1 to 1.7 dB above S21. R_TERM was set where the path reads S21 (note
-"Self-test path and drivers", section "The path against S21"). The model
-holds S_T's loss but takes S21 for the gain, so its unquantised gain is 1.1
-to 1.8 dB below the path's own.
+The LNA's gain in its search is 1.1 to 1.7 dB above S21, and S_T loses 0.9 to
+1.5 dB more than S_B, so the two nearly cancel. R_TERM was set for that
+(note "Self-test path and drivers", section "The path against S21"). The
+model's unquantised gain agrees with the path's own gain in ac within
+0.01 dB, and its GAIN is the code of the exact path at four corners and one
+above it at ff_cold. The first version of the model took S21 as the LNA's
+gain in its search. It then read the unquantised gain 1.1 to 1.8 dB low and
+GAIN one or two codes low at four corners, and the search state of the
+blocks was added for that.
 
 The whole sign-off run with the transistors and the sequencer (note
 "Detector and comparator", section "Self-test results") read LNA codes of
-25, 24, 23, 26 and 25 and bypass codes of 7, 7, 5, 7 and 5 at tt, ss_cold,
-ss_hot, ff_cold and ff_hot. The model's LNA code is the same at four corners
-and one lower at ss_cold, and its bypass code is the same at tt and ff_cold
-and one or two higher at the others. The model's crossing level is 0.1 to
-0.6 dB below the transient crossings of ``det_cross`` (-34.42, -35.29,
--34.20, -34.42 and -33.43 dBm, note "Detector and comparator", section
-"Crossing level"). The model takes the held level's gain at 1 MHz, where it
-lags by 7 degrees at tt, and it does not see how far the level has settled
-at the strobe 20 ns into a trial.
+25, 24, 23, 26 and 25, bypass codes of 7, 7, 5, 7 and 5 and GAIN of 18, 17,
+18, 19 and 20 at tt, ss_cold, ss_hot, ff_cold and ff_hot. The model's GAIN is
+the same at ss_cold, ss_hot and ff_hot and one higher at tt and ff_cold. Its
+LNA codes are one or two higher and its bypass codes up to two higher. Part
+of that is the crossing level. The model's crossing is 0.1 to 0.6 dB below
+the transient crossings of ``det_cross`` (-34.42, -35.29, -34.20, -34.42
+and -33.43 dBm, note "Detector and comparator", section "Crossing level").
+The model takes the held level's gain at 1 MHz, where it lags by 7 degrees
+at tt, and it does not see how far the level has settled at the strobe
+20 ns into a trial.
 
 Band record
 -----------
@@ -432,35 +455,38 @@ gave:
      - VTH (mV)
      - GAIN over the VTH span
    * - tt
-     - -13.5 to -7.5
-     - 17 to 18
-     - 12.5 to 50.5
-     - 17 to 18
+     - -13.5 to -9
+     - 19 to 20
+     - 17 to 50.5
+     - 19 to 20
    * - ss_cold
-     - -14.5 to -6.25
-     - 15 to 16
-     - 9 to 63
-     - 15 to 16
+     - -14.5 to -8
+     - 17 to 18
+     - 13.5 to 63
+     - 17 to 18
    * - ss_hot
-     - -12.75 to -5.5
-     - 16 to 17
-     - 7.5 to 42
-     - 16 to 17
+     - -12.75 to -7
+     - 18 to 19
+     - 11 to 42
+     - 17 to 19
    * - ff_cold
-     - -14 to -8.5
-     - 18 to 19
-     - 15.5 to 55.5
-     - 18 to 19
+     - -14 to -9.5
+     - 19 to 20
+     - 19.5 to 55.5
+     - 19 to 20
    * - ff_hot
-     - -12 to -7.75
-     - 19 to 20
-     - 13 to 35.5
-     - 19 to 20
+     - -12 to -8.75
+     - 20 to 21
+     - 16.5 to 35.5
+     - 20 to 21
 
-The level plan's -10 dBm and 22 mV lie inside every span. The tone has the
-least room above -10 dBm at ff_cold (1.5 dB) and below it at ff_hot (2 dB).
-VTH has the least room above 22 mV at ff_hot (13.5 mV) and below it at
-ff_cold (6.5 mV).
+The level plan's -10 dBm and 22 mV lie inside every span, with the least
+room at ff_cold. There the tone may rise only 0.5 dB, and VTH fall only
+2.5 mV, before the LNA search ends 3 codes from 31. The transient self-test
+kept a margin of 5 there (note "Detector and comparator", section
+"Self-test results"), one more than the model, whose LNA code reads one or
+two high. The LNA search sets the top of the tone span and the bottom of the
+VTH span, and the bypass search sets their other ends.
 
 Planted fault
 -------------
@@ -498,28 +524,35 @@ on 2026-12-25. The clean model figures are those of the tt run above.
    * - ``model.nf_model_db``, ``model.nf_transistors_db``
      - 2.51, 2.78
      - 3.48, 3.69
+   * - ``model.s11_model_db``, ``model.s11_transistors_db``
+     - -13.61, -13.61
+     - -4.89, -4.87
    * - ``model.selftest_code_model``, ``model.selftest_code_transistors``
-     - 18, 19
-     - 13, 14
+     - 19, 19
+     - 14, 14
+   * - the LNA's gain in its search, model and transistors
+     - 20.28, 20.28
+     - 11.51, 11.48
 
 The s21 row fails, and the model's S21 falls by 5.17 dB with the
 transistors' 5.19 dB, because the model reads Ls from the same netlist. The
-model's GAIN falls with it by 5 codes. Taking S_T's loss to the incident
-wave matters here. The patched input reflects 0.57 of the wave at 8 GHz
-(S11 of -4.9 dB), which puts RFIN 3.7 dB above the incident wave, against
-0.03 dB in the clean circuit.
+model's GAIN falls with it by 5 codes, to the code of the exact path. In the
+LNA search the patched input, whose impedance has risen, leaves RFIN close
+to the voltage of node T (an S_T loss of 0.39 dB against 3.98 dB), and the
+LNA's gain there falls by 8.8 dB, which the model follows within 0.03 dB.
 
 Open
 ----
 
 - The model's NF is 0.25 to 0.32 dB below the transistors' over the band
   and corners. The missing noise is not traced.
-- The model takes S21 as the LNA's gain in its search, which is 1.1 to
-  1.7 dB below the transistors' gain there, so its GAIN reads one or two
-  codes low at four corners. Modelling R_TERM and the detector on, and node T
-  through S_T as the source, needs those blocks in their self-test state.
+- In the LNA search the devices keep their receive-mode operating point,
+  although the detector then draws its bias from lna_bias. The model's gain
+  there agrees with the transistors' within 0.002 dB at every corner, so the
+  shift is small at these corners.
 - The held level is taken at 1 MHz and the detector's settling at the
   strobe is not modelled, which leaves the model's crossing 0.1 to 0.6 dB
-  below the transient crossings.
+  below the transient crossings and its LNA codes one or two above the
+  transient self-test's.
 - Not run: mismatch samples, the crossings outside the five corners, and the
   bench on the schematic core (``--schematic``).

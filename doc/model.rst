@@ -151,15 +151,16 @@ behind it holds
 
 so S rises 2 dB for each dB of A. The comparator is high while S is above VTH,
 so the crossing level is 10 log10(VTH / k) in dBm, with k the held level for
-1 mW at RFOUT. The model then runs the sequencer's search (the same trials as
-``selftest_seq``: a bit is kept while the comparator is still high) for each
-search, and GAIN is the LNA code less the bypass code, floored at 0.
+1 mW at RFOUT. The model then runs the trials of ``selftest_seq`` for each
+search, keeping a bit while the comparator is still high, and GAIN is the LNA
+code less the bypass code, floored at 0.
 
 ``selftest_code_model`` is that GAIN. We compare it with
 ``selftest_code_transistors``, the code that the transistors' S21 of the same
-run implies through the same search on the exact path: the same code-0 loss,
-test pad, S_B loss and crossing level, steps of exactly 1, 2, 4, 8 and 16 dB,
-S_T equal to S_B, and the transistors' S21 as the LNA's gain.
+run implies through the same search on the exact path. That path keeps the
+code-0 loss, test pad, S_B loss and crossing level, has steps of exactly 1,
+2, 4, 8 and 16 dB and S_T equal to S_B, and takes the transistors' S21 as
+the LNA's gain.
 ``selftest_code_error`` is the first less the second. It is what the path's
 step errors, the two switches' difference and the LNA's gain in its search
 against S21 do to GAIN, as the model sees them.
@@ -169,7 +170,8 @@ Results per corner
 
 Runs of ``signoff sim signoff/dablna.toml model --corner C --samples 0``,
 one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
-2026-12-25 (extracted core). The row holds at every corner.
+2026-12-25 (extracted core). The row holds at every corner. A run took 67 to
+191 s on one core, with the two records below running beside it.
 
 .. list-table:: Receive path at 8 GHz
    :header-rows: 1
@@ -384,7 +386,7 @@ Band record
 ``make model-band`` runs the bench with ``--band`` at the five corners one
 after another (36 points from 6.2 to 9.7 GHz, one ngspice run per corner) and
 writes ``build/model/band-C.csv`` and ``build/model/band.txt``. Its run on
-2026-12-25 gave:
+2026-12-25 gave the figures below.
 
 .. list-table:: Over the band, dB
    :header-rows: 1

@@ -552,8 +552,8 @@ Open
 ----
 
 - The model's NF is 0.25 to 0.32 dB below the transistors' over the band
-  and corners, because it takes each device's channel noise from ``sid``
-  (section "Results per corner").
+  and corners. The trials point to its taking each device's channel noise
+  from ``sid`` (section "Results per corner").
 - In the LNA search the devices keep their receive-mode operating point,
   although the detector then draws its bias from lna_bias. The model's gain
   there agrees with the transistors' within 0.002 dB at every corner, so the

@@ -85,9 +85,9 @@ def unquantised_gain_db(path):
 
 def exact_path(path):
     """The same path with binary steps of 1 dB and S_T equal to S_B: what GAIN should read."""
-    return SelftestPath(path.tone_dbm, path.code0_loss_db, tuple(float(1 << bit) for bit in range(CODE_BITS)),
-                        path.pad_loss_db, path.sb_loss_db, path.sb_loss_db, path.lna_gain_db,
-                        path.crossing_dbm)
+    steps = tuple(float(1 << bit) for bit in range(CODE_BITS))
+    return SelftestPath(path.tone_dbm, path.code0_loss_db, steps, path.pad_loss_db,
+                        path.sb_loss_db, path.sb_loss_db, path.lna_gain_db, path.crossing_dbm)
 
 
 def available_dbm(emf_v, r_source=50.0):
@@ -99,10 +99,10 @@ def path_from_voltages(emf_v, atn_by_code, bypass, rfin_lna, tone_dbm, lna_gain_
 
     atn_by_code maps each code of 0, 1, 2, 4, 8 and 16 to the attenuator's output voltage in the
     bypass search, bypass holds (atn, node_t, rfout) there at code 0 and rfin_lna is RFIN in the
-    LNA search at code 0, all for an emf of emf_v behind 50 ohm at TONE. S_T's loss runs from node T of the
-    bypass search to RFIN of the LNA search, so it also carries the change of node T's load
-    between the two searches, and lna_gain_db is then the LNA's voltage gain from RFIN to RFOUT
-    in that search.
+    LNA search at code 0, all for an emf of emf_v behind 50 ohm at TONE. S_T's loss runs from
+    node T of the bypass search to RFIN of the LNA search, so it also carries the change of node
+    T's load between the two searches, and lna_gain_db is then the LNA's voltage gain from RFIN
+    to RFOUT in that search.
     """
     codes = [0] + [1 << bit for bit in range(CODE_BITS)]
     missing = [code for code in codes if code not in atn_by_code]
@@ -427,6 +427,7 @@ def pi_pad_s21(r_in, r_series, r_out, z0=Z_PORT):
     return abcd_s21(chain, z0)
 
 
+# FIGURES
 def worst(errors):
     """Index and magnitude of the largest error in either sign."""
     errors = np.asarray(errors, dtype=float)

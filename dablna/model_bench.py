@@ -48,7 +48,7 @@ PROBES = {"g1": "g1", "s1": "s1", "d1": "d1", "x": "x", "xcore.xstack.g2": "g2",
 
 
 # SELF-TEST
-TONE_DBM = -10.0            # available at TONE, as benches/selftest.sp
+TONE_EMF = 0.2              # V behind 50 ohm at TONE, as benches/selftest.sp
 VTH = 0.022                 # V, the threshold of the level plan
 ATTENUATOR_CODES = (0, 1, 2, 4, 8, 16)
 SQUARER = "xsquare"
@@ -464,7 +464,8 @@ def selftest(folder, output, s21_tr_db, search_gain):
                           abs(held))
     crossing = model.crossing_dbm(VTH, law.v_per_mw())
 
-    path = model.path_from_voltages(1.0, atn_by_code, bypass, volts("v(tl0_rfin)"), TONE_DBM,
+    path = model.path_from_voltages(1.0, atn_by_code, bypass, volts("v(tl0_rfin)"),
+                                    model.available_dbm(TONE_EMF),
                                     model.db20(search_gain), crossing)
     found = model.result(path, 0, model.CODE_MAX)
     exact = model.result(model.exact_path(replace(path, lna_gain_db=s21_tr_db)), 0, model.CODE_MAX)

@@ -200,7 +200,8 @@ class Device:
     The branches of its equivalent circuit: y_gs, y_gd, y_ds between its terminals (y = g + jwC),
     y_gb, y_db, y_sb to the body, and the currents gm (Vg - Vs) and gmb (Vb - Vs) from drain to
     source; gm and gmb are complex, their phase the channel's delay. sid is the drain current
-    noise in A^2/Hz.
+    noise in A^2/Hz. noise, when given, is the correlation matrix of the short-circuit noise
+    currents out of d, g and s in A^2/Hz, and stands for sid and the gate branches' noise.
     """
     omega: float
     gm: complex
@@ -212,11 +213,16 @@ class Device:
     y_db: complex = 0
     y_sb: complex = 0
     sid: float = 0.0
+    noise: object = None
 
     def __post_init__(self):
-        values = [value for name, value in self.__dict__.items()]
+        values = [value for name, value in self.__dict__.items() if name != "noise"]
         if not all(np.isfinite(value) for value in values):
             raise ValueError(f"a device value is not a number: {self}")
+        if self.noise is not None:
+            noise = np.asarray(self.noise, dtype=complex)
+            if noise.shape != (3, 3) or not np.all(np.isfinite(noise)) or np.any(noise.diagonal().real < 0):
+                raise ValueError(f"a device's noise must be a 3 by 3 correlation matrix: {self.noise}")
         if self.omega <= 0 or abs(self.gm) <= 0 or self.sid < 0:
             raise ValueError(f"omega and gm must be positive and sid not negative: {self}")
 
@@ -238,7 +244,7 @@ class Device:
         return self.y_gd.imag / self.omega
 
 
-def device_from_y(y, omega, sid):
+def device_from_y(y, omega, sid=0.0, noise=None):
     """Device from its admittance matrix, rows and columns in the order d, g, s, body at ground.
 
     With the branches of Device, Y_gd = -y_gd, Y_gs = -y_gs, Y_sd = -y_ds,
@@ -253,7 +259,34 @@ def device_from_y(y, omega, sid):
     gmb = -y[d, s] + y[s, d] - gm
     return Device(omega=omega, gm=gm, gmb=gmb, y_gs=y_gs, y_gd=y_gd, y_ds=y_ds,
                   y_gb=y[g, g] - y_gs - y_gd, y_db=y[d, d] - y_gd - y_ds,
-                  y_sb=y[s, s] - y_gs - y_ds - gm - gmb, sid=sid)
+                  y_sb=y[s, s] - y_gs - y_ds - gm - gmb, sid=sid, noise=noise)
+
+
+TERMINALS = "dgs"
+
+
+def terminal_noise(resistance, reactance, squares):
+    """Correlation matrix of a device's short-circuit noise currents out of d, g and s.
+
+    Each terminal returns to its bias through a small noiseless resistance, or through a small
+    reactance jX for one terminal of a pair. squares holds the noise voltage densities squared:
+    "d", "g" and "s" across each resistance, "d-g", "d-s" and "g-s" between two resistances,
+    and "d-jg", "d-js" and "g-js" between a resistance and a reactance.
+    """
+    missing = [key for key in ("d", "g", "s", "d-g", "d-s", "g-s", "d-jg", "d-js", "g-js")
+               if key not in squares or not math.isfinite(squares[key])]
+    if missing or resistance <= 0 or reactance <= 0:
+        raise ValueError(f"terminal noise needs every square and positive R and X: {missing}")
+    r2 = resistance ** 2
+    noise = np.diag([squares[t] / r2 for t in TERMINALS]).astype(complex)
+    for i, j in ((0, 1), (0, 2), (1, 2)):
+        a, b = TERMINALS[i], TERMINALS[j]
+        real = (noise[i, i].real + noise[j, j].real - squares[f"{a}-{b}"] / r2) / 2
+        imag = (r2 * noise[i, i].real + reactance ** 2 * noise[j, j].real
+                - squares[f"{a}-j{b}"]) / (2 * resistance * reactance)
+        noise[i, j] = real + 1j * imag
+        noise[j, i] = real - 1j * imag
+    return noise
 
 
 class Network:
@@ -304,13 +337,16 @@ class Network:
         currents when not active."""
         # the losses of the gate's branches (gate resistance) are thermal noise
         for a, b, y in ((g, s, dev.y_gs), (g, d, dev.y_gd), (g, GROUND, dev.y_gb)):
-            self.admittance(a, b, y, noisy=GATE_NOISE)
+            self.admittance(a, b, y, noisy=GATE_NOISE and dev.noise is None)
         for a, b, y in ((d, s, dev.y_ds), (d, GROUND, dev.y_db), (s, GROUND, dev.y_sb)):
             self.admittance(a, b, y, noisy=False)
         if active:
             self.transconductance(d, s, g, s, dev.gm)
             self.transconductance(d, s, GROUND, s, dev.gmb)
-        self.noise.append(([d, s], np.array([[dev.sid, -dev.sid], [-dev.sid, dev.sid]])))
+        if dev.noise is None:
+            self.noise.append(([d, s], np.array([[dev.sid, -dev.sid], [-dev.sid, dev.sid]])))
+        else:
+            self.noise.append(([d, g, s], np.asarray(dev.noise, dtype=complex)))
 
     def matrix(self):
         for rows, cols, _ in self.stamps:

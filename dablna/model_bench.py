@@ -163,11 +163,11 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
              f".include {ROOT}/cells/dablna_analog.spice",
              f".include {ROOT}/benches/receive_mode.inc",
              ".option num_threads=1", "",
-             "* RECEIVE PATH, as benches/sparam.sp; the source at 290 K and the load noiseless",
+             "* RECEIVE PATH, as benches/sparam.sp; the source and the load noiseless",
              "vdd vdd 0 {vdd}",
              "xdut p1 p2 tone vth en_bias en_lna en_st en_sb en_term en_det az strobe",
              "+ code0 code1 code2 code3 code4 cmp vdd 0 dablna_analog",
-             "vs1 n1 0 dc 0 ac 1", "rs1 n1 p1 50 temp=16.85", "rs2 p2 0 50 noisy=0",
+             "vs1 n1 0 dc 0 ac 1", "rs1 n1 p1 50 noisy=0", "rs2 p2 0 50 noisy=0",
              "rtone tone 0 50", "",
              "* DEVICE COPIES: one instance of each modelled device, m=1, terminals from the IP"]
     currents = []
@@ -234,6 +234,10 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
         for name in OP_NAMES:
             lines.append(f"let op_{k}_{name} = @n.xsh{k}.n{transistors[k].model}[{name}]")
             lines.append(f'echo "op {k} {name} $&op_{k}_{name}"')
+    for k in range(len(transistors)):
+        for term in model.TERMINALS:
+            lines.append(f"let bias_{k}_{term} = v(sh{k}_{term})")
+            lines.append(f'echo "bias {k} {term} $&bias_{k}_{term}"')
     for k in range(3):
         lines.append(f"let sq_{k} = i(vsq{k}_d)")
         lines.append(f'echo "det sq{k} $&sq_{k}"')
@@ -256,6 +260,80 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
     lines.append("wrdata model_det.dat v(xtd.outp) v(xtd.outn)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# DEVICE NOISE
+# copy a returns every terminal through NOISE_R; copy b the gate and copy c the source through
+# NOISE_L instead, for the imaginary parts
+NOISE_R = 1.0               # ohm
+NOISE_L = 20e-12            # H, about 1 ohm at 8 GHz
+NOISE_COPIES = {"a": "", "b": "g", "c": "s"}
+NOISE_OUTPUTS = {"d": ("a", "d", None), "g": ("a", "g", None), "s": ("a", "s", None),
+                 "d-g": ("a", "d", "g"), "d-s": ("a", "d", "s"), "g-s": ("a", "g", "s"),
+                 "d-jg": ("b", "d", "g"), "d-js": ("c", "d", "s"), "g-js": ("c", "g", "s")}
+
+
+def noise_deck(header, transistors, bias, sweep):
+    """Each modelled device alone at its bias, its terminals returned through small noiseless
+    parts, and a noise run for each voltage that terminal_noise needs."""
+    lines = ["dablna model: noise of each modelled device at its operating point",
+             f".include {header}", ".option num_threads=1", "",
+             "* DEVICES: one instance of each, body at ground",
+             "vin nin 0 dc 0 ac 1", "rin nin 0 1 noisy=0"]
+    for k, mos in enumerate(transistors):
+        for copy, reactive in NOISE_COPIES.items():
+            name = f"n{k}{copy}"
+            for term in model.TERMINALS:
+                lines.append(f"v{name}_{term} {name}_{term}b 0 dc {bias[k][term]:.9g}")
+                if term == reactive:
+                    lines.append(f"l{name}_{term} {name}_{term} {name}_{term}b {NOISE_L:g}")
+                else:
+                    lines.append(f"r{name}_{term} {name}_{term} {name}_{term}b {NOISE_R:g} noisy=0")
+            lines.append(f"x{name} {name}_d {name}_g {name}_s 0 {mos.model} {mos.params}")
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for k in range(len(transistors)):
+        for key, (copy, plus, minus) in NOISE_OUTPUTS.items():
+            node = f"n{k}{copy}_{plus}" if minus is None else f"n{k}{copy}_{plus},n{k}{copy}_{minus}"
+            lines.append(f"noise v({node}) vin {sweep}")
+            lines.append(f"wrdata {noise_file(k, key)} onoise_spectrum")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_file(k, key):
+    return f"model_devnoise_{k}_{key.replace('-', '_')}.dat"
+
+
+def read_bias(output, count):
+    """DC voltages of each device copy's terminals, from the echo lines."""
+    bias = [dict() for _ in range(count)]
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "bias":
+            try:
+                bias[int(words[1])][words[2]] = float(words[3])
+            except ValueError:
+                raise MeasureError(f"bias {words[1]} {words[2]}: not a number: {words[3]}") from None
+    for k, terms in enumerate(bias):
+        if sorted(terms) != sorted(model.TERMINALS) or not all(map(math.isfinite, terms.values())):
+            raise MeasureError(f"device copy {k}: no bias of every terminal in the output")
+    return bias
+
+
+def device_noise(folder, transistors, freq):
+    """Correlation matrix of each device's terminal currents, all its instances, at each frequency."""
+    matrices = []
+    for k, mos in enumerate(transistors):
+        squares = {}
+        for key in NOISE_OUTPUTS:
+            table = read(Path(folder) / noise_file(k, key), "frequency")
+            if len(table.scale) != len(freq) or not np.allclose(table.scale, freq, rtol=1e-9):
+                raise MeasureError(f"{noise_file(k, key)} has other frequencies than model_ac.dat")
+            squares[key] = table.real("onoise_spectrum") ** 2
+        matrices.append([mos.m * model.terminal_noise(NOISE_R, 2 * math.pi * f * NOISE_L,
+                                                      {key: value[i] for key, value in squares.items()})
+                         for i, f in enumerate(freq)])
+    return matrices
 
 
 def spiceinit():
@@ -359,15 +437,18 @@ def evaluate(folder, transistors, capacitors, blocks, output, temp_k):
     device_y = device_matrices(table, transistors)
     noise = read(Path(folder) / "model_noise.dat", "frequency")
     freq = table.scale
+    noise_of = device_noise(folder, transistors, freq)
     if len(noise.scale) != len(freq) or not np.allclose(noise.scale, freq, rtol=1e-9):
         raise MeasureError("model_ac.dat and model_noise.dat have different frequencies")
     matrices = block_matrices(table, blocks)
     s21_tr = 2 * table.complex("v(p2)")
-    factor_tr = noise.real("inoise_spectrum") ** 2 / (4 * model.BOLTZMANN * model.T_REF * model.Z_PORT)
+    # ngspice 45 gives a resistor with temp=16.85 the noise of 317 K at every corner, so the
+    # source is noiseless in the deck and its 290 K is added here
+    factor_tr = 1 + noise.real("inoise_spectrum") ** 2 / (4 * model.BOLTZMANN * model.T_REF * model.Z_PORT)
     s21_model, s11_model, factor_model, by_freq = [], [], [], []
     for index, f in enumerate(freq):
-        devices = [model.device_from_y(y[index], 2 * math.pi * f, mos.m * op["sid"])
-                   for y, mos, op in zip(device_y, transistors, ops)]
+        devices = [model.device_from_y(y[index], 2 * math.pi * f, mos.m * op["sid"], noise[index])
+                   for y, mos, op, noise in zip(device_y, transistors, ops, noise_of)]
         net = receive_network(2 * math.pi * f, temp_k, transistors, devices, capacitors,
                               blocks, matrices, index)
         by_freq.append(devices)
@@ -577,6 +658,9 @@ def main(argv=None):
         text = deck(header, netlist, transistors, blocks, frequencies(args.band),
                     squarer_line(subckts))
         output = run_ngspice(folder, "model.sp", text, "model_spice.log")
+        run_ngspice(folder, "model_devnoise.sp",
+                    noise_deck(header, transistors, read_bias(output, len(transistors)),
+                               frequencies(args.band)), "model_devnoise.log")
         result = evaluate(folder, transistors, capacitors, blocks, output, temp_k)
         s21_model = model.db20(at_tone(result, "s21_model"))
         s21_tr = model.db20(at_tone(result, "s21_tr"))
@@ -605,6 +689,7 @@ def main(argv=None):
         figures[f"{role}_gds_ms"] = dev.gds * 1e3
         figures[f"{role}_cgs_ff"] = dev.cgs * 1e15
         figures[f"{role}_cgd_ff"] = dev.cgd * 1e15
+        figures[f"{role}_drain_noise_over_sid"] = dev.noise[0, 0].real / dev.sid
     figures.update(result["closed_form"])
     figures.update(selftest_figures)
     try:

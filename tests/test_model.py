@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from dablna import model
@@ -212,3 +213,22 @@ def test_voltage_gain_does_not_depend_on_the_source():
     assert net.voltage_gain("in", "out") == pytest.approx(0.25)
     net.resistor("in", model.GROUND, 50.0, noisy=False)
     assert net.voltage_gain("in", "out") == pytest.approx(0.25)
+
+
+def test_terminal_noise_from_its_squares():
+    # currents of a known correlation, seen across 2 ohm and a reactance of 3 ohm
+    noise = np.array([[4.0, 1 + 2j, -3 + 0.5j], [1 - 2j, 3.0, 0.2 - 1j], [-3 - 0.5j, 0.2 + 1j, 5.0]])
+    r, x = 2.0, 3.0
+
+    def square(weights):
+        w = np.asarray(weights, dtype=complex)
+        return float(np.real(w @ noise @ w.conj()))
+
+    squares = {"d": square([r, 0, 0]), "g": square([0, r, 0]), "s": square([0, 0, r]),
+               "d-g": square([r, -r, 0]), "d-s": square([r, 0, -r]), "g-s": square([0, r, -r]),
+               "d-jg": square([r, -1j * x, 0]), "d-js": square([r, 0, -1j * x]),
+               "g-js": square([0, r, -1j * x])}
+    assert model.terminal_noise(r, x, squares) == pytest.approx(noise)
+    del squares["g-js"]
+    with pytest.raises(ValueError):
+        model.terminal_noise(r, x, squares)

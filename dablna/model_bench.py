@@ -291,11 +291,17 @@ def noise_deck(header, transistors, bias, sweep):
                     lines.append(f"r{name}_{term} {name}_{term} {name}_{term}b {NOISE_R:g} noisy=0")
             lines.append(f"x{name} {name}_d {name}_g {name}_s 0 {mos.model} {mos.params}")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    # A sweep of more than one point leaves its integrated noise as the current plot, and the
+    # spectrum before it; each run's plots are dropped so that the next run's are the last.
+    several = sweep.split()[1] != "1"
     for k in range(len(transistors)):
         for key, (copy, plus, minus) in NOISE_OUTPUTS.items():
             node = f"n{k}{copy}_{plus}" if minus is None else f"n{k}{copy}_{plus},n{k}{copy}_{minus}"
             lines.append(f"noise v({node}) vin {sweep}")
+            if several:
+                lines.append("setplot previous")
             lines.append(f"wrdata {noise_file(k, key)} onoise_spectrum")
+            lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -33,9 +33,10 @@ The network is Y V = I, and we stamp each part into it:
 S21 between the 50 ohm ports is 2 V(RFOUT) for 1 V of emf behind 50 ohm at
 RFIN. The noise factor is the output noise of every source over that of the
 50 ohm source at 290 K, with the load noiseless. A passive block adds thermal
-noise of correlation 2kT(Y + Y^H) at the corner's temperature, the gate
-branches of a device add the same for their loss, and a device's channel
-adds its drain noise current between drain and source.
+noise of correlation 2kT(Y + Y^H) at the corner's temperature. A device adds
+the correlation matrix of its short-circuit noise currents at drain, gate
+and source, which holds its channel noise, its induced gate noise and the
+noise of its gate, bulk and well resistances.
 
 The designer's view of the same stages is kept beside the solver in closed
 form, and the tests check it against known answers:
@@ -81,9 +82,12 @@ Nothing is typed in but the tone level and the threshold.
      - a copy of each device with all its fingers, its terminals biased from
        the IP's nodes through a DC-only low-pass, each terminal driven in
        turn (its 3 by 3 admittance matrix)
-   * - drain noise of each device
-     - the operating point of a one-instance copy whose terminals follow the
-       IP's nodes, times its instance count
+   * - noise of each device
+     - a second ngspice run with one instance of each device at the DC
+       voltages of its copy, each terminal returned to its source through a
+       noiseless 1 ohm or, for the imaginary parts, 20 pH, and one noise run
+       for each of the nine voltages that give the matrix, times the
+       instance count
    * - Ls, L3, L5 and Lout (ind_q10), the input network (Lsh, Cin, Lg), the
        pads, C2, C3, Cout, RD1, RD2, the bias resistors and wire loads, and
        the self-test path, R_TERM and the detector while off
@@ -170,8 +174,8 @@ Results per corner
 
 Runs of ``signoff sim signoff/dablna.toml model --corner C --samples 0``,
 one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
-2026-12-25 (extracted core). The row holds at every corner. A run took 67 to
-191 s on one core, with the two records below running beside it.
+2026-12-25 (extracted core). The row holds at every corner. A run took 45 to
+132 s on one core, with the two records below running beside it.
 
 .. list-table:: Receive path at 8 GHz
    :header-rows: 1
@@ -213,23 +217,29 @@ one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
      - -14.67
      - -16.63
    * - ``nf_model_db``
-     - 2.51
-     - 2.41
-     - 3.02
-     - 2.04
-     - 2.66
+     - 2.565
+     - 2.439
+     - 3.079
+     - 2.083
+     - 2.735
    * - ``nf_transistors_db``
-     - 2.78
-     - 2.67
-     - 3.28
-     - 2.33
-     - 2.94
+     - 2.566
+     - 2.441
+     - 3.081
+     - 2.083
+     - 2.735
    * - ``nf_error_db``
-     - 0.27
-     - 0.25
-     - 0.25
-     - 0.28
-     - 0.28
+     - 0.0014
+     - 0.0016
+     - 0.0020
+     - 0.0001
+     - 0.0001
+   * - terminal drain noise over ``sid``, M1 to M4
+     - 1.09, 1.11, 1.13, 1.04
+     - 1.07, 1.08, 1.10, 1.04
+     - 1.08, 1.09, 1.11, 1.03
+     - 1.09, 1.12, 1.14, 1.05
+     - 1.10, 1.13, 1.15, 1.05
    * - M1 gm, gds (mS)
      - 33.8, 3.52
      - 26.2, 2.21
@@ -273,18 +283,13 @@ the netlist is read completely and that the stamps are right, more than it
 checks a simplification. The closed-form rows show what the textbook
 equations give with the same parameters.
 
-The model's NF is 0.25 to 0.28 dB below the transistors' at every corner.
-The drain noise of the PSP operating point (``sid``) does not cover all of
-the devices' noise. In a trial deck, one instance of M1 at its tt operating
-point with its gate and source on ideal sources gave a short-circuit drain
-noise 9 % above its ``sid`` at 8 GHz and 10 % above at 1 GHz, which the gate
-resistance through gm and the device's other inner resistances explain.
-Trials on the files of the tt run showed that the gate branches' own noise
-adds 0.05 dB to the model's NF, the gate resistance as a noise voltage in
-series with each gate 0.03 dB more, the real parts of the branches to the
-body 0.004 dB, and a 1 nF short on VB1, VB2 and VB4 takes less than
-0.001 dB off the transistors' NF. The next step is each device's noise at
-its terminals from a noise run of its copy, in place of ``sid``.
+The model's NF agrees with the transistors' within 0.002 dB. Two things
+had to change for that (note "Source resistor at 317 K in the noise runs").
+The operating point's ``sid`` holds only the channel's drain noise, and the
+noise at a device's terminals is 3 to 15 % higher at 8 GHz
+(``m1_drain_noise_over_sid`` and its likes). And ngspice gives a resistor
+with ``temp=16.85`` the noise of 317 K, so the transistors' source is
+noiseless in the deck and its 290 K is added in the bench.
 
 .. list-table:: Self-test at 8 GHz, same runs
    :header-rows: 1
@@ -408,39 +413,42 @@ writes ``build/model/band-C.csv`` and ``build/model/band.txt``. Its run on
      - 14.71
      - 0.004 (9.7)
      - 2.86
-     - 3.06
-     - 0.31 (6.2)
+     - 2.86
+     - 0.002 (6.2)
    * - ss_cold
      - 12.11
      - 12.11
      - 0.007 (9.7)
-     - 2.86
-     - 3.04
-     - 0.29 (6.2)
+     - 2.84
+     - 2.84
+     - 0.002 (6.2)
    * - ss_hot
      - 13.52
      - 13.51
      - 0.005 (9.7)
-     - 3.43
-     - 3.62
-     - 0.29 (6.2)
+     - 3.44
+     - 3.44
+     - 0.003 (6.2)
    * - ff_cold
      - 15.16
      - 15.15
      - 0.003 (9.7)
-     - 2.36
-     - 2.58
-     - 0.32 (6.2)
+     - 2.35
+     - 2.35
+     - 0.002 (9.7)
    * - ff_hot
      - 15.99
      - 15.99
      - 0.001 (9.7)
-     - 2.96
-     - 3.18
-     - 0.32 (6.2)
+     - 2.98
+     - 2.98
+     - 0.002 (9.7)
 
 The transistors' lowest S21 at tt, 14.71 dB, is the sparam bench's
-``s21_min_db`` of 14.717 dB from the same corner.
+``s21_min_db`` of 14.717 dB from the same corner. Their highest NF, with the
+source at 290 K, is about 0.2 dB below the nf row's 3.06 dB at tt and
+3.62 dB at ss_hot in the whole sign-off run, whose noise bench has its
+source at 317 K (note "Source resistor at 317 K in the noise runs").
 
 Self-test record
 ----------------
@@ -529,8 +537,8 @@ on 2026-12-25. The clean model figures are those of the tt run above.
      - 0.004
      - 0.029
    * - ``model.nf_model_db``, ``model.nf_transistors_db``
-     - 2.51, 2.78
-     - 3.48, 3.69
+     - 2.565, 2.566
+     - 3.510, 3.514
    * - ``model.s11_model_db``, ``model.s11_transistors_db``
      - -13.61, -13.61
      - -4.89, -4.87
@@ -551,9 +559,6 @@ LNA's gain there falls by 8.8 dB, which the model follows within 0.03 dB.
 Open
 ----
 
-- The model's NF is 0.25 to 0.32 dB below the transistors' over the band
-  and corners. The trials point to its taking each device's channel noise
-  from ``sid`` (section "Results per corner").
 - In the LNA search the devices keep their receive-mode operating point,
   although the detector then draws its bias from lna_bias. The model's gain
   there agrees with the transistors' within 0.002 dB at every corner, so the

@@ -1,7 +1,7 @@
 """The model bench: block simulations, the model from them, and the transistors beside it.
 
-One ngspice run at the corner that signoff gives holds these circuits, which share only ideal
-sources:
+The first ngspice run at the corner that signoff gives holds these circuits, which share only
+ideal sources:
 - the receive path as benches/sparam.sp builds it (50 ohm ports with pads), with a copy of
   M1, M2, M3 and M4 whose terminals follow the IP's nodes: the transistors' S21 and .noise,
   and the devices' operating points, from which the model takes gm, gds and the capacitances;
@@ -10,6 +10,8 @@ sources:
 - the IP held in the bypass and in the LNA search at code 0, the attenuator's two-port at each
   code of one bit, the detector held after auto-zero and three copies of its squarer: the
   self-test path's losses and steps, and the detector's square law.
+A second, short run holds one instance of each modelled device at its bias, with its terminals
+returned through small noiseless parts, and gives the correlation of its terminals' noise.
 The model (dablna.model) then solves the nodal equations with those values and runs the
 sequencer's search on the self-test path.
 

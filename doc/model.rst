@@ -6,8 +6,8 @@ the GAIN code that a self-test reads, from the small-signal parameters of
 the devices and from the passive blocks, each taken from a block simulation
 at the corner. It lives in ``dablna/model.py``. The model bench
 (``dablna/model_bench.py``) makes those block simulations and the
-transistors' own S21 and ``.noise`` in one ngspice run, and prints the model
-beside the transistors. Its locked row is ``model.s21_error_db``, the model's
+transistors' own S21 and ``.noise`` in one ngspice run, takes each device's
+noise from a second short run, and prints the model beside the transistors. Its locked row is ``model.s21_error_db``, the model's
 S21 at 8 GHz against the transistors' S21 of the same run, at most 0.5 dB.
 
 Receive path
@@ -394,7 +394,7 @@ Band record
 -----------
 
 ``make model-band`` runs the bench with ``--band`` at the five corners one
-after another (36 points from 6.2 to 9.7 GHz, one ngspice run per corner) and
+after another (36 points from 6.2 to 9.7 GHz, one bench run per corner) and
 writes ``build/model/band-C.csv`` and ``build/model/band.txt``. Its run on
 2026-12-25 gave the figures below.
 

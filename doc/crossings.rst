@@ -46,8 +46,13 @@ Runs
 ----
 
 ``make crossings`` on the circuit as it stands (extracted LNA core with
-merged fingers, Lout at RFOUT, R_TERM at 88 ohm, threshold 22 mV), 13.3
-minutes with three jobs; its figures are in ``build/blocks/crossings.txt``.
+merged fingers, L5 at 1.6 nH, Lout at RFOUT, R_TERM at 88 ohm, threshold
+22 mV), 11.7 minutes with three jobs on 2026-12-25; its figures are in
+``build/blocks/crossings.txt``. In that run the power-down bench stopped at
+ff_hot_low on a time step too small (note "Power-down bench stopped on a
+time step too small"); the figure below is from the deck with its shunts,
+and the NF row from ``signoff sim benches/blocks/crossings.toml noise`` at
+each crossing after the noise bench's source became noiseless.
 An earlier run before Lout, with Magic's unmerged netlists, gave the same
 operating points and the same misses.
 
@@ -64,29 +69,29 @@ LNA core
      - ff_wcs_cold
      - ff_wcs_hot
    * - S21 min (dB), at least 10
-     - 14.97
-     - 13.64
-     - 13.78
-     - 13.75
-     - 15.26
+     - 16.06
+     - 14.92
+     - 14.99
+     - 15.16
+     - 16.47
    * - S11 max (dB), at most -6
-     - -12.31
-     - -12.64
-     - -10.47
-     - -12.54
-     - -14.24
+     - -10.18
+     - -10.84
+     - -8.84
+     - -13.55
+     - -12.35
    * - S22 max (dB)
-     - -7.07
-     - -9.25
-     - -7.83
-     - -8.59
-     - -7.54
+     - -6.46
+     - -8.44
+     - -7.18
+     - -7.95
+     - -6.96
    * - NF max (dB), at most 5.5
-     - 3.32
-     - 2.78
-     - 3.60
-     - 2.79
-     - 3.32
+     - 3.10
+     - 2.53
+     - 3.39
+     - 2.54
+     - 3.10
    * - stability mu min, at least 1
      - 1.254
      - 1.218
@@ -100,11 +105,11 @@ LNA core
      - 3.01
      - 4.94
    * - M1 VDS above VDSAT (mV), own row 25 at the sign-off corners
-     - 24.8
-     - 43.7
-     - **5.8**
-     - 61.2
-     - 62.9
+     - 25.3
+     - 43.8
+     - **6.2**
+     - 61.4
+     - 63.3
    * - VDD less VB2 (mV), own row 15
      - 46.4
      - 86.1
@@ -134,15 +139,15 @@ At ss_bcs_hot the constant-gm reference, which sets its current by the
 rppd resistor and the MOS mobility, gives M1 5.25 mA where ss_hot gives
 4.12 mA: low resistance and slow, hot MOS both raise it. M1's VDSAT rises with
 the current while VDD is 1.14 V, so the servo pulls VB2 to the rail to hold
-M1's drain and runs out of room: VB2 is 0.16 mV under VDD, M1 keeps 5.8 mV
+M1's drain and runs out of room: VB2 is 0.16 mV under VDD, M1 keeps 6.2 mV
 above VDSAT, and the loop is out of regulation, so its ac run finds no unity
 crossing. S21, S11 and NF still hold there. This stands in
 ``signoff/pending`` as ``crossing_ss_bcs_hot`` with its best figures; the
 three attempts are in the note "Stack headroom at slow MOS with
 low-resistance passives".
 
-ff_hot_low, the low supply with fast hot MOS, leaves M1 24.8 mV above VDSAT,
-0.2 mV under the 25 mV that the project's own row asks at the sign-off
+ff_hot_low, the low supply with fast hot MOS, leaves M1 25.3 mV above VDSAT,
+0.3 mV over the 25 mV that the project's own row asks at the sign-off
 corners, with the servo in regulation (46 mV of room). It is recorded here
 and not listed, because the row is set at the sign-off corners.
 

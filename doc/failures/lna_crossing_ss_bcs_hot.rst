@@ -4,9 +4,11 @@ Stack headroom at slow MOS with low-resistance passives
 Seen in ``make crossings`` (note "Crossings outside the sign-off corners"),
 first on the schematic, then on the extracted core: at ss_bcs_hot (ss MOS,
 bcs passives, 1.14 V, 85 C) M1 carries 5.25 mA, keeps 5.8 mV of VDS above
-VDSAT, VB2 sits 0.16 mV under VDD, and the servo's ac run finds no unity
-crossing because the loop has left regulation. S21, S11 and NF still hold
-there (13.78 dB, -10.47 dB, 3.60 dB, with Lout).
+VDSAT (6.2 mV with L5 at 1.6 nH), VB2 sits 0.16 mV under VDD, and the
+servo's ac run finds no unity crossing because the loop has left
+regulation. S21, S11 and NF still hold there (13.78 dB, -10.47 dB, 3.60 dB
+with Lout, and 14.99 dB, -8.84 dB, 3.39 dB with L5 at 1.6 nH and the noise
+bench's source noiseless, 2026-12-25).
 
 Cause: the constant-gm reference sets gm by its rppd resistor, so its current
 goes as one over the MOS mobility and the square of the resistance. Slow hot

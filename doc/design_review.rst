@@ -379,3 +379,62 @@ its routed block were read against their own runs. Each finding below held.
      - ``signoff sim benches/blocks/detector.toml det_cmp --corner ff_cold
        --samples 8``, ``make det-cross CORNER=ff_cold SAMPLES=8`` and ``make
        selftest-mismatch``; listed as ``selftest_margin_ff_mismatch``.
+   * - RV20
+     - serious
+     - ngspice 45 gives a resistor with ``temp=16.85`` the noise of 317 K at
+       every circuit temperature, so the noise bench of the locked nf row
+       read about 0.2 dB high.
+     - A noiseless source in the noise bench and the model bench, with the
+       source's noise at 290 K added in the measurement (note "Source
+       resistor at 317 K in the noise runs").
+     - ``tests/test_noise.py`` with a matched pad at 290 K in ngspice; the
+       model bench's ``nf_error_db`` (below 0.01 dB at every corner); the
+       ``noise`` bench at every corner.
+   * - RV21
+     - minor
+     - The model's S21 enters every part with its own simulated admittance,
+       so the locked model row checks that the netlist is read completely
+       and stamped right more than it checks a simplification. The textbook
+       second stage reads 0.5 to 0.65 dB below the transistors'.
+     - The bench prints the closed-form second stage and follower beside
+       the transistors, and the note says what the row checks (note "Model
+       of the receive path and the self-test", section "Results per
+       corner").
+     - ``model`` bench at every corner (locked ``model``);
+       ``tests/test_model.py`` for the closed forms; planted fault
+       ``tests/faults/ls_decimal_slip.patch``, under which the model's S21
+       at 8 GHz fell from 18.95 to 13.78 dB with the transistors' from
+       18.95 to 13.75 dB.
+   * - RV22
+     - minor
+     - The drain noise that the PSP operating point reports (``sid``) is 3
+       to 15 % below the noise at a device's terminals at 8 GHz, so a hand
+       NF built on it reads low.
+     - The model takes each device's noise from a noise run of its copy at
+       the corner.
+     - ``model`` bench (``m1_drain_noise_over_sid`` and the others).
+   * - RV23
+     - minor
+     - In the LNA search the LNA's gain is 1.1 to 1.7 dB above its S21, and
+       S_T loses 0.9 to 1.5 dB more than S_B. The self-test's accuracy rests
+       on these two terms cancelling, which R_TERM sets.
+     - None needed at the five corners; the model prints both terms.
+     - ``model`` bench (``selftest_code_error`` 0 at four corners and 1 at
+       ff_cold); ``selftest`` rows at every corner.
+   * - RV24
+     - minor
+     - The model's LNA code at ff_cold is 27, 4 codes from 31, and a tone
+       0.5 dB stronger or a threshold 2.5 mV lower would leave it 3 codes
+       from the top.
+     - None taken; the transient self-test keeps 5 codes there.
+     - ``make model-selftest`` (note "Model of the receive path and the
+       self-test", section "Self-test record"); own row
+       ``selftest_margin``.
+   * - RV25
+     - minor
+     - The power-down bench stopped on a time step too small at the
+       crossing ff_hot_low after L5 became 1.6 nH.
+     - 1 Tohm from every node to ground in the deck (note "Power-down bench
+       stopped on a time step too small").
+     - ``make crossings``; ``powerdown`` bench at every corner.
+

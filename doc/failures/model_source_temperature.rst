@@ -22,8 +22,11 @@ Fix
 The source resistor is noiseless in the model bench, and the noise factor is
 1 + inoise² / (4 k 290 K x 50 ohm). The NF error is now below 0.01 dB.
 
-``benches/noise.sp``, the bench of the locked nf row, gives its source the
-same ``temp=16.85`` and takes the noise factor as inoise² / (4 k 290 K x
-50 ohm), so its NF holds the source's noise at 317 K. In the model bench's
+``benches/noise.sp``, the bench of the locked nf row, gave its source the
+same ``temp=16.85`` and took the noise factor as inoise² / (4 k 290 K x
+50 ohm), so its NF held the source's noise at 317 K. In the model bench's
 receive deck the same source gave 2.785 dB at tt against 2.566 dB at 290 K.
-That bench is not changed here.
+The noise bench and ``dablna.noise`` now take the same fix, as does the
+block bench ``lna_ac``. With it ``signoff sim signoff/dablna.toml noise``
+read the highest NF in the band at 2.83 dB at tt and 3.39 dB at ss_hot,
+where the same deck with the 317 K source read 3.06 and 3.57 dB.

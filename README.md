@@ -123,6 +123,8 @@ Other targets, each outside sign-off:
 | `make lna-op CORNER=C` | every LNA core device's operating point in receive, self-test and power-down |
 | `make logic` | the sequencer's testbench around the model and its reset test, as the `logic` bench runs them, in `build/logic/` |
 | `make flow` | the kit's OpenROAD flow of the sequencer at 100 MHz and its timing at the slow and fast corners, in `build/flow/` |
+| `make model-band` | S21 and NF over the band at the five corners, from the model and from the transistors, in `build/model/band.txt` |
+| `make model-selftest` | the model's self-test codes against the tone level and against VTH at the five corners, in `build/model/selftest.txt` |
 | `make datasheet RUN=DIR` | the datasheet's table and curves in `doc/datasheet/` from the run folder of a whole `signoff run signoff/dablna.toml` |
 
 ## Layout of the project
@@ -134,7 +136,7 @@ Other targets, each outside sign-off:
 | `rtl/` | the sequencer and its co-simulation wrapper |
 | `flow/` | the sequencer's configuration, constraints and timing script for the kit's OpenROAD flow |
 | `benches/` | the ngspice decks of the sign-off benches; `benches/blocks/` holds the block benches, run by make targets |
-| `dablna/` | measurement code that turns ngspice output into figures, and the finger merge |
+| `dablna/` | measurement code that turns ngspice output into figures, the model of the receive path and the self-test, the datasheet script and the finger merge |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `mk/` | the make targets of each part |
 | `doc/` | design notes, the review table and the notes on design failures |

@@ -158,6 +158,17 @@ def selftest_levels(lna, az, code):
     return " ".join(pins)
 
 
+def port_sources(lines, currents, name, count, driven):
+    """One source at each port of a block copy, ac 1 at the driven port and AC ground elsewhere."""
+    nets = []
+    for j in range(count):
+        source = f"v{name}_{j}"
+        lines.append(f"{source} {name}_{j} 0 dc 0 ac {1 if j == driven else 0}")
+        currents.append(f"i({source})")
+        nets.append(f"{name}_{j}")
+    return nets
+
+
 def deck(header, netlist, transistors, blocks, sweep, squarer):
     lines = ["dablna model: receive path, device copies and passive blocks",
              f".include {header}", f".include {netlist}",
@@ -205,12 +216,7 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
         lines.append(f".ends blk{k}")
         for driven in range(len(blk.ports)):
             name = block_name(k, driven)
-            nets = []
-            for j in range(len(blk.ports)):
-                source = f"v{name}_{j}"
-                lines.append(f"{source} {name}_{j} 0 dc 0 ac {1 if j == driven else 0}")
-                currents.append(f"i({source})")
-                nets.append(f"{name}_{j}")
+            nets = port_sources(lines, currents, name, len(blk.ports), driven)
             lines.append(f"x{name} {' '.join(nets)} vdd {' '.join(blk.pins)} blk{k}")
     lines.append("")
     lines.append("* PASSIVE BLOCKS IN THE LNA SEARCH: each block with control pins once more at the search's")
@@ -221,12 +227,7 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
         levels = " ".join(SEARCH_LEVELS[pin] for pin in blk.pins)
         for driven in range(len(blk.ports)):
             name = block_name(k, driven, search=True)
-            nets = []
-            for j in range(len(blk.ports)):
-                source = f"v{name}_{j}"
-                lines.append(f"{source} {name}_{j} 0 dc 0 ac {1 if j == driven else 0}")
-                currents.append(f"i({source})")
-                nets.append(f"{name}_{j}")
+            nets = port_sources(lines, currents, name, len(blk.ports), driven)
             lines.append(f"x{name} {' '.join(nets)} vdd {levels} blk{k}")
             if any(BIAS_NET in line.split()[1:-1] for line in blk.lines):
                 lines.append(f"e{name}_bias x{name}.{BIAS_NET} 0 xtl0.{BIAS_NET} 0 1")

@@ -415,16 +415,16 @@ its routed block were read against their own runs. Each finding below held.
      - ``model`` bench (``m1_drain_noise_over_sid`` and the others).
    * - RV23
      - minor
-     - In the LNA search the LNA's gain is 1.1 to 1.7 dB above its S21, and
-       S_T loses 0.9 to 1.5 dB more than S_B. The self-test's accuracy rests
+     - In the LNA search the LNA's gain is 0.7 to 1.2 dB above its S21, and
+       S_T loses 0.6 to 1.2 dB more than S_B. The self-test's accuracy rests
        on these two terms cancelling, which R_TERM sets.
      - None needed at the five corners; the model prints both terms.
-     - ``model`` bench (``selftest_code_error`` 0 at four corners and 1 at
-       ff_cold); ``selftest`` rows at every corner.
+     - ``model`` bench (``selftest_code_error`` 0 at four corners and -1 at
+       ss_hot); ``selftest`` rows at every corner.
    * - RV24
      - minor
      - The model's LNA code at ff_cold is 27, 4 codes from 31, and a tone
-       0.5 dB stronger or a threshold 2.5 mV lower would leave it 3 codes
+       0.5 dB stronger or a threshold 3 mV lower would leave it 3 codes
        from the top.
      - None taken; the transient self-test keeps 5 codes there.
      - ``make model-selftest`` (note "Model of the receive path and the

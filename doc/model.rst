@@ -172,10 +172,11 @@ against S21 do to GAIN, as the model sees them.
 Results per corner
 ------------------
 
-Runs of ``signoff sim signoff/dablna.toml model --corner C --samples 0``,
-one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
-2026-12-25 (extracted core). The row holds at every corner. A run took 45 to
-132 s on one core, with the two records below running beside it.
+The figures below are from the run of ``make model-selftest`` on
+2026-12-25 (extracted core, L5 at 1.6 nH), which runs ``signoff sim
+signoff/dablna.toml model --corner C --samples 0`` with the self-test sweep
+added, one corner after another. The row holds at every corner. A run took
+50 to 74 s on one core, with ``make model-band`` running beside it.
 
 .. list-table:: Receive path at 8 GHz
    :header-rows: 1
@@ -187,53 +188,53 @@ one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
      - ff_cold
      - ff_hot
    * - ``s21_error_db``
-     - 0.0037
-     - 0.0057
-     - 0.0044
-     - 0.0030
-     - 0.0010
-   * - ``s21_model_db``
-     - 18.950
-     - 16.708
-     - 17.838
-     - 19.408
-     - 20.014
-   * - ``s21_transistors_db``
-     - 18.946
-     - 16.703
-     - 17.834
-     - 19.405
-     - 20.012
-   * - ``s11_model_db``
-     - -13.61
-     - -10.95
-     - -12.35
-     - -14.68
-     - -16.64
-   * - ``s11_transistors_db``
-     - -13.61
-     - -10.95
-     - -12.34
-     - -14.67
-     - -16.63
-   * - ``nf_model_db``
-     - 2.565
-     - 2.439
-     - 3.079
-     - 2.083
-     - 2.735
-   * - ``nf_transistors_db``
-     - 2.566
-     - 2.441
-     - 3.081
-     - 2.083
-     - 2.735
-   * - ``nf_error_db``
+     - 0.0036
+     - 0.0052
+     - 0.0041
+     - 0.0031
      - 0.0014
+   * - ``s21_model_db``
+     - 18.893
+     - 16.442
+     - 17.778
+     - 19.364
+     - 20.168
+   * - ``s21_transistors_db``
+     - 18.889
+     - 16.437
+     - 17.774
+     - 19.361
+     - 20.166
+   * - ``s11_model_db``
+     - -17.06
+     - -13.24
+     - -15.15
+     - -18.83
+     - -22.30
+   * - ``s11_transistors_db``
+     - -17.05
+     - -13.23
+     - -15.14
+     - -18.81
+     - -22.28
+   * - ``nf_model_db``
+     - 2.561
+     - 2.436
+     - 3.074
+     - 2.080
+     - 2.729
+   * - ``nf_transistors_db``
+     - 2.563
+     - 2.438
+     - 3.076
+     - 2.081
+     - 2.730
+   * - ``nf_error_db``
      - 0.0016
-     - 0.0020
-     - 0.0001
-     - 0.0001
+     - 0.0017
+     - 0.0021
+     - 0.0005
+     - 0.0005
    * - terminal drain noise over ``sid``, M1 to M4
      - 1.09, 1.11, 1.13, 1.04
      - 1.07, 1.08, 1.10, 1.04
@@ -241,11 +242,11 @@ one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
      - 1.09, 1.12, 1.14, 1.05
      - 1.10, 1.13, 1.15, 1.05
    * - M1 gm, gds (mS)
-     - 33.8, 3.52
+     - 33.9, 3.52
      - 26.2, 2.21
      - 31.4, 3.47
      - 35.2, 3.40
-     - 41.2, 5.14
+     - 41.2, 5.13
    * - M1 Cgs, Cgd (fF)
      - 110, 48
      - 109, 46
@@ -253,29 +254,29 @@ one corner at a time in the order tt, ss_cold, ff_hot, ss_hot, ff_cold, on
      - 118, 51
      - 115, 50
    * - M2 gm, gds (mS)
-     - 29.3, 1.41
-     - 22.7, 0.87
+     - 29.3, 1.40
+     - 22.7, 0.86
      - 26.9, 1.46
-     - 30.9, 1.23
-     - 36.1, 2.09
+     - 30.9, 1.22
+     - 36.1, 2.07
    * - M3 gm, gds (mS)
-     - 34.6, 1.71
-     - 26.9, 1.08
-     - 30.3, 1.54
-     - 37.6, 1.72
-     - 41.8, 2.41
+     - 34.6, 1.72
+     - 27.0, 1.09
+     - 30.3, 1.56
+     - 37.6, 1.73
+     - 41.9, 2.44
    * - second stage, closed form and transistors (dB)
-     - 16.52, 17.11
-     - 15.79, 16.37
-     - 15.96, 16.50
-     - 16.97, 17.61
-     - 16.76, 17.36
+     - 14.79, 15.43
+     - 13.69, 14.32
+     - 14.27, 14.89
+     - 15.21, 15.87
+     - 15.45, 16.14
    * - follower, closed form and transistors (dB)
-     - -5.93, -6.02
-     - -6.60, -6.71
-     - -6.51, -6.61
-     - -5.59, -5.67
-     - -5.57, -5.64
+     - -5.92, -6.01
+     - -6.59, -6.71
+     - -6.49, -6.59
+     - -5.58, -5.66
+     - -5.55, -5.62
 
 The S21 agreement is close by construction, since every part enters with
 its own simulated admittance at the corner. The row therefore checks that
@@ -303,8 +304,8 @@ noiseless in the deck and its 290 K is added in the bench.
    * - ``selftest_code_model`` (LNA, bypass code)
      - 19 (26, 7)
      - 17 (25, 8)
-     - 18 (25, 7)
-     - 20 (27, 7)
+     - 17 (24, 7)
+     - 19 (27, 8)
      - 20 (26, 6)
    * - ``selftest_code_transistors``
      - 19
@@ -315,45 +316,45 @@ noiseless in the deck and its 290 K is added in the bench.
    * - ``selftest_code_error``
      - 0
      - 0
+     - -1
      - 0
-     - 1
      - 0
    * - unquantised gain, model (dB)
-     - 19.14
-     - 17.07
-     - 17.96
-     - 19.68
-     - 20.16
+     - 18.90
+     - 16.53
+     - 17.71
+     - 19.46
+     - 20.18
    * - the path's own gain in ac, transistors (dB)
-     - 19.14
-     - 17.06
-     - 17.96
-     - 19.68
-     - 20.16
+     - 18.90
+     - 16.53
+     - 17.71
+     - 19.46
+     - 20.18
    * - the LNA's gain in its search, model and transistors (dB)
-     - 20.28, 20.28
-     - 18.38, 18.38
-     - 19.49, 19.49
-     - 20.54, 20.54
-     - 21.26, 21.26
+     - 19.77, 19.77
+     - 17.55, 17.55
+     - 18.95, 18.95
+     - 20.05, 20.05
+     - 21.06, 21.06
    * - L0, L_pad (dB)
-     - 4.29, 10.05
-     - 3.98, 10.12
-     - 4.91, 9.96
-     - 3.85, 10.15
-     - 4.74, 9.96
+     - 4.28, 10.04
+     - 3.98, 10.10
+     - 4.91, 9.94
+     - 3.85, 10.14
+     - 4.74, 9.94
    * - L_ST, L_SB (dB)
-     - 3.98, 2.84
-     - 4.07, 2.76
-     - 4.78, 3.25
-     - 3.49, 2.63
-     - 4.29, 3.18
+     - 3.67, 2.79
+     - 3.72, 2.71
+     - 4.44, 3.20
+     - 3.19, 2.59
+     - 4.02, 3.14
    * - worst code against its nominal attenuation (dB)
-     - 0.04
-     - 0.30
-     - 0.56
-     - 0.72
-     - 0.51
+     - 0.039
+     - 0.303
+     - 0.561
+     - 0.720
+     - 0.511
    * - ``selftest_crossing_dbm``
      - -34.80
      - -35.37
@@ -367,12 +368,12 @@ noiseless in the deck and its 290 K is added in the bench.
      - 66.7
      - 54.0
 
-The LNA's gain in its search is 1.1 to 1.7 dB above S21, and S_T loses 0.9 to
-1.5 dB more than S_B, so the two nearly cancel. R_TERM was set for that
+The LNA's gain in its search is 0.7 to 1.2 dB above S21, and S_T loses 0.6 to
+1.2 dB more than S_B, so the two nearly cancel. R_TERM was set for that
 (note "Self-test path and drivers", section "The path against S21"). The
 model's unquantised gain agrees with the path's own gain in ac within
 0.01 dB, and its GAIN is the code of the exact path at four corners and one
-above it at ff_cold. The first version of the model took S21 as the LNA's
+below it at ss_hot. The first version of the model took S21 as the LNA's
 gain in its search. It then read the unquantised gain 1.1 to 1.8 dB low and
 GAIN one or two codes low at four corners, and the search state of the
 blocks was added for that.
@@ -409,46 +410,45 @@ writes ``build/model/band-C.csv`` and ``build/model/band.txt``. Its run on
      - highest NF, transistors
      - worst NF error (at GHz)
    * - tt
-     - 14.72
-     - 14.71
-     - 0.004 (9.7)
-     - 2.86
-     - 2.86
-     - 0.002 (6.2)
-   * - ss_cold
-     - 12.11
-     - 12.11
-     - 0.007 (9.7)
-     - 2.84
-     - 2.84
-     - 0.002 (6.2)
-   * - ss_hot
-     - 13.52
-     - 13.51
+     - 15.95
+     - 15.95
      - 0.005 (9.7)
-     - 3.44
-     - 3.44
-     - 0.003 (6.2)
+     - 2.83
+     - 2.83
+     - 0.002 (7)
+   * - ss_cold
+     - 13.58
+     - 13.58
+     - 0.007 (9.7)
+     - 2.79
+     - 2.79
+     - 0.002 (8.3)
+   * - ss_hot
+     - 14.81
+     - 14.80
+     - 0.006 (9.7)
+     - 3.39
+     - 3.39
+     - 0.002 (7.3)
    * - ff_cold
-     - 15.16
-     - 15.15
-     - 0.003 (9.7)
-     - 2.35
-     - 2.35
-     - 0.002 (9.7)
-   * - ff_hot
-     - 15.99
-     - 15.99
+     - 16.39
+     - 16.39
+     - 0.004 (9.7)
+     - 2.33
+     - 2.33
      - 0.001 (9.7)
-     - 2.98
-     - 2.98
+   * - ff_hot
+     - 17.07
+     - 17.06
      - 0.002 (9.7)
+     - 2.96
+     - 2.96
+     - 0.001 (9.7)
 
-The transistors' lowest S21 at tt, 14.71 dB, is the sparam bench's
-``s21_min_db`` of 14.717 dB from the same corner. Their highest NF, with the
-source at 290 K, is about 0.2 dB below the nf row's 3.06 dB at tt and
-3.62 dB at ss_hot in the whole sign-off run, whose noise bench has its
-source at 317 K (note "Source resistor at 317 K in the noise runs").
+The transistors' lowest S21 at tt, 15.95 dB, is the sparam bench's
+``s21_min_db`` at that corner, and their highest NF is the noise bench's
+``nf_max_db``, now that both take the source at 290 K (note "Source
+resistor at 317 K in the noise runs").
 
 Self-test record
 ----------------
@@ -470,34 +470,34 @@ gave:
      - VTH (mV)
      - GAIN over the VTH span
    * - tt
-     - -13.5 to -9
-     - 19 to 20
-     - 17 to 50.5
-     - 19 to 20
+     - -13.5 to -8.75
+     - 19
+     - 16 to 51.5
+     - 18 to 19
    * - ss_cold
-     - -14.5 to -8
-     - 17 to 18
-     - 13.5 to 63
-     - 17 to 18
+     - -14.5 to -7.5
+     - 16 to 17
+     - 12 to 64
+     - 16 to 17
    * - ss_hot
      - -12.75 to -7
-     - 18 to 19
-     - 11 to 42
-     - 17 to 19
+     - 17 to 18
+     - 10.5 to 42.5
+     - 17 to 18
    * - ff_cold
      - -14 to -9.5
      - 19 to 20
-     - 19.5 to 55.5
+     - 19 to 56
      - 19 to 20
    * - ff_hot
      - -12 to -8.75
      - 20 to 21
-     - 16.5 to 35.5
+     - 16.5 to 36
      - 20 to 21
 
 The level plan's -10 dBm and 22 mV lie inside every span, with the least
 room at ff_cold. There the tone may rise only 0.5 dB, and VTH fall only
-2.5 mV, before the LNA search ends 3 codes from 31. The transient self-test
+3 mV, before the LNA search ends 3 codes from 31. The transient self-test
 kept a margin of 5 there (note "Detector and comparator", section
 "Self-test results"), one more than the model, whose LNA code reads one or
 two high. The LNA search sets the top of the tone span and the bottom of the

@@ -509,8 +509,9 @@ Planted fault
 The planted fault types M1's source inductor as 1.25 nH for 0.125 nH in
 ``dablna_analog``. We applied it with ``patch -p1`` to a copy of the tree and
 ran ``signoff sim signoff/dablna.toml sparam --corner tt --samples 0`` and
-the same for ``model`` in that copy, and the sparam bench in the clean tree,
-on 2026-12-25. The clean model figures are those of the tt run above.
+the same for ``model`` in that copy on 2026-12-25, with L5 at 1.6 nH, and the
+sparam bench at ss_cold and ss_hot as well. The clean figures are those of
+the tt runs above and of the sparam bench at tt.
 
 .. list-table:: At tt, dB
    :header-rows: 1
@@ -519,42 +520,44 @@ on 2026-12-25. The clean model figures are those of the tt run above.
      - clean
      - patched
    * - ``sparam.s21_min_db`` (row s21, at least 10)
-     - 14.72, met
-     - 9.25, missed
+     - 15.95, met
+     - 10.32, met
    * - ``sparam.s11_max_db`` (row s11, at most -6)
-     - -13.60, met
-     - -4.81, missed
+     - -11.57, met
+     - -4.19, missed
    * - ``sparam.s21_8g_db``
-     - 18.95
-     - 13.76
+     - 18.89
+     - 14.17
    * - ``model.s21_transistors_db``
-     - 18.946
-     - 13.752
+     - 18.889
+     - 14.168
    * - ``model.s21_model_db``
-     - 18.950
-     - 13.781
+     - 18.893
+     - 14.197
    * - ``model.s21_error_db``
      - 0.004
      - 0.029
    * - ``model.nf_model_db``, ``model.nf_transistors_db``
-     - 2.565, 2.566
-     - 3.510, 3.514
+     - 2.561, 2.563
+     - 3.494, 3.499
    * - ``model.s11_model_db``, ``model.s11_transistors_db``
-     - -13.61, -13.61
-     - -4.89, -4.87
+     - -17.06, -17.05
+     - -4.23, -4.22
    * - ``model.selftest_code_model``, ``model.selftest_code_transistors``
      - 19, 19
      - 14, 14
    * - the LNA's gain in its search, model and transistors
-     - 20.28, 20.28
-     - 11.51, 11.48
+     - 19.77, 19.77
+     - 11.49, 11.46
 
-The s21 row fails, and the model's S21 falls by 5.17 dB with the
-transistors' 5.19 dB, because the model reads Ls from the same netlist. The
-model's GAIN falls with it by 5 codes, to the code of the exact path. In the
-LNA search the patched input, whose impedance has risen, leaves RFIN close
-to the voltage of node T (an S_T loss of 0.39 dB against 3.98 dB), and the
-LNA's gain there falls by 8.8 dB, which the model follows within 0.03 dB.
+The s11 row fails at tt and the s21 row at ss_cold and ss_hot (8.86 and
+9.32 dB against at least 10), and the model's S21 at 8 GHz falls by 4.70 dB
+with the transistors' 4.72 dB, because the model reads Ls from the same
+netlist. The model's GAIN falls with it by 5 codes, to the code of the exact
+path. In the LNA search the patched input, whose impedance has risen, leaves
+RFIN close to the voltage of node T (an S_T loss of 0.07 dB against
+3.67 dB), and the LNA's gain there falls by 8.3 dB, which the model follows
+within 0.03 dB.
 
 Open
 ----

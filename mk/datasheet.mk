@@ -1,5 +1,5 @@
 # DATASHEET
-# The table and plots of doc/datasheet.rst, from the outputs of a whole sign-off run.
+# The datasheet's table and plots, from the outputs of a whole sign-off run.
 # RUN_CONTEXT names where the run was made, and RUN_DATE is its date (default: that of
 # its report.json).
 

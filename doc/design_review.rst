@@ -395,7 +395,7 @@ its routed block were read against their own runs. Each finding below held.
      - The model's S21 enters every part with its own simulated admittance,
        so the locked model row checks that the netlist is read completely
        and stamped right more than it checks a simplification. The textbook
-       second stage reads 0.5 to 0.65 dB below the transistors'.
+       second stage reads 0.62 to 0.69 dB below the transistors'.
      - The bench prints the closed-form second stage and follower beside
        the transistors, and the note says what the row checks (note "Model
        of the receive path and the self-test", section "Results per

@@ -62,7 +62,7 @@ The bench prints two of them from the model's own parameters. M2's stage is
 -gm2 Z(D2), where Z(D2) is the impedance at D2 with M2's currents removed,
 and the follower is the equation above with Z_load the impedance at the
 follower's source with M3 removed. The closed form reads the second stage
-0.5 to 0.65 dB below the transistors' V(D2)/V(G2), since it leaves out the
+0.62 to 0.69 dB below the transistors' V(D2)/V(G2), since it leaves out the
 current that Cgd2 feeds forward, and the follower within 0.11 dB.
 
 Where the parameters come from

@@ -286,8 +286,8 @@ def label(row, drawn_core=False):
         return "not measured"
     labels = {netlist_label(netlist) for _, _, netlist in row.values}
 
-    # signoff calls a run with any block as schematic "on the schematic", also where the core is drawn
-    if row.on_schematic and labels == {"extracted"} and drawn_core:
+    # signoff marks a run with any cell from its schematic as schematic, also where the core is drawn
+    if drawn_core and labels <= {"schematic", "extracted"} and (row.on_schematic or "schematic" in labels):
         return "extracted core"
     if row.on_schematic:
         labels.add("schematic")

@@ -378,12 +378,13 @@ gain in its search. It then read the unquantised gain 1.1 to 1.8 dB low and
 GAIN one or two codes low at four corners, and the search state of the
 blocks was added for that.
 
-The whole sign-off run with the transistors and the sequencer (note
-"Detector and comparator", section "Self-test results") read LNA codes of
-25, 24, 23, 26 and 25, bypass codes of 7, 7, 5, 7 and 5 and GAIN of 18, 17,
-18, 19 and 20 at tt, ss_cold, ss_hot, ff_cold and ff_hot. The model's GAIN is
-the same at ss_cold, ss_hot and ff_hot and one higher at tt and ff_cold. Its
-LNA codes are one or two higher and its bypass codes up to two higher. Part
+The whole sign-off run with the transistors and the sequencer
+(``signoff run signoff/dablna.toml --release``, 2026-12-25, L5 at 1.6 nH)
+read LNA codes of 25, 24, 23, 26 and 25, bypass codes of 7, 8, 5, 7 and 5
+and GAIN of 18, 16, 18, 19 and 20 at tt, ss_cold, ss_hot, ff_cold and
+ff_hot. The model's GAIN is the same at ff_cold and ff_hot, one higher at tt
+and ss_cold and one lower at ss_hot. Its LNA codes are one higher at every
+corner and its bypass codes up to two higher. Part
 of that is the crossing level. The model's crossing is 0.1 to 0.6 dB below
 the transient crossings of ``det_cross`` (-34.42, -35.29, -34.20, -34.42
 and -33.43 dBm, note "Detector and comparator", section "Crossing level").

@@ -43,51 +43,54 @@ The LNA core (lna_stack, lna_buffer, lna_bias) is drawn and every row runs on
 it as extracted (capacitance only, fingers merged); the pads, input network,
 inductors, self-test path, detector and comparator are schematics, with
 estimated wire loads, and the sequencer is its RTL under co-simulation.
-signoff labels a row "met on the schematic" for that reason. The figures are
-from `signoff run signoff/dablna.toml` inside `.ci/run` on a clean clone on
-2026-12-25 (signoff 1.6c; its spec check took 23.0 minutes and the whole of
-`.ci/run` 25.5 minutes on 8 cores). An earlier whole run on 2026-12-24 gave
-the same figures in the table, but no ss_cold figure of the self-test rows,
-whose operating point did not converge there before the deck's 1 Tohm
-shunts. In the run of 2026-12-25 the operating point of the self-test at tt
-sample 7 converged only through ngspice's transient start (its gmin and
-source stepping failed), which signoff notes.
+signoff labels a row "met on the schematic" for that reason, and the
+datasheet marks it "extracted core". The figures are from `signoff run
+signoff/dablna.toml --release` on 2026-12-25 (signoff 1.6c), whose verdict
+was `SIGNOFF PASS`, with its spec check taking 15.7 minutes on 8 cores. In
+that run the operating point of the self-test at tt sample 4 converged only
+through ngspice's transient start (its gmin and source stepping failed),
+which signoff notes. The datasheet (`doc/datasheet.rst`) gives every row at
+typical and at its worst corner, with the curves.
 
 | figure | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| S21, 6.2 to 9.7 GHz, lowest | at least 10 dB | 14.72 dB | 12.11 dB (ss_cold) | met |
-| NF from .noise, highest in band | at most 5.5 dB | 3.06 dB | 3.62 dB (ss_hot) | met |
-| S11 with pads, highest in band | at most -6 dB | -13.60 dB | -10.94 dB (ss_cold) | met |
+| S21, 6.2 to 9.7 GHz, lowest | at least 10 dB | 15.95 dB | 13.58 dB (ss_cold) | met |
+| NF from .noise, highest in band | at most 5.5 dB | 2.83 dB | 3.39 dB (ss_hot) | met |
+| S11 with pads, highest in band | at most -6 dB | -11.57 dB | -10.70 dB (ff_hot) | met |
 | stability factor mu, 0.1 to 30 GHz | at least 1 | 1.230 | 1.193 (ss_cold) | met |
-| M1 VDS above VDSAT at ss_cold, M2 the same | at least 0 | | 56.5 mV, 663.8 mV | met |
+| M1 VDS above VDSAT at ss_cold, M2 the same | at least 0 | | 56.6 mV, 668.5 mV | met |
 | servo phase margin | at least 45 degrees | 74.3 | 58.3 (ff_cold) | met |
-| supply power, enabled | at most 15 mW | 12.13 mW | (typical only) | met |
-| power-down current | at most 2 uA | | 1.13 uA (ff_hot) | met |
-| wake-up to within 1 dB of final | at most 250 ns | 41.2 ns | 71.8 ns (ss_cold) | met |
-| wake-up, stretch | at most 100 ns | 41.2 ns | 71.8 ns (ss_cold) | met |
+| supply power, enabled | at most 15 mW | 12.16 mW | (typical only) | met |
+| power-down current | at most 2 uA | | 1.14 uA (ff_hot) | met |
+| wake-up to within 1 dB of final | at most 250 ns | 41.3 ns | 73.4 ns (ss_cold) | met |
+| wake-up, stretch | at most 100 ns | 41.3 ns | 73.4 ns (ss_cold) | met |
 | bias current at 200 ns over its value at 2 us | 0.99 to 1.01 | 1.0005 | 1.0009 (ss_cold) | met |
 | bias current at 2 us from an all-zero start | at least 5 uA | 21.0 uA | 14.5 uA (ss_cold) | met |
-| 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 18.56 dB | 16.31 dB (ss_cold) | met |
-| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.14 dB | 1.43 dB (ss_hot) | met |
-| the same over 8 mismatch samples at tt | at most 2 dB | | 1.51 dB (sample 7) | met |
+| 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 18.70 dB | 16.31 dB (ss_cold) | met |
+| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.14 dB | 1.32 dB (ss_hot) | met |
+| the same over 8 mismatch samples at tt | at most 2 dB | | 1.45 dB (sample 7) | met |
 | pass and fail bits agree | 1 | 1 | 1 (all) | met |
-| IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -12.17 dBm | (typical only) | missed by 0.17 dB |
-| model S21 against the transistors | at most 0.5 dB | | | model not built |
-| sequencer bench around the model, reset test, routed flow | see the limits | | | not built |
+| IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -11.64 dBm | (typical only) | met |
+| model S21 at 8 GHz against the transistors | at most 0.5 dB | 0.0036 dB | 0.0052 dB (ss_cold) | met (model) |
+| sequencer bench around the model: failures, checks | 0, at least 64 | 0, 448463 | | met (RTL) |
+| outputs unknown after reset in Icarus | 0 | 0 | | met (RTL) |
+| routed sequencer, setup and hold slack at the slow corner | at least 0 ns | | 4.171 ns, 0.375 ns | met (routed) |
+| the same at the fast corner | at least 0 ns | | 5.695 ns, 0.099 ns | met (routed) |
+| violations after detailed routing | 0 | | 0 | met (routed) |
 
-The project's own rows hold as well: GAIN within 0.95 dB of S21 at every
+The project's own rows hold as well: GAIN within 0.90 dB of S21 at every
 corner (`selftest_gain`), both searches at least 4 codes inside their range
-at every corner and over the mismatch samples at tt, M1 at least 44.4 mV
+at every corner and over the mismatch samples at tt, M1 at least 44.9 mV
 above VDSAT and VB2 at least 26.6 mV under VDD at every corner, the M1 and M4
 mirrors at least 148 mV out of triode, and the start-up injector below
 0.003 % of the reference after start. The drawn core alone
-(`signoff run signoff/core.toml`) passes drc, lvs and pex with its S21 row,
-and reads `SIGNOFF PASS`. The open rows stand in `signoff/pending`, which
-also lists the block figures of the self-test path that miss their budgets
-in the plan, the ss_bcs_hot crossing, the IIP3 stretch row, four
-mismatch samples at the fast corners that end 2 or 3 codes from the top of
-the code range, and the self-test bench's run time and accuracy against the
-review's aims.
+(`signoff run signoff/core.toml --release`, the same day) passes drc, lvs
+and pex with its S21 row, and reads `SIGNOFF PASS`. `signoff/pending` holds
+the project's own items that stay unmet, each with its attempts: block
+figures of the self-test path that miss their budgets in the plan, the
+ss_bcs_hot crossing, four mismatch samples at the fast corners that end 2 or
+3 codes from the top of the code range, and the self-test bench's run time
+and accuracy against the review's aims.
 
 ## Use
 

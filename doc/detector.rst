@@ -111,15 +111,14 @@ together and GAIN does not see it.
 Self-test results
 -----------------
 
-From the whole sign-off run ``signoff run signoff/dablna.toml`` (extracted
-LNA core, Lout, R_TERM at 88 ohm, threshold 22 mV, ``T_WAKE`` and
-``T_SWITCH`` of 10 cycles). In that run the ss_cold operating point did not
-converge; ss_cold is from the same deck with 1 Tohm shunts added (``signoff
-sim signoff/dablna.toml selftest --corner ss_cold``, run on 2026-12-25). ``error_db`` is the
-unquantised gain's distance from the ac S21 at 8 GHz plus 1 dB of worst-case
-quantisation; ``gain_error_db`` is GAIN's own distance from S21. The
-sign-off run inside ``.ci/run`` on a clean clone on 2026-12-25, ss_cold
-included, gave the same codes and the same figures to within 0.01 dB.
+From the whole sign-off run ``signoff run signoff/dablna.toml --release``
+on 2026-12-25 (extracted LNA core, L5 at 1.6 nH, Lout, R_TERM at 88 ohm,
+threshold 22 mV, ``T_WAKE`` and ``T_SWITCH`` of 10 cycles). ``error_db`` is
+the unquantised gain's distance from the ac S21 at 8 GHz plus 1 dB of
+worst-case quantisation; ``gain_error_db`` is GAIN's own distance from S21.
+An earlier whole run with L5 at 2.0 nH gave the same codes at tt, ss_hot,
+ff_cold and ff_hot, and at ss_cold a bypass code one lower and GAIN one
+higher.
 
 .. list-table::
    :header-rows: 1
@@ -137,53 +136,53 @@ included, gave the same codes and the same figures to within 0.01 dB.
      - 25
      - 7
      - 18
-     - 18.95
-     - 18.81
+     - 18.89
+     - 18.75
      - 1.14
-     - 0.95
+     - 0.89
      - 6
    * - ss_cold
      - 24
-     - 7
-     - 17
+     - 8
+     - 16
+     - 16.44
      - 16.71
-     - 16.90
-     - 1.19
-     - 0.29
+     - 1.27
+     - 0.44
      - 7
    * - ss_hot
      - 23
      - 5
      - 18
-     - 17.84
-     - 17.40
-     - 1.43
-     - 0.16
+     - 17.78
+     - 17.46
+     - 1.32
+     - 0.22
      - 5
    * - ff_cold
      - 26
      - 7
      - 19
-     - 19.41
-     - 19.57
-     - 1.16
-     - 0.41
+     - 19.36
+     - 19.51
+     - 1.14
+     - 0.36
      - 5
    * - ff_hot
      - 25
      - 5
      - 20
-     - 20.02
-     - 19.95
-     - 1.07
-     - 0.02
+     - 20.17
+     - 20.11
+     - 1.06
+     - 0.17
      - 5
 
 Over the eight mismatch samples at tt in the same run, ``error_db`` is 1.01 to
-1.51 dB (sample 7), ``gain_error_db`` 0.00 to 0.81 dB, the LNA code 24 to 27
-and the bypass code 5 to 9, so no search left its range and the least code
+1.45 dB (sample 7), ``gain_error_db`` 0.06 to 0.85 dB, the LNA code 24 to 27
+and the bypass code 6 to 9, so no search left its range and the least code
 margin is 4 (samples 2 and 7). The step check, the largest departure of a
-one-code step from 1 dB, is at most 0.36 dB in every run.
+one-code step from 1 dB, is at most 0.21 dB in every run.
 
 Before the output inductor Lout and R_TERM at 88 ohm, the same runs read
 ``error_db`` of 1.81 dB at tt, 2.12 dB at ff_hot and 2.36 dB at ss_cold: the

@@ -53,9 +53,9 @@ over the corners. The M1 and M4 mirrors have series switches of 16 um.
 Figures at every corner
 -----------------------
 
-From the whole sign-off run ``signoff run signoff/dablna.toml`` on the
-extracted core (lna_stack, lna_buffer and lna_bias as drawn, fingers merged),
-with Lout at RFOUT and R_TERM at 88 ohm:
+From the whole sign-off run ``signoff run signoff/dablna.toml --release`` on
+2026-12-25, on the extracted core (lna_stack, lna_buffer and lna_bias as drawn,
+fingers merged), with L5 at 1.6 nH, Lout at RFOUT and R_TERM at 88 ohm:
 
 .. list-table::
    :header-rows: 1
@@ -69,21 +69,21 @@ with Lout at RFOUT and R_TERM at 88 ohm:
    * - M1 drain current (mA)
      - 2.42
      - 4.12
-     - 4.06
+     - 4.07
      - 3.91
-     - 6.38
+     - 6.39
    * - node X (V)
-     - 0.267
+     - 0.268
      - 0.342
      - 0.331
-     - 0.312
+     - 0.313
      - 0.406
    * - M1 VDS above VDSAT (mV)
-     - 56.5
-     - 51.2
-     - 49.8
-     - 46.7
-     - 44.4
+     - 56.6
+     - 51.6
+     - 50.1
+     - 46.9
+     - 44.9
    * - VDD less VB2 (mV)
      - 132.1
      - 26.6
@@ -121,11 +121,11 @@ with Lout at RFOUT and R_TERM at 88 ohm:
      - 52.3
      - 28.2
    * - start-up injector after start (% of the reference)
-     - 1.7e-8
-     - 4.2e-5
-     - 4.6e-5
-     - 1.3e-5
-     - 2.5e-3
+     - 1.7e-08
+     - 4.2e-05
+     - 4.6e-05
+     - 1.3e-05
+     - 2.5e-03
    * - bias reference current at 2 us (uA)
      - 14.5
      - 23.9
@@ -133,51 +133,54 @@ with Lout at RFOUT and R_TERM at 88 ohm:
      - 17.6
      - 28.4
    * - lowest S21, 6.2 to 9.7 GHz (dB)
-     - 12.11
-     - 13.52
-     - 14.72
-     - 15.16
-     - 15.99
+     - 13.58
+     - 14.81
+     - 15.95
+     - 16.39
+     - 17.07
    * - S21 at 8 GHz (dB)
-     - 16.71
-     - 17.84
-     - 18.95
-     - 19.41
-     - 20.02
+     - 16.44
+     - 17.78
+     - 18.89
+     - 19.36
+     - 20.17
    * - highest S11 (dB)
-     - -10.94
-     - -12.34
-     - -13.60
-     - -14.67
-     - -13.28
+     - -12.22
+     - -11.21
+     - -11.57
+     - -11.97
+     - -10.69
    * - highest S22 (dB)
-     - -10.48
-     - -8.95
-     - -8.15
-     - -7.70
-     - -6.83
+     - -9.69
+     - -8.28
+     - -7.49
+     - -7.03
+     - -6.23
    * - stability factor mu, lowest
      - 1.193
      - 1.212
      - 1.230
      - 1.243
-     - 1.258
+     - 1.259
    * - highest NF (dB)
-     - 3.04
-     - 3.62
-     - 3.06
-     - 2.58
-     - 3.18
+     - 2.79
+     - 3.39
+     - 2.83
+     - 2.33
+     - 2.96
    * - wake-up to within 1 dB (ns)
-     - 71.8
-     - 60.4
-     - 41.2
-     - 56.0
-     - 32.3
+     - 73.4
+     - 60.9
+     - 41.3
+     - 58.4
+     - 32.8
 
-In the same run the supply power at tt is 12.13 mW, the power-down current at
-ff_hot 1.13 uA, and the IIP3 at tt -12.17 dBm (stretch row, missed by
-0.17 dB). Before Lout, the same core gave S22 of -5.7 dB at tt and -4.6 dB at
+In the same run the supply power at tt is 12.16 mW, the power-down current at
+ff_hot 1.14 uA, and the IIP3 at tt -11.64 dBm (stretch row, met). With L5 at
+2.0 nH the IIP3 was -12.17 dBm (note "Linearity of the receive path"), and
+the NF row read about 0.2 dB higher before the noise bench's source was
+made noiseless (note "Source resistor at 317 K in the noise runs"). Before
+Lout, the same core gave S22 of -5.7 dB at tt and -4.6 dB at
 ff_hot and mu of 1.004 at tt (``signoff sim signoff/dablna.toml sparam
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``); Lout took S21 at ss_cold from
 11.61 to 12.11 dB and left NF within 0.01 dB. The detector bias current in

@@ -209,10 +209,10 @@ note named, from the run that it names.
        gain holds over the corners (note "Detector and comparator").
      - Own row ``selftest_margin`` (at least 4 codes from each end) at every
        corner; ``make selftest-mismatch`` (8 samples at ff_hot and ff_cold),
-       recorded in the note "Detector and comparator": on 2026-12-25 every
-       sample stayed in range with ``error_db`` at most 1.24 dB, and four
-       ended 2 or 3 codes from 31, listed as
-       ``selftest_margin_ff_mismatch``.
+       recorded in the note "Detector and comparator": on 2026-12-25, with
+       L5 at 1.6 nH, every sample stayed in range with ``error_db`` at most
+       1.21 dB, and five ended 2 or 3 codes from 31, listed as
+       ``selftest_margin_ff_mismatch`` (RV19).
    * - RV4
      - serious
      - One self-test run took 11 to 13.5 minutes and ``.ci/run`` 28.8
@@ -370,7 +370,7 @@ its routed block were read against their own runs. Each finding below held.
      - The comparator's own offset at ff_cold has a sigma of 4.32 mV over 8
        samples, a fifth of the 22 mV threshold, which auto-zero does not
        reach. It sets the spread of the crossing under mismatch (sigma
-       0.99 dB), so four of sixteen samples at the fast corners end 2 or 3
+       0.99 dB), so five of sixteen samples at the fast corners end 2 or 3
        codes from 31.
      - None taken. Five resizings of the StrongARM gave at best 1.4 times
        less referred to the detector, and the best of them loads the stores

@@ -196,8 +196,9 @@ Mismatch at the fast corners
 ----------------------------
 
 ``make selftest-mismatch`` runs eight samples at ff_hot and eight at ff_cold,
-outside CI. Its run on 2026-12-25 (six jobs on the eight cores, 24 minutes)
-gave:
+outside CI. Its run on 2026-12-25 with L5 at 1.6 nH
+(``make selftest-mismatch SELFTEST_MM_JOBS=6``, 19.2 minutes on the eight
+cores) gave:
 
 .. list-table::
    :header-rows: 1
@@ -215,172 +216,173 @@ gave:
      - 26
      - 7
      - 19
-     - 19.41
-     - 19.57
-     - 1.16
-     - 0.41
+     - 19.36
+     - 19.51
+     - 1.14
+     - 0.36
      - 5
    * - ff_cold sample 1
      - 27
      - 7
      - 20
-     - 19.68
-     - 19.58
-     - 1.10
-     - 0.32
+     - 19.66
+     - 19.64
+     - 1.02
+     - 0.34
      - 4
    * - ff_cold sample 2
      - 29
      - 10
      - 19
-     - 19.10
-     - 19.20
+     - 19.05
+     - 19.15
      - 1.10
-     - 0.10
+     - 0.05
      - 2
    * - ff_cold sample 3
      - 26
      - 6
      - 20
-     - 20.09
-     - 20.12
-     - 1.03
-     - 0.09
+     - 20.08
+     - 20.06
+     - 1.02
+     - 0.08
      - 5
    * - ff_cold sample 4
      - 27
      - 8
      - 19
-     - 19.44
-     - 19.35
-     - 1.10
-     - 0.44
+     - 19.42
+     - 19.39
+     - 1.03
+     - 0.42
      - 4
    * - ff_cold sample 5
      - 28
      - 8
      - 20
-     - 20.04
+     - 20.09
      - 20.15
-     - 1.11
-     - 0.04
+     - 1.06
+     - 0.09
      - 3
    * - ff_cold sample 6
-     - 25
+     - 24
      - 6
-     - 19
-     - 18.93
-     - 18.89
+     - 18
+     - 18.84
+     - 18.88
      - 1.04
-     - 0.07
+     - 0.84
      - 6
    * - ff_cold sample 7
      - 28
      - 8
      - 20
-     - 19.90
-     - 20.05
-     - 1.15
-     - 0.10
+     - 19.99
+     - 20.08
+     - 1.09
+     - 0.01
      - 3
    * - ff_cold sample 8
      - 26
      - 7
      - 19
-     - 19.05
-     - 19.29
-     - 1.24
-     - 0.05
+     - 18.94
+     - 19.16
+     - 1.21
+     - 0.06
      - 5
    * - ff_hot nominal
      - 25
      - 5
      - 20
-     - 20.02
-     - 19.95
-     - 1.07
-     - 0.02
+     - 20.17
+     - 20.11
+     - 1.06
+     - 0.17
      - 5
    * - ff_hot sample 1
-     - 24
+     - 25
      - 4
-     - 20
-     - 20.17
-     - 20.14
-     - 1.03
-     - 0.17
+     - 21
+     - 20.34
+     - 20.30
+     - 1.04
+     - 0.66
      - 4
    * - ff_hot sample 2
      - 29
      - 9
      - 20
-     - 19.90
-     - 19.82
+     - 20.04
+     - 19.96
      - 1.08
-     - 0.10
+     - 0.04
      - 2
    * - ff_hot sample 3
      - 24
      - 4
      - 20
-     - 20.19
-     - 20.14
-     - 1.05
-     - 0.19
+     - 20.37
+     - 20.31
+     - 1.06
+     - 0.37
      - 4
    * - ff_hot sample 4
      - 26
      - 5
      - 21
-     - 20.09
-     - 20.20
-     - 1.11
-     - 0.91
+     - 20.23
+     - 20.33
+     - 1.10
+     - 0.77
      - 5
    * - ff_hot sample 5
      - 26
      - 5
      - 21
-     - 20.29
-     - 20.36
-     - 1.06
-     - 0.71
+     - 20.51
+     - 20.57
+     - 1.05
+     - 0.49
      - 5
    * - ff_hot sample 6
      - 24
      - 4
      - 20
-     - 19.85
-     - 19.84
-     - 1.01
-     - 0.15
+     - 19.97
+     - 19.94
+     - 1.03
+     - 0.03
      - 4
    * - ff_hot sample 7
-     - 27
+     - 28
      - 7
-     - 20
-     - 20.22
-     - 19.99
-     - 1.23
-     - 0.22
-     - 4
+     - 21
+     - 20.46
+     - 20.51
+     - 1.05
+     - 0.54
+     - 3
    * - ff_hot sample 8
      - 24
      - 4
      - 20
-     - 19.88
-     - 19.95
-     - 1.07
-     - 0.12
+     - 19.98
+     - 20.04
+     - 1.05
+     - 0.02
      - 4
 
 Every sample reads the right bits, stays in range and meets the ``selftest``
-and ``selftest_mismatch`` limits: ``error_db`` is 1.01 to 1.24 dB and
-``gain_error_db`` 0.02 to 0.91 dB. Four of the sixteen samples miss the
+and ``selftest_mismatch`` limits: ``error_db`` is 1.02 to 1.21 dB and
+``gain_error_db`` 0.01 to 0.84 dB. Five of the sixteen samples miss the
 project's aim of 4 codes from either end: ff_cold sample 2 and ff_hot
 sample 2 end their LNA search at 29 (2 codes from 31), and ff_cold samples 5
-and 7 at 28 (3 codes). At the fast corners GAIN is 19 to 21 dB, which leaves
-10 to 12 codes for both margins together, and mismatch moves the crossing
+and 7 and ff_hot sample 7 at 28 (3 codes). The run before, with L5 at
+2.0 nH, had the same misses except ff_hot sample 7. At the fast corners GAIN is 18 to 21 dB, which leaves
+10 to 13 codes for both margins together, and mismatch moves the crossing
 level, and with it both codes, over 5 codes (LNA code 24 to 29), where
 31 less two margins of 4 and a GAIN of 20 leaves room for 3. No centring of
 the level plan holds 4 codes on both sides there. The miss stands in

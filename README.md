@@ -88,7 +88,7 @@ mirrors at least 148 mV out of triode, and the start-up injector below
 and pex with its S21 row, and reads `SIGNOFF PASS`. `signoff/pending` holds
 the project's own items that stay unmet, each with its attempts: block
 figures of the self-test path that miss their budgets in the plan, the
-ss_bcs_hot crossing, four mismatch samples at the fast corners that end 2 or
+ss_bcs_hot crossing, five mismatch samples at the fast corners that end 2 or
 3 codes from the top of the code range, and the self-test bench's run time
 and accuracy against the review's aims.
 

@@ -357,7 +357,8 @@ its routed block were read against their own runs. Each finding below held.
      - In the stock flow the platform's routing tracks miss the cells'
        grid, and decap cells placed before detailed routing break it.
      - Tracks on the cells' pitch (``flow/make_tracks.tcl``) and fill
-       cells only (note "Sequencer flow", section "Settings").
+       cells only (notes "Sequencer flow", section "Settings", and
+       "Sequencer flow: routing tracks and decap fill").
      - ``flow`` bench (locked ``flow_route``, 0 violations).
    * - RV18
      - minor
@@ -375,7 +376,8 @@ its routed block were read against their own runs. Each finding below held.
      - None taken. Five resizings of the StrongARM gave at best 1.4 times
        less referred to the detector, and the best of them loads the stores
        (note "Detector and comparator", section "Mismatch at the fast
-       corners").
+       corners", and note "Comparator offset sets the crossing spread at
+       the fast corners").
      - ``signoff sim benches/blocks/detector.toml det_cmp --corner ff_cold
        --samples 8``, ``make det-cross CORNER=ff_cold SAMPLES=8`` and ``make
        selftest-mismatch``; listed as ``selftest_margin_ff_mismatch``.

@@ -12,10 +12,12 @@ vdd vdd 0 {vdd}
 xpad_in p1 vdd 0 rf_pad
 xpad_out p2 vdd 0 rf_pad
 xinput p1 g1 0 lna_input
-xls s1 0 ind_q10 l=0.125n
-xl3 d1 x ind_q10 l=2.68n
-xl5 d2 vdd ind_q10 l=1.6n
+xls s1 0 ind_q10 l=0.16n
+xl3 d1 x ind_q10 l=2.3n
+xl5 d2 vdd ind_q10 l=1.25n
+xrd2 d2 vdd 0 rppd w=1u l=4.4u b=0
 xcore g1 s1 d1 x d2 p2 vdd 0 vdd 0 0 vdd idet vdd 0 lna_core
+xlout p2 0 ind_q10 l=1.8n
 
 * WIRE LOADS
 * inductor leads and pad routing outside the core, 10 fF each

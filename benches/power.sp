@@ -33,8 +33,10 @@ rvth vth 0 1k
 * keep the default trtol, which XSPICE would lower to 1 for the bridges and the sequencer
 set xtrtol=7
 save i(vdd) v(vdd)
-* the 20 ps step limit keeps trap from stalling near 0.2 ns on an attenuator shunt node
-tran 50p 200n 0 20p
+* the 20 ps step limit keeps trap from stalling near 0.2 ns on an attenuator shunt node; the
+* 10 ps print step makes the first step 0.1 ps, because at ss_hot a 0.5 ps one fails on the RF
+* model's gate node of M2R, which sits at VDS = 0 with its gate at VDD while the LNA is off
+tran 10p 200n 0 20p
 meas tran idd avg i(vdd) from=100n to=200n
 let supply_mw = -idd * v(vdd)[0] * 1000
 echo "supply_mw = $&supply_mw"

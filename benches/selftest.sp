@@ -46,9 +46,9 @@ save v(xdut.outp) v(xdut.outn) v(vth) v(cmp) v(strobe) v(en_st) v(en_sb) v(code0
 + v(code3) v(code4) v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(done) v(pass) v(fail) v(range)
 + v(lim_lo0) v(lim_lo1) v(lim_lo2) v(lim_lo3) v(lim_lo4) v(lim_hi0) v(lim_hi1) v(lim_hi2) v(lim_hi3)
 + v(lim_hi4) v(vdd)
-* DONE rises near 755 ns, so the run covers every self-test without the extra trial at code 0,
+* DONE rises near 915 ns, so the run covers every self-test without the extra trial at code 0,
 * which only a search that ends at code 0 takes.
-tran 100p 780n 0 15p
+tran 100p 940n 0 15p
 let sig = v(xdut.outp) - v(xdut.outn) + v(vth)
 let limlo0 = v(lim_lo0)
 let limlo1 = v(lim_lo1)

@@ -32,11 +32,12 @@ rvth vth 0 1k
 
 * PROBES
 * copies of the injector and the reference branch's NMOS, their terminals driven from the IP's
-* nodes, because the extracted core names its devices finger by finger; ideal sources sense only
-xsh_ms1 sh_vp sh_st 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+* nodes, because the extracted core names its devices finger by finger; ideal sources sense only,
+* and the copies draw no mismatch of their own
+xsh_ms1 sh_vp sh_st 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 mm_ok=0
 esh_vp sh_vp 0 xdut.xcore.xbias.vp 0 1
 esh_st sh_st 0 xdut.xcore.xbias.st 0 1
-xsh_mb sh_vp sh_vgn sh_ns 0 sg13_lv_nmos w=4u l=1u ng=1 m=4
+xsh_mb sh_vp sh_vgn sh_ns 0 sg13_lv_nmos w=4u l=2u ng=1 m=4 mm_ok=0
 esh_vgn sh_vgn 0 xdut.xcore.xbias.vgn 0 1
 esh_ns sh_ns 0 xdut.xcore.xbias.ns 0 1
 
@@ -45,22 +46,21 @@ esh_ns sh_ns 0 xdut.xcore.xbias.ns 0 1
 set xtrtol=7
 save v(xdut.xcore.xbias.ns) @n.xsh_ms1.nsg13_lv_nmos[ids] @n.xsh_mb.nsg13_lv_nmos[ids]
 tran 200p 2.1u uic
-* reference current from the drop on the core's rppd at its typical 4.88 k, so iref_ua reads up to 10 % off at the
-* resistor corners; the ratio is exact
-let rs = 260 * 18.6 / 1.006 + 70
+* the core's resistor branch 200 ns after EN against its final current
+let branch = @n.xsh_mb.nsg13_lv_nmos[ids]
 meas tran vs_early find v(xdut.xcore.xbias.ns) at=300n
 meas tran vs_final find v(xdut.xcore.xbias.ns) at=2.1u
-let iref_ratio = vs_early / vs_final
-let iref_ua = vs_final / rs * 1e6
+meas tran branch_early find branch at=300n
+meas tran branch_final find branch at=2.1u
+let iref_ratio = branch_early / branch_final
+let iref_ua = branch_final * 1e6
 echo "iref_ratio = $&iref_ratio"
 echo "iref_ua = $&iref_ua"
 
 * INJECTOR AFTER START
 * the injector's largest current from 200 ns after EN to the end, against the resistor branch at the end
 let injector = @n.xsh_ms1.nsg13_lv_nmos[ids]
-let branch = @n.xsh_mb.nsg13_lv_nmos[ids]
 meas tran injector_max max injector from=300n to=2.1u
-meas tran branch_final find branch at=2.1u
 let startup_pct = 100 * injector_max / branch_final
 echo "startup_pct = $&startup_pct"
 .endc

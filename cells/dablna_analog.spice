@@ -8,17 +8,18 @@ xpad_tone tone vdd vss rf_pad
 
 * RECEIVE PATH
 xinput rfin g1 vss lna_input
-xls s1 vss ind_q10 l=0.125n
-xl3 d1 x ind_q10 l=2.68n
-* L5 at 1.6 nH rather than 2.0 nH raises the second tank's resonance by 12 %, which lifts the IIP3 on
-* the extracted core from -12.17 to -11.64 dBm at tt with the two-tone gain within 0.1 dB
-xl5 d2 vdd ind_q10 l=1.6n
+xls s1 vss ind_q10 l=0.16n
+xl3 d1 x ind_q10 l=2.3n
+* L5 resonates the second stage's output above the band centre, which flattens S21 against the
+* first tank's tilt; 1.2 k across it lowers the drawn core's peak near 9 GHz, so the band keeps
+* 1.3 dB of ripple at every corner. RD2 sits with L5, outside the drawn core.
+xl5 d2 vdd ind_q10 l=1.25n
+xrd2 d2 vdd vss rppd w=1u l=4.4u b=0
 xcore g1 s1 d1 x d2 rfout en_bias_t en_bias_b en_lna_t en_lna_b en_det_t en_det_b idet vdd vss lna_core
 * RFOUT carries about 260 fF in every mode (pad, S_B and R_TERM off, the detector's input, the
-* follower's output and wire). Lout tunes it out at 8 GHz and gives RFOUT its DC path to ground, so
-* the receive output is matched without it (S22 -5.7 to -8.1 dB at tt, mu 1.004 to 1.23) and both
-* self-test searches see a real load at RFOUT (path error 0.95 to 0.06 dB at tt, tp_path)
-xlout rfout vss ind_q10 l=1.5n
+* follower's output and wire). Lout tunes it out in the band and gives RFOUT its DC path to ground,
+* so the receive output is matched and both self-test searches see a real load at RFOUT
+xlout rfout vss ind_q10 l=1.8n
 
 * SELF-TEST PATH
 xatten tone atn code0_t code0_b code1_t code1_b code2_t code2_b code3_t code3_b code4_t code4_b vss attenuator

@@ -1,10 +1,18 @@
-.subckt lna_buffer in out vb4 vdd vss
-* 80 um follower at 6 mA: the follower set the IIP3 at 2 mA, and its output swing is now a third of its current
-xm3 vdd in src vss sg13_lv_nmos w=4u l=0.13u ng=2 m=20 rfmode=1
-* 120 fingers of 1 um: the bias replica is one finger at 1/120 of the current
-xm4 src vb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=60
+.subckt lna_buffer in out vb4 sense vdd vss
+
+* FOLLOWER
+* 72 um in 40 fingers of 1.8 um at 2 mA: gm + gmb near 20 mS, so Lout matches RFOUT
+xm3 vdd in src vss sg13_lv_nmos w=3.6u l=0.13u ng=2 m=20 rfmode=1
+* 40 fingers of 1 um at 0.4 um: a VGS above 0.6 V for the VB4 loop's output, and a better-matched copy
+xm4 src vb4 vss vss sg13_lv_nmos w=2u l=0.4u ng=2 m=20
 * 2 pF DC block: 10 ohm at 8 GHz
 xcout src out cap_cmim w=36.5u l=36.5u
-* M4 mirror diode, one finger of M4 drawn beside it
-xm4d vb4 vb4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* FOLLOWER COPY
+* Two fingers of M3 over two of M4, 1/20 of the follower, each drawn with its device's generator in
+* the middle of that device's array. M3R holds M4R at M4's drain voltage: its gate is at VDD, about
+* 20 mV above M3's, and its drain sits under the sense resistor in lna_bias. At ff_hot M3R is 28 mV
+* into triode, which leaves s3r 10 mV under M4's drain.
+xm3r sense vdd s3r vss sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1 rfmode=1
+xm4r s3r vb4 vss vss sg13_lv_nmos w=2u l=0.4u ng=2 m=1
 .ends lna_buffer

@@ -12,8 +12,10 @@ the same netlist with each such group as one instance of the finger with m = N:
   same on the other net, so the junctions keep their total area and perimeter;
 - every other line (capacitors, resistors, MIMs, comments) is copied unchanged.
 
-A finger's current, charges and noise scale with m, so the merged netlist differs
-from the finger netlist only by the ordering of the diffusion areas among fingers.
+A finger's current, charges and noise scale with m, so without mismatch the merged
+netlist differs from the finger netlist only by the ordering of the diffusion areas
+among fingers. Under mismatch it does not: the kit draws w and l once an instance, so
+a merged group takes one geometry draw where its fingers took one each.
 
 Usage: python -m dablna.fingers IN.spice OUT.spice
 """

@@ -62,8 +62,11 @@ def measure(folder):
             f"not {STABILITY_LOW:g} to {STABILITY_HIGH:g} Hz")
     span = (frequency >= low) & (frequency <= high)
 
+    s21_band = db(band.s[:, 1, 0])
     figures = {
-        "s21_min_db": db(band.s[:, 1, 0]).min(),
+        "s21_min_db": s21_band.min(),
+        # highest less lowest in the band, on the same points as s21_min_db
+        "s21_ripple_db": s21_band.max() - s21_band.min(),
         "s11_max_db": db(band.s[:, 0, 0]).max(),
         "s22_max_db": db(band.s[:, 1, 1]).max(),
         "s21_8g_db": db(tone.s[0, 1, 0]),

@@ -146,6 +146,15 @@ crossing. S21, S11 and NF still hold there. This stands in
 three attempts are in the note "Stack headroom at slow MOS with
 low-resistance passives".
 
+The tables above are from the core before its bias copies, the flat band and
+the 7.5 mW budget, and ``make crossings`` was not run again as a whole. On the
+present extracted core only ss_bcs_hot was run again (``signoff sim
+benches/blocks/crossings.toml sparam servo noise --corner ss_bcs_hot
+--samples 0``): M1 carries 4.38 mA against 3.11 mA at ss_hot and keeps
+56.1 mV above VDSAT, VB2 is 0.50 mV under VDD, and the servo's ac run again
+finds no unity crossing. S21 is 13.27 dB at its lowest, S11 -11.61 dB and NF
+4.42 dB at its highest.
+
 ff_hot_low, the low supply with fast hot MOS, leaves M1 25.3 mV above VDSAT,
 0.3 mV over the 25 mV that the project's own row asks at the sign-off
 corners, with the servo in regulation (46 mV of room). It is recorded here

@@ -440,3 +440,82 @@ its routed block were read against their own runs. Each finding below held.
        stopped on a time step too small").
      - ``make crossings``; ``powerdown`` bench at every corner.
 
+
+Findings on the signed-off circuit
+----------------------------------
+
+The circuit that first read SIGNOFF PASS on the drawn and extracted core was
+read again with mismatch samples and with every device's operating point.
+RS1 to RS4, RS8 and RS9 are closed below. RS5 to RS7 and RS10 to RS12 are
+not covered here; they are the next repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - RS1
+     - serious
+     - Over 12 mismatch samples at ss_hot VB2's room under VDD spans 0.37
+       to 61 mV, so the servo leaves regulation in 3 samples, and M1's
+       margin spans 36.9 to 65.5 mV.
+     - M2 at 60 fingers of 1.33 um, for a lower VGS, and M1's current
+       from a copy held at its own drain voltage (RS2), so that the servo
+       holds M1's drain where the copy's is.
+     - Own rows ``vb2_room`` and ``saturation_m1_corners`` over 8 samples
+       at ss_hot and ff_hot, ``vb2_room_other`` and
+       ``saturation_m1_other`` at the other corners; locked saturation rows
+       over 8 samples at ss_cold.
+   * - RS2
+     - serious
+     - M1's 60 fingers take their current from one 2 um diode finger at
+       VDS = VGS, so M1's current spreads 3.57 to 4.76 mA at ss_hot; the
+       follower hangs on one 1 um finger the same way.
+     - Eight fingers of M1 in four devices under eight of M2 form a diode
+       through M2's copy, so the copy runs at M1's drain voltage that the
+       VB2 servo holds; the follower's sink takes its bias from a loop
+       around two fingers of M3 over two of M4 (VB4). The constant-gm pairs
+       doubled in area and current (note "M1's current spread over
+       mismatch samples").
+     - Own row ``m1_current_spread`` (sigma over mean of M1's current, 8
+       samples at tt); 3.02 % over 36 samples on the schematic; ``make
+       lna-op`` at ss_cold and ff_hot (note "LNA core", section "Operating
+       point").
+   * - RS3
+     - serious
+     - 12.16 mW at tt and 19.46 mW at ff_hot; the follower at 6 mA for the
+       IIP3 stretch row and a 0.5 k across L5 burning the gain it gave.
+     - Stack about 3.4 mA at tt with its copy at 0.45 mA, the follower at
+       2 mA, no resistor across L5. The IIP3 stretch row was tried inside
+       the budget and stays unmet (note "Linearity of the receive path",
+       section "Inside the power budget").
+     - Own rows ``power_tt`` (7.5 mW at tt) and ``power_corners`` (15 mW
+       at the other corners); locked ``power``.
+   * - RS4
+     - serious
+     - S21 tilts 3.6 dB across the band at tt, and S22 is -6.2 dB at
+       ff_hot.
+     - 400 ohm across L3, L5 at 1.25 nH above the band centre with 1.2 k
+       across it, Lg at 2.2 nH, Lout at 1.8 nH with the follower at gm +
+       gmb near 20 mS (note "Band tilt on the extracted core").
+     - Own rows ``s21_ripple`` (2 dB) and ``s22`` (-10 dB) at every corner
+       from the ``sparam`` bench.
+   * - RS8
+     - minor
+     - The operating-point probes in the sparam and startup benches drew
+       their own mismatch.
+     - ``mm_ok=0`` on every probe device of the benches.
+     - ``sparam`` and ``startup`` benches over samples.
+   * - RS9
+     - minor
+     - The copies of M1 were plain sg13_lv_nmos tiles with rfmode 0 at the
+       west end of M1's array.
+     - Every copy of an RF device is drawn with sg13_lv_rfnmos at that
+       device's finger size in the middle of its array, and the copies of
+       M4 with M4's generator; the cells' comments say where.
+     - LVS of the drawn core (``signoff run signoff/core.toml``) and the
+       layout note.

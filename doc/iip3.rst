@@ -162,3 +162,57 @@ corner on the extracted core read:
 S22 rose to -7.49 dB at tt and -6.23 dB at ff_hot (no row), and the noise
 bench read 3.58 dB at ss_hot. The figures of every row at every corner are
 those of the whole sign-off run in the README.
+
+Inside the power budget
+-----------------------
+
+The follower at 6 mA and the 0.5 k across L5 took 12.16 mW at tt. The core
+now runs inside the plan's 7.5 mW: the follower carries 2 mA, L5 has no
+damping resistor, and the stack's excess gain has gone into a flat band
+(L5 at 1.25 nH, 400 ohm across L3). On the schematic, ``signoff sim
+signoff/dablna.toml iip3 --corner tt --samples 0 --schematic`` read
+-13.17 dBm with an IM3 slope of 3.00 and a two-tone gain of 13.71 dB, so
+the output intercept is about +0.5 dBm and the follower still sets it.
+
+Each dB of gain taken from the stack at 8 GHz gives back about a dB of IIP3,
+and the band has little to give: S21 at ss_cold is 11.34 dB at its lowest
+against the 10 dB row, and 11.54 dB at 8 GHz. Two attempts lowered the
+first tank's damping resistor, each an ``iip3`` run at tt and a ``sparam``
+run at ss_cold on copies of the schematic decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - across L3
+     - IIP3 at tt (dBm)
+     - two-tone gain at tt (dB)
+     - lowest S21 at ss_cold (dB)
+     - ripple at ss_cold (dB)
+   * - 400 ohm (kept)
+     - -13.17
+     - 13.71
+     - 11.34
+     - 1.04
+   * - 300 ohm
+     - -13.00
+     - 13.52
+     - 10.77
+     - 1.52
+   * - 230 ohm
+     - -12.79
+     - 13.29
+     - 9.91
+     - 2.29
+
+A lower resistor takes gain from the band edges faster than from 8 GHz, so
+the S21 row fails before the IIP3 gains half a dB. Reaching -12 dBm this way
+would need 1.2 dB less gain at 8 GHz at every corner, which leaves nothing
+for the S21 row at ss_cold. The other lever is the follower's current, which
+gave -11.2 dBm at 6 mA and does not fit the budget.
+
+These runs came before the core was drawn again. The extracted core has more
+gain near 9 GHz, which Lg at 2.2 nH and 1.2 k across L5 took back out of the
+band's tilt (note "Band tilt on the extracted core"). On the extracted core
+the whole run ``signoff run signoff/dablna.toml`` read -14.13 dBm at tt with
+an IM3 slope of 3.01 and a two-tone gain of 14.09 dB. The stretch row stays
+unmet and is listed in ``signoff/pending``.

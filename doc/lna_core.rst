@@ -2,24 +2,47 @@ LNA core: stack, servo and bias
 ===============================
 
 The core is lna_stack, lna_buffer and lna_bias. M1 (120 um in 60 fingers of
-2 um) and M2 (80 um in 40 fingers) share one drain current of about 4 mA at
-tt. M1's gate bias VB1 comes from a diode of one M1 finger that carries four
-units of the constant-gm current. M2's gate bias VB2 comes from a servo that
-holds the drain of a 1/60 replica of the stack at a target voltage, so that
-M1's drain sits just above M1's saturation voltage and the rest of the rail
-goes to M2 and to the device that sources VB2.
+2 um) and M2 (80 um in 60 fingers of 1.33 um) share one drain current of
+about 3.4 mA at tt, and the follower M3 runs at 1.85 mA from its sink M4.
+Supply power in receive mode is 7.17 mW at tt.
 
-The M1 diode and the stack replica are part of lna_stack, and M4's diode is
-part of lna_buffer, so that each is drawn beside the device that it copies.
-lna_bias holds the reference, the mirrors and the servo, which reads the
-replica's drain on the ``d1r`` pin.
+Bias copies
+-----------
+
+Each bias is set on a copy of the device it biases, held at that device's
+own drain voltage:
+
+- M1 and M2 have a copy of eight fingers each (M1R, M2R), written as four
+  two-finger instances and drawn between the two halves of each array with
+  the same RF generator. lna_core ties M2R's drain to VB1, so the copy is a
+  diode through M2R: xmi1 in lna_bias drives 22.7 units of the constant-gm
+  current into it, and VB1, M1R's gate, settles where M1R carries that
+  current. The VB2 servo holds M1R's drain d1r at its target, and R3R copies
+  L3's DC drop, so M1 runs at the copy's current density and drain voltage.
+  This loop crosses unity near 0.7 GHz with 90 degrees of phase margin at
+  every corner.
+- The follower has a copy of two fingers of M3 over two of M4 (M3R, M4R)
+  between the halves of its arrays. The VB4 loop drives M4's gate so that
+  the copy's current drops one unit's voltage across rs4, against rref.
+
+The copy of M1 carries 8/60 of the stack current, 0.45 mA at tt. Its
+fingers set much of the spread of M1's current, and a copy of twice the
+fingers would take the spread from about 3.0 % to about 2.8 % (sigma over 36
+samples at tt on the schematic) for another 0.54 mW, which the 7.5 mW budget does not hold
+(note "M1's current spread over mismatch samples").
+
+M2R's drain sits at VB1, so it runs at 0.24 to 0.43 V of VDS where M2 has
+0.79 to 0.89 V, and at ff_hot it is 64 mV into triode. Its source, and with
+it d1r, therefore sits 20 to 48 mV under M1's drain over the corners, which
+adds to M1's margin. M3R is 28 mV into triode at ff_hot, which leaves M4R
+10 mV under M4's drain. The current per finger of M1 and of M1R agree within
+0.5 % at ss_cold and at ff_hot (``make lna-op``).
 
 Headroom
 --------
 
-At 1.14 V and 85 C (ss_hot) the rail is used as follows, from the receive
-operating point of ``signoff sim signoff/dablna.toml sparam --corner ss_hot``
-and ``make lna-op CORNER=ss_hot``:
+At 1.14 V and 85 C (ss_hot) the rail is used as follows, from ``make lna-op
+CORNER=ss_hot`` on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -27,35 +50,33 @@ and ``make lna-op CORNER=ss_hot``:
    * - part
      - voltage
    * - VDD less VB2 (room of xmfb, which sources VB2)
-     - 26 mV
-   * - M2's VGS at 4.1 mA, body on the substrate
-     - 0.773 V
-   * - L3's DC drop (13.5 ohm)
-     - 56 mV
+     - 67.6 mV
+   * - M2's VGS at 3.11 mA, body on the substrate
+     - 0.740 V
+   * - L3's DC drop
+     - 35 mV
+   * - Ls's DC drop
+     - 2.5 mV
    * - M1's VDSAT
-     - 0.234 V
+     - 0.216 V
    * - M1's VDS above VDSAT
-     - 51 mV
+     - 79 mV
 
-ss_hot is the tightest corner. The servo target is 0.12 VDD from a divider
-plus half a unit of the core current into the divider's 10 k. The second
-part follows the bias current, and with it M1's current and VDSAT, so M1
-keeps about 50 mV at every corner while VB2 keeps its room at ss_hot. xmfb
-is in triode near the rail at every corner but ff_cold and still sources the
-current that the servo's sink takes. Below about 15 mV of room its current
-and the output stage's gain fall towards zero, which is the ``vb2_room``
-row's limit.
-
-The mirror outputs are 16 um wide PMOS at 1 um length, four times the width
-of the first circuit at the same current, so their VDSAT is 0.14 to 0.23 V
-over the corners. The M1 and M4 mirrors have series switches of 16 um.
+ss_hot is the tightest corner for VB2. The servo target is 0.12 VDD from a
+divider plus half a unit of the core current into the divider's 10 k, so it
+follows M1's current and VDSAT. d1r sits 30 mV under M1's drain here,
+because M2R is nearer triode than M2. xmfb runs in triode near the rail at
+every corner but ff_cold and still sources the current that the servo's
+sink takes. Below about 15 mV of room its current and the output stage's
+gain fall towards zero, which is the ``vb2_room`` row's limit.
 
 Figures at every corner
 -----------------------
 
-From the whole sign-off run ``signoff run signoff/dablna.toml --release`` on
-2026-12-25, on the extracted core (lna_stack, lna_buffer and lna_bias as drawn,
-fingers merged), with L5 at 1.6 nH, Lout at RFOUT and R_TERM at 88 ohm:
+From the whole sign-off run ``signoff run signoff/dablna.toml`` on
+2026-12-25, on the extracted core (lna_stack, lna_buffer and lna_bias as
+drawn, fingers merged), before the two planted faults were rebased (its
+spec check passed all 45 rows):
 
 .. list-table::
    :header-rows: 1
@@ -67,147 +88,111 @@ fingers merged), with L5 at 1.6 nH, Lout at RFOUT and R_TERM at 88 ohm:
      - ff_cold
      - ff_hot
    * - M1 drain current (mA)
-     - 2.42
-     - 4.12
-     - 4.07
-     - 3.91
-     - 6.39
+     - 2.23
+     - 3.11
+     - 3.37
+     - 3.58
+     - 4.97
    * - node X (V)
-     - 0.268
-     - 0.342
-     - 0.331
-     - 0.313
-     - 0.406
+     - 0.286
+     - 0.333
+     - 0.343
+     - 0.349
+     - 0.421
    * - M1 VDS above VDSAT (mV)
-     - 56.6
-     - 51.6
-     - 50.1
-     - 46.9
-     - 44.9
+     - 86.3
+     - 78.9
+     - 90.4
+     - 101.2
+     - 109.8
    * - VDD less VB2 (mV)
-     - 132.1
-     - 26.6
-     - 141.3
-     - 257.9
-     - 126.4
-   * - xmi1 VDS above VDSAT (mV)
-     - 260
-     - 170
-     - 295
-     - 422
-     - 325
-   * - xmi4 VDS above VDSAT (mV)
-     - 244
-     - 148
-     - 277
-     - 407
-     - 304
-   * - servo phase margin (deg)
-     - 66.3
-     - 101.0
-     - 74.3
-     - 58.3
-     - 91.5
-   * - servo unity-gain frequency (MHz)
-     - 16.6
-     - 3.3
-     - 17.4
-     - 27.0
-     - 14.5
-   * - servo DC loop gain (dB)
-     - 45.2
-     - 15.9
-     - 37.2
-     - 52.3
-     - 28.2
-   * - start-up injector after start (% of the reference)
-     - 1.7e-08
-     - 4.2e-05
-     - 4.6e-05
-     - 1.3e-05
-     - 2.5e-03
-   * - bias reference current at 2 us (uA)
-     - 14.5
-     - 23.9
-     - 21.0
-     - 17.6
-     - 28.4
+     - 110.4
+     - 67.7
+     - 143.2
+     - 219.5
+     - 142.2
    * - lowest S21, 6.2 to 9.7 GHz (dB)
-     - 13.58
-     - 14.81
-     - 15.95
-     - 16.39
-     - 17.07
-   * - S21 at 8 GHz (dB)
-     - 16.44
-     - 17.78
-     - 18.89
-     - 19.36
-     - 20.17
+     - 11.28
+     - 11.72
+     - 13.43
+     - 14.78
+     - 14.82
+   * - S21 ripple in band (dB)
+     - 1.38
+     - 1.06
+     - 1.07
+     - 1.20
+     - 1.31
    * - highest S11 (dB)
-     - -12.22
-     - -11.21
-     - -11.57
-     - -11.97
-     - -10.69
+     - -9.63
+     - -10.45
+     - -10.67
+     - -10.78
+     - -11.15
    * - highest S22 (dB)
-     - -9.69
-     - -8.28
-     - -7.49
-     - -7.03
-     - -6.23
-   * - stability factor mu, lowest
-     - 1.193
+     - -16.96
+     - -16.44
+     - -15.29
+     - -13.30
+     - -13.42
+   * - lowest mu
+     - 1.213
      - 1.212
-     - 1.230
-     - 1.243
-     - 1.259
-   * - highest NF (dB)
-     - 2.79
-     - 3.39
-     - 2.83
-     - 2.33
-     - 2.96
-   * - wake-up to within 1 dB (ns)
+     - 1.236
+     - 1.260
+     - 1.261
+   * - highest NF in band (dB)
+     - 3.71
+     - 4.66
+     - 3.88
+     - 3.11
+     - 4.12
+   * - supply power (mW)
+     - 4.62
+     - 5.58
+     - 7.17
+     - 8.21
+     - 10.78
+   * - phase margin, VB2 servo (deg)
+     - 67.8
+     - 85.6
+     - 67.8
+     - 52.7
+     - 78.4
+   * - phase margin, VB1 loop (deg)
+     - 91.1
+     - 92.0
+     - 91.1
+     - 90.0
+     - 91.9
+   * - phase margin, VB4 loop (deg)
+     - 57.4
+     - 65.0
+     - 56.5
+     - 46.3
+     - 56.5
+   * - wake-up to 1 dB (ns)
+     - 85.3
+     - 108.1
      - 73.4
-     - 60.9
-     - 41.3
-     - 58.4
-     - 32.8
+     - 46.1
+     - 64.0
 
-In the same run the supply power at tt is 12.16 mW, the power-down current at
-ff_hot 1.14 uA, and the IIP3 at tt -11.64 dBm (stretch row, met). With L5 at
-2.0 nH the IIP3 was -12.17 dBm (note "Linearity of the receive path"), and
-the NF row read about 0.2 dB higher before the noise bench's source was
-made noiseless (note "Source resistor at 317 K in the noise runs"). Before
-Lout, the same core gave S22 of -5.7 dB at tt and -4.6 dB at
-ff_hot and mu of 1.004 at tt (``signoff sim signoff/dablna.toml sparam
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot``); Lout took S21 at ss_cold from
-11.61 to 12.11 dB and left NF within 0.01 dB. The detector bias current in
-the self-test LNA search is 7.02 uA at ss_cold to 16.85 uA at ff_hot (``make
-lna-op``, schematic, before the layout).
-
-M1's current spans 2.4 to 6.4 mA because the constant-gm reference rises
-with temperature and with the resistor corner. Node X leaves 0.28 to 0.36 V
-at ss_cold (0.268 V) and at ff_hot (0.406 V), where the target follows M1's
-current.
+Over 8 fixed-seed samples the same run read M1 at least 74.6 mV above VDSAT
+and VB2 at least 62.0 mV under VDD at ss_hot and ff_hot, the spread of M1's
+current at tt 2.76 % of its mean, and at ss_cold M1 at least 82.1 mV and M2
+at least 651.9 mV above VDSAT. The VB4 loop's 46.3 degrees at ff_cold is the
+thinnest margin of the core against its 45 degree row. The IIP3 at tt is
+-14.13 dBm against the stretch row's -12 dBm (note "Linearity of the
+receive path"), and the power-down current at ff_hot 1.40 uA.
 
 Operating point
 ---------------
 
-The buffer rows below are from the follower at 6 mA (see the note on linearity), run
-with ``make lna-op`` at each corner after that change; the other rows are
-from the runs before it, which the change leaves alone (M1 at tt read
-4.065 mA in both).
-
 ``make lna-op CORNER=C`` prints VGS, VDS, VDSAT, VTH and the drain current of
-every device of the three cells in receive mode, in the self-test LNA search
-and in power-down. After L5 went from 2.0 to 1.6 nH, ``make lna-op`` at ss_cold and at ff_hot
-on 2026-12-25 read M1 56.8 and 45.1 mV above VDSAT, M2 668 and 507 mV,
-M3 595 and 504 mV, and M4 144 and 130 mV, the same in receive mode and in
-the self-test LNA search. Against the table below, M1's VDS is the same
-and M2's rose by 5 mV at ss_cold and 13 mV at ff_hot. The main
-devices in receive mode:
+every device of the three cells in receive mode, in the LNA search, in the
+bypass search and in power-down, on the schematic. It was run at all five
+corners on 2026-12-25. The main devices in receive mode:
 
 .. list-table::
    :header-rows: 1
@@ -215,81 +200,131 @@ devices in receive mode:
    * - device
      - quantity
      - ss_cold
+     - ss_hot
      - tt
+     - ff_cold
      - ff_hot
    * - M1
-     - VGS, VDS, VDSAT (V)
-     - 0.704, 0.234, 0.178
-     - 0.674, 0.275, 0.225
-     - 0.650, 0.319, 0.274
+     - ID (mA)
+     - 2.23
+     - 3.11
+     - 3.37
+     - 3.58
+     - 4.97
+   * - M1
+     - VDS, VDSAT (V)
+     - 0.259, 0.172
+     - 0.295, 0.216
+     - 0.303, 0.212
+     - 0.306, 0.205
+     - 0.362, 0.252
    * - M2
      - VGS, VDS, VDSAT (V)
-     - 0.741, 0.848, 0.185
-     - 0.728, 0.829, 0.238
-     - 0.728, 0.790, 0.296
-   * - M3
-     - VGS, VDS (V), ID (mA)
-     - 0.781, 0.805, 3.22
-     - 0.776, 0.816, 5.39
-     - 0.777, 0.840, 8.35
+     - 0.744, 0.840, 0.183
+     - 0.740, 0.788, 0.230
+     - 0.714, 0.836, 0.226
+     - 0.692, 0.889, 0.221
+     - 0.696, 0.807, 0.275
+   * - follower M3, M4
+     - ID (mA)
+     - 1.33
+     - 1.64
+     - 1.85
+     - 2.08
+     - 2.53
    * - M4
      - VDS, VDSAT (V)
-     - 0.335, 0.195
-     - 0.384, 0.246
-     - 0.420, 0.300
-   * - core reference xma
-     - ID (uA)
-     - 13.6
-     - 21.5
-     - 32.1
-   * - M1 mirror xmi1
-     - VDS, VDSAT (V), ID (uA)
-     - 0.396, 0.136, 52.6
-     - 0.480, 0.185, 84.1
-     - 0.557, 0.233, 126
-   * - VB2 source xmfb
-     - VDS, VDSAT (V), ID (uA)
-     - 0.132, 0.136, 48.2
-     - 0.141, 0.185, 74.7
-     - 0.126, 0.233, 98.3
-   * - stack replica M1r
+     - 0.412, 0.231
+     - 0.440, 0.334
+     - 0.508, 0.301
+     - 0.571, 0.267
+     - 0.596, 0.387
+   * - copy M1R
+     - ID (uA), VDS (V)
+     - 299, 0.239
+     - 415, 0.268
+     - 451, 0.275
+     - 482, 0.279
+     - 663, 0.318
+   * - copy M2R
      - VDS, VDSAT (V)
-     - 0.224, 0.178
-     - 0.268, 0.225
-     - 0.318, 0.275
-   * - servo target vref
+     - 0.429, 0.194
+     - 0.370, 0.244
+     - 0.339, 0.244
+     - 0.314, 0.241
+     - 0.243, 0.307
+   * - core branch xma
+     - ID (uA)
+     - 31.3
+     - 40.1
+     - 44.1
+     - 48.6
+     - 61.9
+   * - VB1 source xmi1
+     - VDS, VDSAT (V)
+     - 0.351, 0.138
+     - 0.349, 0.203
+     - 0.436, 0.182
+     - 0.522, 0.157
+     - 0.517, 0.227
+   * - VB2 source xmfb
+     - VDS, VDSAT (V)
+     - 0.110, 0.142
+     - 0.068, 0.206
+     - 0.143, 0.186
+     - 0.219, 0.162
+     - 0.142, 0.230
+   * - servo target vref, d1r, d1
      - (V)
-     - 0.224
-     - 0.268
-     - 0.320
+     - 0.237, 0.239, 0.261
+     - 0.268, 0.268, 0.298
+     - 0.272, 0.275, 0.305
+     - 0.276, 0.279, 0.309
+     - 0.315, 0.318, 0.366
 
-Devices in triode on purpose, at ss_cold and ff_hot alike:
+M1's current spans 2.2 to 5.0 mA because the constant-gm reference rises
+with temperature and with the resistor corner, and the follower's 1.3 to
+2.5 mA with it. The operating points in the LNA search are those of receive
+mode. In the bypass search the stack and the follower are off and the bias
+core, the VB4 and servo references and the detector's current stay on.
 
-- the series switches xsi1, xsi4, xst, xsrb and xscs, with 8 to 49 mV across
-  them;
-- the start-up sense device xms3, which holds st at 12 to 13 mV;
-- xmfb, 4 mV (ss_cold) to 106 mV (ff_hot) under its VDSAT.
+Devices in triode on purpose:
 
-In power-down every device carries leakage only. The largest at ff_hot are
-the 0.22 uA of xmb, which flows through the disable switch xoff1, and the
-0.22 uA through M1 and M2. No device that should conduct is cut off, and
-none other than those above is in triode.
+- the series switches xsi1, xst4, xst, xsrb, xscs, xsl and xsr, with a few
+  to 130 mV across them;
+- the start-up sense device xms3, which holds st at 12 to 16 mV;
+- xmfb, 32 mV (ss_cold) to 139 mV (ss_hot) under its VDSAT at every corner
+  but ff_cold.
 
-Servo loop
-----------
+M2R is 64 mV into triode at ff_hot and M3R 28 mV, as the bias copies section
+says. No other device that conducts is in triode, and none that should
+conduct is cut off. In power-down every device carries leakage only; the
+largest at ff_hot are the 0.43 uA through M3 and M4, 0.32 uA through xmb
+and the disable switch xoff1, and 0.22 uA through M1 and M2.
 
-The servo bench (``benches/servo.sp``) breaks the loop between the servo's
-output stage (the ``servo`` pin of lna_bias) and the VB2 net, which carries
-the decoupling, the stack replica and M2's gate feed with C2. A 0 V source and
-a 0 A current source sit at the break, and two ac runs inject a voltage and
-then a current. The loop gain is combined from both runs as in Tian et al.,
-Striving for small-signal stability, IEEE Circuits and Devices Magazine,
-2001. A 0.4 pF Miller capacitor from the first stage's output to the servo's
-output sets the phase margin. The loop gain crosses 0 dB once at every
+Loops
+-----
+
+The servo bench (``benches/servo.sp``) breaks each loop with a 0 V source
+and a 0 A current source and combines a voltage and a current injection as
+in Tian et al., Striving for small-signal stability, IEEE Circuits and
+Devices Magazine, 2001. It breaks the VB2 servo between its output stage and
+the VB2 net, the VB1 loop between the VB1 net and M2R's drain, and the VB4
+loop at the copy's sense node. Each loop gain crosses 0 dB once at every
 corner.
 
-Not run
+Wake-up
 -------
 
-The headroom rows have no mismatch samples, and the core is not drawn yet, so
-every figure here is from the schematic with estimated wire loads.
+From EN the constant-gm core starts and settles over about 100 ns, VB1 and
+the servo follow, and the VB4 loop starts only once the core is up and then
+slews its 20 uA tail into about 1 pF on VB4. On the extracted core at ss_hot
+VB4 reaches its final value about 130 ns after EN, and the VB2 servo first
+pulls VB2 down to 0.69 V while the copy's drain is high, which drives VB1 up
+to 0.98 V and the stack's drains near ground before the loops settle (a copy
+of the wake-up deck with the bias nodes saved). The output comes within 1 dB
+of its final value 108 ns after EN at ss_hot, against the 250 ns row and the
+100 ns stretch row, which stays open in ``signoff/pending``. The self-test
+gives the bias 200 ns and the LNA 160 ns for the same reason (note
+"Self-test wrong at the slow corners on the redrawn core").
+

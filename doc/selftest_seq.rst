@@ -112,13 +112,13 @@ Timing
      - cycles
    * - wake and auto-zero
      - ``T_AZ``
-     - 10
+     - 20
    * - hold
      - ``T_HOLD``
      - 2
    * - LNA wake
      - ``T_WAKE``
-     - 10
+     - 16
    * - one trial
      - ``T_SETTLE`` + 1
      - 4
@@ -132,7 +132,7 @@ Timing
      -
      - 20, or 24 with the trial at code 0
 
-A run is busy for 72 cycles (720 ns), and for up to 80 cycles with both extra
+A run is busy for 88 cycles (880 ns), and for up to 96 cycles with both extra
 trials. The values follow the detector: it settles from a cold start within
 100 ns of az, it opens its output switches about 15 ns after az falls, and it
 needs 30 ns after a code change of 8 dB, when the attenuator's gates and the
@@ -141,8 +141,11 @@ final gain within 71 ns of wake at every corner. Turning the LNA on or off
 kicks the bias line that the detector's current shares, which settles with a
 time constant of about 26 ns (note "Detector upset by the LNA's enable step
 under mismatch"), so the first strobe of each search comes 130 ns after the
-step: ``T_WAKE`` and ``T_SWITCH`` are 10 cycles, where 5 and 3 served the
-nominal corners.
+step: ``T_SWITCH`` is 10 cycles, where 3 served the nominal corners. With the
+present core the bias takes longer: the constant-gm core settles over about
+100 ns and the follower's VB4 loop starts only after it, so ``T_AZ`` is 20
+cycles and ``T_WAKE`` 16 (note "Self-test wrong at the slow corners on the
+redrawn core").
 
 Enables per mode
 ----------------

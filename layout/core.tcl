@@ -1,19 +1,24 @@
 # DEVICES
 # One line a device: generator and sizes as in cells/, w being one finger's width.
 set devices {
-    stack.m1   {sg13_lv_rfnmos w 2 l 0.13 nf 60}
-    stack.m2   {sg13_lv_rfnmos w 2 l 0.13 nf 40}
+    stack.m1a  {sg13_lv_rfnmos w 2 l 0.13 nf 30}
+    stack.m1r  {sg13_lv_rfnmos w 2 l 0.13 nf 8}
+    stack.m1b  {sg13_lv_rfnmos w 2 l 0.13 nf 30}
+    stack.m2a  {sg13_lv_rfnmos w 1.33 l 0.13 nf 30}
+    stack.m2r  {sg13_lv_rfnmos w 1.33 l 0.13 nf 8}
+    stack.m2b  {sg13_lv_rfnmos w 1.33 l 0.13 nf 30}
     stack.c2   {cap_cmim w 20 l 20 columns 2 rows 2}
     stack.c3   {cap_cmim w 21.07 l 21.07 columns 3 rows 3}
     stack.rb1  {rppd w 0.5 l 9.5 bar 0}
     stack.rb2  {rppd w 0.5 l 5.6 bar 0}
     stack.rd1  {rppd w 2 l 2.8 bar 0}
-    stack.rd2  {rppd w 1 l 1.6 bar 0}
-    stack.xr1d {rppd w 5.2 l 0.5 bar 0}
-    stack.xr1r {rppd w 5.2 l 0.5 bar 0}
-    stack.r3r  {rppd w 1 l 2.87 bar 0}
-    buffer.m3  {sg13_lv_rfnmos w 2 l 0.13 nf 40}
-    buffer.m4  {sg13_lv_nmos w 1 l 0.13 nf 120 guard 1 conn_gates 1}
+    stack.r3r  {rppd w 4 l 1.06 bar 0}
+    buffer.m3a {sg13_lv_rfnmos w 1.8 l 0.13 nf 20}
+    buffer.m3r {sg13_lv_rfnmos w 1.8 l 0.13 nf 2}
+    buffer.m3b {sg13_lv_rfnmos w 1.8 l 0.13 nf 20}
+    buffer.m4a {sg13_lv_nmos w 1 l 0.4 nf 20 guard 1 conn_gates 1}
+    buffer.m4r {sg13_lv_nmos w 1 l 0.4 nf 2 guard 1 conn_gates 1}
+    buffer.m4b {sg13_lv_nmos w 1 l 0.4 nf 20 guard 1 conn_gates 1}
     buffer.cout {cap_cmim w 18.25 l 18.25 columns 4 rows 1}
 }
 
@@ -130,7 +135,8 @@ proc mim_array {inst sizes x y} {
 
 # Metal3 straps over a multi-finger device: drains (even columns) on the upper
 # strap, sources (odd columns) on the lower one, each column tied by one Via2.
-# Each strap is given as {west east y height}.
+# Each strap is given as {west east y height}; top and bottom are the heights of
+# the two Metal2 gate bars.
 proc straps {name} {
     global devices
     set sizes [lrange [dict get $devices $name] 1 end]
@@ -143,22 +149,71 @@ proc straps {name} {
     set high [snap [expr {$yc + ($w - 0.27) / 2}]]
     set space [expr {$high - $low - 0.21 > 0.78 ? 0.24 : 0.21}]
     set height [expr {floor(($high - $low - $space) * 50) / 100.0}]
-    if {$height < 0.21} {
+    if {$height < 0.24} {
         error "$name: fingers of $w um leave no room for two straps"
     }
+    set inset [expr {min(0.175, $height - 0.105)}]
+
+    # The outer edges stay 0.03 um inside the columns, so that a gate bridge on the
+    # bar beyond them keeps the 0.24 um that a wide Metal3 line needs.
+    set height [expr {$height - 0.03}]
     set west [expr {$x0 - 0.145}]
     set east [expr {$x0 + $nf * $pitch + 0.145}]
-    set drain [expr {$high - $height / 2}]
-    set source [expr {$low + $height / 2}]
-    rect m3 $west [expr {$high - $height}] $east $high
-    rect m3 $west $low $east [expr {$low + $height}]
-    set inset [expr {min(0.175, $height - 0.105)}]
+    set drain [expr {$high - 0.03 - $height / 2}]
+    set source [expr {$low + 0.03 + $height / 2}]
+    rect m3 $west [expr {$drain - $height / 2}] $east [expr {$drain + $height / 2}]
+    rect m3 $west [expr {$source - $height / 2}] $east [expr {$source + $height / 2}]
     for {set column 0} {$column <= $nf} {incr column} {
         set x [expr {$x0 + $column * $pitch}]
         vias 2 3 $x [expr {$column % 2 == 0 ? $high - $inset : $low + $inset}]
     }
+    set gate [at $inst/G]
     return [dict create drain [list $west $east $drain $height] \
-                source [list $west $east $source $height] gate [at $inst/G]]
+                source [list $west $east $source $height] gate $gate \
+                x0 $x0 pitch $pitch nf $nf top [lindex $gate 1] bottom [expr {2 * $yc - [lindex $gate 1]}]]
+}
+
+proc column {device index} {
+    return [expr {[dict get $device x0] + $index * [dict get $device pitch]}]
+}
+
+proc gate {device index} {
+    return [expr {[dict get $device x0] + ($index + 0.5) * [dict get $device pitch]}]
+}
+
+# SPLIT ARRAYS
+# A device drawn in two halves with its copy between them, west to east from x with
+# the lower edge at y. Neighbours share the guard ring where they meet: each is moved
+# back by the ring's active width plus both margins outside it.
+proc split_array {names x y} {
+    foreach name $names {
+        set inst [place $name 0 0]
+        lassign [bounds $inst] x1 y1 x2
+        shift $inst [expr {$x - $x1}] [expr {$y - $y1}]
+        set x [expr {$x + $x2 - $x1 - 0.92}]
+    }
+}
+
+# the gate bars of two halves joined on Metal3 over the copy's bar, at side top or bottom
+proc join_gates {west east side} {
+    set y [dict get $west $side]
+    set x1 [gate $west [expr {[dict get $west nf] - 1}]]
+    set x2 [gate $east 0]
+    foreach x [list $x1 [gate $west [expr {[dict get $west nf] - 3}]] $x2 [gate $east 2]] {
+        vias 2 3 $x $y
+    }
+    rect m3 [expr {$x1 - 1.2}] [expr {$y - 0.145}] [expr {$x2 + 1.2}] [expr {$y + 0.145}]
+}
+
+# a strap of the west half carried over the copy to the same strap of the east half on
+# Metal4 or Metal5, with via stacks over the last 2 um of each
+proc join_straps {west east layer} {
+    lassign $west - x1 y height
+    set x2 [lindex $east 0]
+    rect $layer [expr {$x1 - 2}] [expr {$y - $height / 2}] [expr {$x2 + 2}] [expr {$y + $height / 2}]
+    foreach x [list [expr {$x1 - 0.4}] [expr {$x1 - 1.6}] [expr {$x2 + 0.4}] [expr {$x2 + 1.6}]] {
+        vias 3 [string index $layer 1] $x $y
+    }
 }
 
 proc level {strap} {
@@ -328,17 +383,6 @@ proc wire_row {items dir layer} {
     }
 }
 
-# a row placed to end at east; returns its west end
-proc place_row_west {items east y dir} {
-    set width [place_row $items 0 $y $dir]
-    foreach item $items {
-        if {[lindex $item 0] ne "gap"} {
-            shift [lindex $item 0] [expr {$east - $width}] 0
-        }
-    }
-    return [expr {$east - $width}]
-}
-
 # CHANNEL
 # Tracks bottom to top from base; vdd and vss are 1 um wide. Returns the top.
 proc channel {base nets} {
@@ -362,7 +406,8 @@ proc track {net} {
 
 # Draw every riser to its track, after checking that no two of other nets come within
 # the space rule on one layer, then the tracks, each reaching from its first riser to
-# its last one, or on to the west or east edge for the nets in ports.
+# its last one, or on to the west or east edge for the nets in ports. A Metal4 riser
+# joins its track with no cut.
 proc route {west east ports} {
     global tracks risers drawn
     set drawn [dict create]
@@ -388,7 +433,9 @@ proc route {west east ports} {
     foreach span $spans {
         lassign $span layer net x low high
         rect $layer [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-        cut [expr {$layer eq "m3" ? 3 : 4}] $x [track $net]
+        if {$layer ne "m4"} {
+            cut [expr {$layer eq "m3" ? 3 : 4}] $x [track $net]
+        }
     }
     dict for {net found} $tracks {
         lassign $found y width
@@ -469,130 +516,124 @@ proc ties {kind net x1 x2} {
 }
 
 # LNA_STACK
-# Resistors to the west, C2 to the east and C3 above, all placed from the device sizes,
-# so that a new size needs no other edit. The M1 diode and the stack replica stand
-# between the resistors and M1 and M2, each at the height of the device it copies, and
-# rise to a channel below it: channel 1 under M1 and channel 2 between M1 and M2.
+# M1 and M2 each in two halves of 30 fingers with their copies between them, M2R above
+# M1R. R3R stands in the channel between the rows and joins the two copies directly,
+# and the channel takes the copies' other nets to the west edge. The gate feeds are to
+# the west, RD1 and C2 to the east and C3 above.
 proc draw_stack {} {
     load lna_stack -silent
 
-    place stack.m1 0 0
-    set m1 [straps stack.m1]
-    lassign [bounds m1] m1_west - m1_east m1_top
-    place stack.m2 0 [expr {$m1_top + 6}]
-    set m2 [straps stack.m2]
-    lassign [bounds m2] - m2_bottom m2_east top
-    set east [expr {max($m1_east, $m2_east)}]
-    lassign [dict get $m1 gate] g1_x g1
-    lassign [dict get $m2 gate] g2_x g2
+    # M1 ROW
+    split_array {stack.m1a stack.m1r stack.m1b} 0 -0.46
+    set m1a [straps stack.m1a]
+    set m1r [straps stack.m1r]
+    set m1b [straps stack.m1b]
+    lassign [bounds m1a] m1_west - - m1_top
+    set east [lindex [bounds m1b] 2]
+    join_gates $m1a $m1b bottom
+    join_straps [dict get $m1a drain] [dict get $m1b drain] m4
+    join_straps [dict get $m1a source] [dict get $m1b source] m5
 
-    # REPLICAS
-    # one-finger copies beside M1 and M2 with a dummy on each side
-    set gate_x [expr {$m1_west - 0.6}]
-    set group_east [expr {$gate_x - 0.9}]
-    set items1 {
-        {m1_dummy_0 sg13_lv_nmos 2 0.13 vss vss vss}
-        {xm1d sg13_lv_nmos 2 0.13 vb1 vb1 s1d}
-        {m1_dummy_1 sg13_lv_nmos 2 0.13 vss vss vss}
-        {xm1r sg13_lv_nmos 2 0.13 d1r vb1 s1r}
-        {m1_dummy_2 sg13_lv_nmos 2 0.13 vss vss vss}
-    }
-    set items2 {
-        {m2_dummy_0 sg13_lv_nmos 1.33 0.13 vss vss vss}
-        {xm2r sg13_lv_nmos 1.33 0.13 vdd vb2 xr}
-        {m2_dummy_1 sg13_lv_nmos 1.33 0.13 vss vss vss}
-    }
-    set group1_west [place_row_west $items1 $group_east [lindex [at m1/D0] 1] -1]
-    set group2_west [place_row_west $items2 $group_east [lindex [at m2/D0] 1] -1]
-    set joint_x [expr {$group2_west - 0.8}]
-    if {$joint_x < $group1_west + 0.5} {
-        error "the xr joint at $joint_x misses the M1 replicas"
-    }
+    # CHANNEL AND R3R
+    set base [expr {$m1_top + 0.3}]
+    channel $base {vb1 d1r vb2 sense}
+    set xc [column $m1r 4]
+    place stack.r3r 0 0
+    lassign [bounds r3r] x1 y1 x2
+    shift r3r [expr {$xc - ($x1 + $x2) / 2}] [expr {$base - $y1}]
+    set r3r_top [lindex [bounds r3r] 3]
 
-    # R1d, R1r and R3r under channel 1
-    set tracks1 {vss s1d s1r d1r xr vb1}
-    set base1 [expr {-1.2 - [channel 0 $tracks1]}]
-    set x [expr {$group1_west + 0.5}]
-    foreach name {xr1d xr1r r3r} {
-        place_resistor stack.$name $x [expr {$base1 - 4}]
-        set x [expr {[lindex [bounds $name] 2] + 0.8}]
-    }
-    set west [expr {min($group1_west, [lindex [bounds xr1d] 0]) - 1.5}]
-    set column_east $west
+    # M2 ROW
+    split_array {stack.m2a stack.m2r stack.m2b} 0 [expr {$r3r_top + 0.3}]
+    set m2a [straps stack.m2a]
+    set m2r [straps stack.m2r]
+    set m2b [straps stack.m2b]
+    lassign [bounds m2a] - m2_bottom - top
+    join_gates $m2a $m2b top
+    join_straps [dict get $m2a drain] [dict get $m2b drain] m5
+    join_straps [dict get $m2a source] [dict get $m2b source] m5
 
-    # the M2 load, then the gate feeds, each head level with the net that it meets; RB2
-    # stands on its g2 head, so that its vb2 head clears channel 2
-    set base2 [expr {$m1_top + 1}]
-    set tracks2 {vss vb2 vdd xr}
-    set top2 [expr {$base2 + [channel 0 $tracks2]}]
-    if {$top2 > $m2_bottom - 1} {
-        error "channel 2 reaches $top2, M2 starts at $m2_bottom"
-    }
-    foreach {name head y} [list stack.rd2 R2 [level [dict get $m2 drain]] stack.rb2 R2 $g2 stack.rb1 R1 $g1] {
-        set inst [place $name 0 0]
-        lassign [bounds $inst] x1 - x2
-        shift $inst [expr {$west - $x2}] [expr {$y - [lindex [at $inst/$head] 1]}]
-        set west [expr {$west - ($x2 - $x1) - 1}]
-        set top [expr {max($top, [lindex [bounds $inst] 3])}]
-    }
-
-    # channel 1
-    channel $base1 $tracks1
-    wire_row $items1 -1 m3
-    foreach name {xr1d xr1r r3r} low {s1d s1r d1r} high {vss vss xr} {
-        drop $low m5 {*}[head $name R1]
-        drop $high m5 {*}[head $name R2]
-    }
-    drop vb1 m5 {*}[head rb1 R2]
-    rise xr m5 $joint_x [track xr]
-    set xr_low [track xr]
-    set vss_x [expr {$west + 0.5}]
-    rise vss m5 $vss_x [track vss]
-    set vss_low [track vss]
-    ties p vss [expr {$column_east + 0.5}] $group_east
-    route [expr {$west + 1}] $group_east {west {d1r} east {}}
-
-    # channel 2, whose xr track joins that of channel 1 on Metal5 past the M1 replicas
-    channel $base2 $tracks2
-    wire_row $items2 -1 m3
-    drop vdd m5 {*}[head rd2 R1]
-    drop vb2 m5 {*}[head rb2 R1]
-    rise xr m5 $joint_x $xr_low
-    rise vss m5 $vss_x [track vss]
-    ties p vss [expr {$column_east + 0.5}] $group_east
-    route [expr {$west + 1}] $group_east {west {} east {}}
-    cut 4 $joint_x $xr_low
-
-    # g1 and g2 on Metal4 over the replicas from the gate bars of M1 and M2
-    foreach g [list $g1 $g2] x [list $g1_x $g2_x] head {rb1/R1 rb2/R2} {
-        wire m2 0.29 $x $g $gate_x $g
-        cut 2 $gate_x $g
-        cut 3 $gate_x $g
-        rect m3 [expr {$gate_x - 0.375}] [expr {$g - 0.1}] [expr {$gate_x + 0.375}] [expr {$g + 0.1}]
-        wire m4 0.3 $gate_x $g {*}[at $head]
-        vias 2 4 {*}[head {*}[split $head /]]
-    }
-    lassign [at rd2/R2] x y
-    extend [dict get $m2 drain] $x
+    # M1R
+    # d1r up to the lower head of R3R, vb1 up from the top bar, vss down on Metal4 past
+    # the gate bridge to a stack under the ring
+    set x [column $m1r 4]
+    rise d1r m3 $x [level [dict get $m1r drain]]
+    lassign [at r3r/R2] - y
+    rect m3 [expr {$x - 0.1}] [track d1r] [expr {$x + 0.1}] $y
     vias 2 3 $x $y
+    set x [gate $m1r 1]
+    vias 2 3 $x [dict get $m1r top]
+    rise vb1 m3 $x [expr {[dict get $m1r top] + 0.05}]
+    set x [column $m1r 3]
+    set y [expr {[lindex [bounds m1r] 1] - 0.1}]
+    vias 3 4 $x [level [dict get $m1r source]]
+    wire m4 0.3 $x [level [dict get $m1r source]] $x $y
+    vias 1 4 $x $y
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.6}]
+
+    # M2R
+    # xr down to the upper head of R3R, vb2 down from the bottom bar, and sense down on
+    # Metal4 across its own source strap to the top track
+    set x [column $m2r 5]
+    lassign [at r3r/R1] - y
+    rect m3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [level [dict get $m2r source]]
+    vias 2 3 $x $y
+    set x [gate $m2r 1]
+    vias 2 3 $x [dict get $m2r bottom]
+    rise vb2 m3 $x [expr {[dict get $m2r bottom] - 0.05}]
+    set x [column $m2r 6]
+    vias 3 4 $x [level [dict get $m2r drain]]
+    rise sense m4 $x [level [dict get $m2r drain]]
+
+    # GATE FEEDS
+    # RB1 level with the bottom bar of M1 and RB2 with the top bar of M2; each inner head
+    # meets its bar on Metal2 and each outer head rises to its track
+    set west $m1_west
+    foreach {name half side layer} [list rb1 $m1a bottom m5 rb2 $m2a top m3] {
+        set y [dict get $half $side]
+        place_resistor stack.$name 0 $y
+        lassign [bounds $name] x1 - x2
+        shift $name [expr {$m1_west - 0.3 - $x2}] 0
+        set west [expr {min($west, $m1_west - 0.3 - ($x2 - $x1))}]
+        set heads [resistor_heads $name]
+        lassign [head $name [lindex $heads 1 2]] x
+        wire m2 0.29 $x $y [gate $half 0] $y
+        drop [expr {$name eq "rb1" ? "vb1" : "vb2"}] $layer {*}[head $name [lindex $heads 0 2]]
+    }
+    set west [expr {$west - 1.5}]
+    route [expr {$west + 1}] $xc {west {vb1 d1r vb2 sense} east {}}
+    set g1 [list [expr {$m1_west - 0.1}] [dict get $m1a bottom]]
+    set g2 [dict get $m2b top]
+    set g2_x [gate $m2b [expr {[dict get $m2b nf] - 1}]]
+
+    # VSS
+    # Metal1 over the west and east rings joins the rows; a stack above the top ring of
+    # M2 feeds the Metal5 sheet under C3
+    foreach x [list [expr {$m1_west + 0.39}] [expr {$east - 0.39}]] {
+        rect m1 [expr {$x - 0.15}] [expr {$m1_top - 0.5}] [expr {$x + 0.15}] [expr {$m2_bottom + 0.5}]
+    }
+    set vss_x [expr {$m1_west + 0.39}]
+    set vss_low [expr {$top + 0.2}]
+    rect m1 [expr {$vss_x - 0.15}] [expr {$top - 0.5}] [expr {$vss_x + 0.15}] [expr {$vss_low + 0.2}]
+    vias 1 5 $vss_x $vss_low
 
     # x: M2 sources and RD1 on a Metal4 bus up to C3
     set bus [expr {$east + 1.8}]
     set inst [place stack.rd1 0 0]
     lassign [bounds $inst] x1
-    shift $inst [expr {$bus + 1.2 - $x1}] [expr {[level [dict get $m1 drain]] - [lindex [at rd1/R2] 1]}]
+    shift $inst [expr {$bus + 1.2 - $x1}] [expr {[level [dict get $m1b drain]] - [lindex [at rd1/R2] 1]}]
     lassign [bounds $inst] - - rd1_east rd1_top
     set top [expr {max($top, $rd1_top)}]
-    extend [dict get $m2 source] $bus
-    vias 3 4 $bus [level [dict get $m2 source]]
+    extend [dict get $m2b source] $bus
+    vias 3 4 $bus [level [dict get $m2b source]]
     lassign [at rd1/R1] x y
     vias 2 4 $x $y
     wire m4 1 $x $y $bus $y
 
     # d1: M1 drains through the lower head of RD1 to the top plate of C2
     set d1 [expr {$rd1_east + 1.2}]
-    set y [level [dict get $m1 drain]]
-    extend [dict get $m1 drain] $d1
+    set y [level [dict get $m1b drain]]
+    extend [dict get $m1b drain] $d1
     vias 2 3 {*}[at rd1/R2]
     vias 3 4 $d1 $y
     wire m4 1 $d1 $y $d1 [expr {$y + 1.5}]
@@ -619,24 +660,22 @@ proc draw_stack {} {
     box values [snap [expr {$west + 1}]] [snap [expr {$base - 2.15}]] [snap [expr {$bus - 3}]] [snap [expr {$base - 1.85}]]
     sg13g2::subconn_draw
     rect m5 $west [expr {$base - 2.5}] [expr {$bus - 3}] [expr {$base + 1}]
-    rect m5 [expr {$vss_x - 0.3}] [expr {$vss_low - 0.5}] [expr {$vss_x + 0.3}] [expr {$base - 2}]
-    cut 4 $vss_x $vss_low
+    wire m5 1 $vss_x $vss_low $vss_x [expr {$base - 2}]
     for {set x [expr {$west + 2}]} {$x < $bus - 3.5} {set x [expr {$x + 4}]} {
         vias 1 5 $x [expr {$base - 2}]
     }
 
     # PORTS
-    lassign [dict get $m1 source] west - y
-    pin s1 m3 [expr {$west + 0.5}] $y
-    pin d1 m3 [expr {$d1 - 0.5}] [level [dict get $m1 drain]]
-    lassign [dict get $m2 drain] - east y
-    pin d2 m3 [expr {$east - 0.5}] $y
+    # vdd reaches no device of this cell, so its pin stands alone
+    lassign [dict get $m1a source] x1 - y
+    pin s1 m3 [expr {$x1 + 0.5}] $y
+    pin d1 m3 [expr {$d1 - 0.5}] [level [dict get $m1b drain]]
+    lassign [dict get $m2b drain] - x2 y
+    pin d2 m3 [expr {$x2 - 0.5}] $y
     pin x m4 $bus [expr {$base - 3}]
-    pin g1 m2 $g1_x $g1
-    pin vb1 m2 {*}[at rb1/R2] 0.2
-    pin vb2 m2 {*}[at rb2/R1] 0.2
-    pin vdd m2 {*}[at rd2/R1] 0.2
-    pin vss m1 [expr {$west + 2}] [expr {$base - 2}]
+    pin g1 m2 {*}$g1
+    pin vdd m4 [expr {$west + 1.5}] [expr {$base - 4}] 0.2
+    pin vss m1 [expr {$m1_west + 0.39}] [expr {($m1_top + $m2_bottom) / 2}]
     finish lna_stack
 }
 
@@ -654,6 +693,15 @@ proc place_resistor {name x y} {
     shift $inst [expr {$x - $x1}] [expr {$y - ($y1 + $y2) / 2}]
 }
 
+# the two heads of a resistor that lies along x, west first, each as {x y label}
+proc resistor_heads {name} {
+    set heads {}
+    foreach label {R1 R2} {
+        lappend heads [concat [at $name/$label] $label]
+    }
+    return [lsort -real -index 0 $heads]
+}
+
 # a resistor head, with a Metal2 strip for the least area of a via on it
 proc head {inst which} {
     lassign [at $inst/$which] x y
@@ -662,81 +710,118 @@ proc head {inst which} {
 }
 
 # LNA_BUFFER
-# M4's mirror diode stands east of M4 between dummies and rises to a channel under M4,
-# so M4's drains reach the output bus on Metal4 over it.
+# M4 under M3, each in two halves with its copy between them and M3R over M4R, so that
+# s3r is one short Metal3 strap. M3R's gate drops into the gap between the rows and
+# rises on Metal5 to the vdd bridge; sense leaves upwards on Metal4.
 proc draw_buffer {} {
     load lna_buffer -silent
 
-    place buffer.m4 0 0
-    set m4 [straps buffer.m4]
-    lassign [bounds m4] - - m4_east m4_top
-    place buffer.m3 0 [expr {$m4_top + 4}]
-    set m3 [straps buffer.m3]
-    lassign [bounds m3] - - m3_east m3_top
-    set ym4 [lindex [at m4/D0] 1]
+    # M4 ROW
+    split_array {buffer.m4a buffer.m4r buffer.m4b} 0 -0.46
+    set m4a [straps buffer.m4a]
+    set m4r [straps buffer.m4r]
+    set m4b [straps buffer.m4b]
+    lassign [bounds m4a] m4_west m4_bottom - m4_top
+    set m4_east [lindex [bounds m4b] 2]
+    join_straps [dict get $m4a drain] [dict get $m4b drain] m4
+    set y [dict get $m4a bottom]
+    rect m2 [gate $m4a 0] [expr {$y - 0.145}] [gate $m4b 19] [expr {$y + 0.145}]
 
-    # REPLICA
-    channel 0 {vss vb4}
-    set base [expr {-1.2 - [channel 0 {vss vb4}]}]
-    channel $base {vss vb4}
-    set x [row {
-        {m4_dummy_0 sg13_lv_nmos 1 0.13 vss vss vss}
-        {xm4d sg13_lv_nmos 1 0.13 vb4 vb4 vss}
-        {m4_dummy_1 sg13_lv_nmos 1 0.13 vss vss vss}
-    } [expr {$m4_east + 1}] $ym4 -1 m3]
-    set bus [expr {max($m3_east, $x) + 1.5}]
-    lassign [dict get $m4 gate] gate_x gate_y
-    set gate_y [expr {2 * $ym4 - $gate_y}]
-    rect m2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.55}] [expr {$gate_x + 0.1}] $gate_y
-    cuts 2 3 $gate_x [expr {$gate_y - 0.4}]
-    rise vb4 m3 $gate_x [expr {$gate_y - 0.4}]
-    set vss [level [dict get $m4 source]]
-    rise vss m3 -1.5 $vss
-    ties p vss 0.5 [expr {$x - 0.5}]
-    route -1.5 $x {west {} east {}}
-    set vb4_track [list [expr {$gate_x - 1}] [track vb4]]
-    set cout [place buffer.cout [expr {$bus + 4}] 0]
+    # M3 ROW
+    # placed so that the middle column of M3R stands over that of M4R
+    set xc [column $m4r 1]
+    split_array {buffer.m3a buffer.m3r buffer.m3b} 0 [expr {$m4_top + 1.2}]
+    lassign [at m3r/D0] x0
+    set dx [expr {$xc - 2 * [lindex [at m3r/S1] 0] + $x0}]
+    foreach inst {m3a m3r m3b} {
+        shift $inst $dx 0
+    }
+    set m3a [straps buffer.m3a]
+    set m3r [straps buffer.m3r]
+    set m3b [straps buffer.m3b]
+    lassign [bounds m3a] m3_west m3_bottom
+    lassign [bounds m3b] - - m3_east m3_top
+    join_gates $m3a $m3b top
+    join_straps [dict get $m3a drain] [dict get $m3b drain] m5
+    join_straps [dict get $m3a source] [dict get $m3b source] m4
+
+    # COPIES
+    # s3r, then M3R's gate from its bottom bar by a Metal2 jog to a stack in the gap
+    rect m3 [expr {$xc - 0.1}] [level [dict get $m4r drain]] [expr {$xc + 0.1}] [level [dict get $m3r source]]
+    set x [gate $m3r 0]
+    set y [expr {$m4_top + 0.6}]
+    set xv [expr {$xc - 1.3}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [dict get $m3r bottom]
+    rect m2 [expr {$xv - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    vias 2 5 $xv $y
+    wire m5 0.4 $xv $y $xv [level [dict get $m3r drain]]
+    set x [column $m3r 2]
+    set y [level [dict get $m3r drain]]
+    vias 3 4 $x $y
+    set sense [list $x [expr {$m3_top + 0.6}]]
+    wire m4 0.3 $x $y {*}$sense
+
+    # VSS
+    # the source straps of M4 as one, to both rings past its ends; Metal1 over the rings
+    # of M3 joins the rows
+    lassign [dict get $m4a source] x1 - y height
+    lassign [dict get $m4b source] - x2
+    rect m3 [expr {$m4_west - 0.6}] [expr {$y - $height / 2}] [expr {$m4_east + 0.6}] [expr {$y + $height / 2}]
+    foreach x [list [expr {$m4_west - 0.4}] [expr {$m4_east + 0.4}]] {
+        vias 1 3 $x $y
+    }
+    rect m1 [expr {$m4_west - 0.6}] [expr {$y - 0.3}] [expr {$m4_west + 0.54}] [expr {$y + 0.3}]
+    rect m1 [expr {$m4_east - 0.54}] [expr {$y - 0.3}] [expr {$m4_east + 0.6}] [expr {$y + 0.3}]
+    foreach x [list [expr {$m3_west + 0.39}] [expr {$m3_east - 0.39}]] {
+        rect m1 [expr {$x - 0.15}] [expr {$m4_top - 0.5}] [expr {$x + 0.15}] [expr {$m3_bottom + 0.5}]
+    }
 
     # src: M4 drains and M3 sources to the top plate of Cout
+    set bus [expr {$m4_east + 1.5}]
+    set cout [place buffer.cout [expr {$bus + 4}] 0]
     set y [expr {$m3_top + 1.5}]
-    lassign [dict get $m4 drain] - m4_strap_east
-    extend [dict get $m4 drain] [expr {$m4_strap_east + 0.3}]
-    vias 3 4 [expr {$m4_strap_east + 0.3}] [level [dict get $m4 drain]]
-    wire m4 0.4 [expr {$m4_strap_east + 0.3}] [level [dict get $m4 drain]] $bus [level [dict get $m4 drain]]
-    extend [dict get $m3 source] $bus
-    vias 3 4 $bus [level [dict get $m3 source]]
-    wire m4 1 $bus [level [dict get $m4 drain]] $bus $y
+    set drain [dict get $m4b drain]
+    set x [expr {[lindex $drain 1] + 0.3}]
+    extend $drain $x
+    vias 3 4 $x [level $drain]
+    wire m4 0.4 $x [level $drain] $bus [level $drain]
+    extend [dict get $m3b source] $bus
+    vias 3 4 $bus [level [dict get $m3b source]]
+    wire m4 1 $bus [level $drain] $bus $y
     vias 4 6 $bus $y
     wire m6 2 $bus $y [expr {[lindex $cout 0] + 2}] $y
 
-    # vss: M4 sources to the ring around M4 and to the channel under it
-    extend [dict get $m4 source] -1.5
-    vias 1 3 -1.5 $vss
-    rect m1 -1.6 [expr {$vss - 0.3}] 0 [expr {$vss + 0.3}]
+    # vb4 from the joined bottom bars of M4 down past the ring
+    set vb4 [list [gate $m4a 0] [expr {$m4_bottom - 0.4}]]
+    lassign $vb4 x y
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [dict get $m4a bottom]
+    vias 2 4 $x $y
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 
     # PORTS
-    lassign [dict get $m3 drain] west east y
-    pin vdd m3 [expr {($west + $east) / 2}] $y
-    pin vss m1 -0.8 $vss
-    pin vb4 m2 {*}[dict get $m4 gate]
-    pin in m2 {*}[dict get $m3 gate]
+    lassign [dict get $m3a drain] x1 x2 y
+    pin vdd m3 [expr {($x1 + $x2) / 2}] $y
+    pin vss m1 [expr {$m3_west + 0.39}] [expr {$m4_top + 0.6}]
+    pin vb4 m4 {*}$vb4
+    pin in m2 {*}[dict get $m3a gate]
+    pin sense m4 {*}$sense
     pin out m5 [expr {[lindex $cout 2] - 0.3}] [expr {([lindex $cout 1] + [lindex $cout 3]) / 2}]
 
-    # the vb4 track from the cell's corner, for the strap in lna_core
+    # the vb4 pin from the cell's corner, for the strap in lna_core
     global buffer_vb4
     select top cell
     lassign [box values] x1 y1
-    set buffer_vb4 [list [expr {[lindex $vb4_track 0] - $x1}] [expr {[lindex $vb4_track 1] - $y1}]]
+    set buffer_vb4 [list [expr {[lindex $vb4 0] - $x1}] [expr {[lindex $vb4 1] - $y1}]]
     finish lna_buffer
 }
 
 # LNA_BIAS
-# PMOS row above a channel of tracks, NMOS row below it, the resistors under the NMOS
-# row and the capacitors over the PMOS row.
+# PMOS row above a channel of tracks, NMOS row below it, the resistors under and beside
+# the NMOS row and the capacitors over the PMOS row.
 proc bank {} {
-    set half {mi1 mfb mi4 mi1 mfb mc md mfb mi1 mi4 mfb mi1}
-    set order [concat $half {mref mi4 mdet mt} [lreverse $half]]
-    set drains {mi1 i1 mfb servo mi4 i4 mc vp md vgn mref vref mdet idn mt it}
+    set half {mc md mfb mc md mfb}
+    set order [concat $half {mref mdet mt} [lreverse $half]]
+    set drains {mc vp md vgn mfb servo mref vref mdet idn mt it}
     set items [list {bank_dummy_0 sg13_lv_pmos 8 1 vdd vdd vdd}]
     set count 0
     foreach unit $order {
@@ -747,31 +832,55 @@ proc bank {} {
     return $items
 }
 
+# n tiles of one device between two dummies
+proc group {name kind w l nets count} {
+    set items [list [list ${name}_dummy_0 $kind $w $l vdd vdd vdd]]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend items [concat ${name}_$index $kind $w $l $nets]
+    }
+    lappend items [list ${name}_dummy_1 $kind $w $l vdd vdd vdd]
+    return $items
+}
+
 proc draw_bias {} {
     load lna_bias -silent
 
     set base 0
-    set top [channel $base {vss ns scs rbs st vgn vp bias_b lna lna_b na n1 servo vb1 vb4
-        vref vb2 d1r tail it idn idet det_b det bias i1 i4 vss.top vdd}]
+    set top [channel $base {vss ns nsb scs rbs nr nt4 t4 ref sense4 st vgn vp bias_b lna lna_b
+        na servo nb4 pa4 pb4 d1r tail it idn idet det_b det bias i1 vl nz vref n1 vb2 vb1 vb4
+        vss.top vdd}]
 
     # PMOS ROW
-    # the mirror bank interdigitated between two dummies, then the switches, and the
-    # servo pair as A B B A between dummies in a well of its own on tail
+    # the mirror bank interdigitated between two dummies, the VB1 source, the switches,
+    # the VB4 loop's loads as A B B A for each mirror, and the servo pair as A B B A
+    # between dummies in a well of its own on tail
     set yp [expr {$top + 5.8}]
     set x [row {
         {xms2 sg13_lv_pmos 0.3 4 st bias_b vdd}
         {xoff1 sg13_lv_pmos 1 0.13 vp bias vdd}
     } 3 $yp -1 m3]
-    set bank_west [expr {$x + 0.35}]
-    set x [row [bank] $bank_west $yp -1 m3]
-    set x [row {
-        {xsi1_1 sg13_lv_pmos 8 0.13 vb1 lna_b i1}
-        {xsi1_2 sg13_lv_pmos 8 0.13 vb1 lna_b i1}
-        {xsi4_1 sg13_lv_pmos 8 0.13 vb4 lna_b i4}
-        {xsi4_2 sg13_lv_pmos 8 0.13 vb4 lna_b i4}
-        {xsdet sg13_lv_pmos 2 0.13 idet det_b idn}
-        {xst sg13_lv_pmos 2 0.13 tail lna_b it}
+    set x [row [bank] [expr {$x + 0.35}] $yp -1 m3]
+    set x [row [group xmi1 sg13_lv_pmos 5 0.5 {i1 vp vdd} 38] [expr {$x + 0.35}] $yp -1 m3]
+    set switches {}
+    foreach {name w nets count} {xsi1 8 {vb1 lna_b i1} 4 xsl 6 {vl lna_b vdd} 4} {
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend switches [concat ${name}_$index sg13_lv_pmos $w 0.13 $nets]
+        }
+    }
+    lappend switches {xsdet sg13_lv_pmos 2 0.13 idet det_b idn} {xst sg13_lv_pmos 2 0.13 tail lna_b it} \
         {xpu2 sg13_lv_pmos 1 0.13 vb2 lna vdd}
+    set x [row $switches [expr {$x + 0.35}] $yp -1 m3]
+    set x [row {
+        {load_dummy_0 sg13_lv_pmos 8 1 vdd vdd vdd}
+        {xla4_1 sg13_lv_pmos 8 1 pa4 pa4 vl}
+        {xka4_1 sg13_lv_pmos 8 1 vb4 pa4 vl}
+        {xkb4_1 sg13_lv_pmos 8 1 nb4 pb4 vl}
+        {xlb4_1 sg13_lv_pmos 8 1 pb4 pb4 vl}
+        {xlb4_2 sg13_lv_pmos 8 1 pb4 pb4 vl}
+        {xkb4_2 sg13_lv_pmos 8 1 nb4 pb4 vl}
+        {xka4_2 sg13_lv_pmos 8 1 vb4 pa4 vl}
+        {xla4_2 sg13_lv_pmos 8 1 pa4 pa4 vl}
+        {load_dummy_1 sg13_lv_pmos 8 1 vdd vdd vdd}
     } [expr {$x + 0.35}] $yp -1 m3]
     set vdd_east [expr {$x + 0.6}]
     set servo_west [expr {$x + 3.5}]
@@ -801,19 +910,38 @@ proc draw_bias {} {
     rise tail m3 [expr {$east - 1.4}] $tap_y
 
     # NMOS ROW
-    # the constant-gm pair as B B A B B between dummies, the start-up and servo devices,
-    # then the LNA disables
+    # the constant-gm pair as B B A B B twice, with the unit copies of A in the middle,
+    # the VB4 loop's output mirror and input pair, the start-up and servo devices, then
+    # the switches
     set yn -4.8
+    set west 7.5
     set x [row {
-        {cgm_dummy_0 sg13_lv_nmos 4 1 vss vss vss}
-        {xmb_1 sg13_lv_nmos 4 1 vp vgn ns}
-        {xmb_2 sg13_lv_nmos 4 1 vp vgn ns}
-        {xma sg13_lv_nmos 4 1 vgn vgn vss}
-        {xmb_3 sg13_lv_nmos 4 1 vp vgn ns}
-        {xmb_4 sg13_lv_nmos 4 1 vp vgn ns}
-        {cgm_dummy_1 sg13_lv_nmos 4 1 vss vss vss}
-        {xms3 sg13_lv_nmos 4 1 st vgn vss}
-        {xms1 sg13_lv_nmos 0.5 0.13 vp st vss}
+        {cgm_dummy_0 sg13_lv_nmos 4 2 vss vss vss}
+        {xmb_1 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_2 sg13_lv_nmos 4 2 vp vgn ns}
+        {xma_1 sg13_lv_nmos 4 2 vgn vgn vss}
+        {xmb_3 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_4 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmr sg13_lv_nmos 4 2 ref vgn nr}
+        {xms3 sg13_lv_nmos 4 2 st vgn vss}
+        {xt4 sg13_lv_nmos 4 2 t4 vgn nt4}
+        {xmb_5 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_6 sg13_lv_nmos 4 2 vp vgn ns}
+        {xma_2 sg13_lv_nmos 4 2 vgn vgn vss}
+        {xmb_7 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_8 sg13_lv_nmos 4 2 vp vgn ns}
+        {cgm_dummy_1 sg13_lv_nmos 4 2 vss vss vss}
+        {loop_dummy_0 sg13_lv_nmos 4 2 vss vss vss}
+        {xnb4_1 sg13_lv_nmos 4 2 nb4 nb4 vss}
+        {xno4_1 sg13_lv_nmos 4 2 vb4 nb4 vss}
+        {xno4_2 sg13_lv_nmos 4 2 vb4 nb4 vss}
+        {xnb4_2 sg13_lv_nmos 4 2 nb4 nb4 vss}
+        {loop_dummy_1 sg13_lv_nmos 4 2 vss vss vss}
+        {pair_dummy_0 sg13_lv_nmos 4 1 vss vss vss}
+        {xa4 sg13_lv_nmos 4 1 pa4 sense4 t4}
+        {xb4 sg13_lv_nmos 4 1 pb4 ref t4}
+        {pair_dummy_1 sg13_lv_nmos 4 1 vss vss vss}
+        {xms1 sg13_lv_nmos 0.5 1 vp st vss}
         {xms4 sg13_lv_nmos 0.3 0.13 st bias_b vss}
         {xoff2 sg13_lv_nmos 1 0.13 vgn bias_b vss}
         {xna sg13_lv_nmos 2 1 na na vss}
@@ -822,51 +950,62 @@ proc draw_bias {} {
         {xncs_2 sg13_lv_nmos 2 1 servo n1 scs}
         {xncs_3 sg13_lv_nmos 2 1 servo n1 scs}
         {xncs_4 sg13_lv_nmos 2 1 servo n1 scs}
-        {xncs_5 sg13_lv_nmos 2 1 servo n1 scs}
-        {xncs_6 sg13_lv_nmos 2 1 servo n1 scs}
-        {xncs_7 sg13_lv_nmos 2 1 servo n1 scs}
-        {xncs_8 sg13_lv_nmos 2 1 servo n1 scs}
-        {xscs sg13_lv_nmos 4 0.13 scs lna vss}
+        {xscs sg13_lv_nmos 4 0.13 scs vb1 vss}
+        {xsr sg13_lv_nmos 2 0.13 nr lna vss}
+        {xst4 sg13_lv_nmos 4 0.13 nt4 lna vss}
         {xn1off sg13_lv_nmos 0.5 0.13 n1 lna_b vss}
         {xsrb sg13_lv_nmos 1 0.13 rbs lna vss}
         {xpd1 sg13_lv_nmos 1 0.13 vb1 lna_b vss}
+        {xpdr sg13_lv_nmos 1 0.13 d1r lna_b vss}
         {xpd4 sg13_lv_nmos 1 0.13 vb4 lna_b vss}
-    } 3.5 $yn 1 m5]
+    } $west $yn 1 m5]
     set n_east $x
 
     # RESISTORS
-    # xrt in two halves on rows of their own under the NMOS row, xrb and xrs beside it
-    set rows [expr {$yn - 4.2}]
-    foreach {name w l y dx} [list xrt1 0.5 85 $rows 0 xrt2 0.5 85 [expr {$rows - 2.9}] 1] {
-        resistor $name $w $l [expr {0.3 + $dx}] $y
-    }
+    # Under the NMOS row, each on a row of its own and each with both ends rising west of
+    # the NMOS row: xrt in two halves joined at their east heads, then xrref and the rsil
+    # part of the core's source resistor, each with its east head brought back on Metal2
+    # over its guard ring. The rsil part is straight, because the generator draws no bends,
+    # and has no guard ring, because the generator's ring stands closer to its EXTBlock
+    # than EXTB.c allows. xrb, xrs4, xrsa and xrz stand beside the NMOS row.
+    set y [expr {$yn - 4.2}]
+    resistor xrt1 0.5 85 0.3 $y
+    resistor xrt2 0.5 85 1.3 [expr {$y - 2.9}]
+    resistor xrref 1 65 2.3 [expr {$y - 6.1}]
+    resistor xrsb 0.5 108.175 5.3 [expr {$y - 9.3}] rsil
     set r1 [at xrt1/R1]
     set r2 [at xrt2/R1]
     wire m2 0.3 {*}$r1 [lindex $r2 0] [lindex $r1 1] {*}$r2
     name rt m2 {*}$r1
-    resistor xrb 0.5 22.8 [expr {$x + 1.5}] $yn
-    resistor xrs 1 18.6 [expr {[lindex [bounds xrb] 2] + 0.6}] $yn
-    foreach {head net} {xrt1/R2 vdd xrt2/R2 vref xrb/R2 vref xrb/R1 rbs xrs/R2 ns xrs/R1 vss} {
-        lassign [at $head] x y
-        rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
-        drop $net m5 $x $y
+    foreach {name west_net east_net} {xrref vdd ref xrsb nsb vss} {
+        return_head $name $west_net $east_net
     }
-    set east [expr {max($east, [lindex [bounds xrs] 2] + 1)}]
+
+    set x [expr {$n_east + 1.5}]
+    foreach {name w l} {xrb 0.5 22.8 xrs4 1 14.9 xrsa 1 5.45 xrz 0.5 5} {
+        resistor $name $w $l $x $yn
+        set x [expr {[lindex [bounds $name] 2] + 0.6}]
+    }
+    foreach {head net} {xrt1/R2 vdd xrt2/R2 vref xrb/R2 vref xrb/R1 rbs xrs4/R2 vdd xrs4/R1 sense4
+            xrsa/R2 ns xrsa/R1 nsb xrz/R2 nz xrz/R1 servo} {
+        drop $net m5 {*}[head {*}[split $head /]]
+    }
+    set east [expr {max($east, $x + 0.4)}]
 
     # CAPACITORS
     # top plate first, as in the schematic; each plate reaches its track on Metal5
     set x 3
     set yc [expr {$yp + 8.5}]
-    foreach {name size top bottom} {xcref 11.5 vref vss.top xcc 16.3 n1 servo xcd2 18.3 vb2 vss.top
-            xcd1 25.8 vb1 vss.top xcd4 25.8 vb4 vss.top} {
+    foreach {name size top bottom} {xcref 11.5 vref vss.top xcc 20 n1 nz xcd2 14.1 vb2 vss.top
+            xcd1 18.3 vb1 vss.top xcd4 25.8 vb4 vss.top} {
         box values [snap $x] [snap $yc] [snap $x] [snap $yc]
         magic::gencell sg13g2::cap_cmim $name w $size l $size
         lassign [bounds $name] x1 y1 x2 y2
-        set xt [expr {$x1 + 2.5}]
+        set xt [free_x [expr {$x1 + 2.5}] [expr {($x1 + $x2) / 2 - 1}] 1 $top [expr {$y1 - 2.2}]]
         wire m6 2 $xt [expr {$y1 + 2}] $xt [expr {$y1 - 2.2}]
         vias 5 6 $xt [expr {$y1 - 2.2}]
         rise $top m5 $xt [expr {$y1 - 2.2}]
-        set xb [expr {$x2 - 1}]
+        set xb [free_x [expr {$x2 - 1}] [expr {($x1 + $x2) / 2 + 1}] -1 $bottom [expr {$y1 - 0.4}]]
         rect m5 [expr {$xb - 0.1}] [expr {$y1 - 0.5}] [expr {$xb + 0.1}] $y1
         rise $bottom m5 $xb [expr {$y1 - 0.4}]
         set x [expr {$x2 + 2}]
@@ -880,17 +1019,58 @@ proc draw_bias {} {
     ties n vdd 3 [expr {$vdd_east - 1}]
     ties p vss 3 $n_east
 
-    route 0 $east {west {bias bias_b lna lna_b det det_b idet vss} east {vb1 vb2 servo d1r vb4 vdd}}
-    foreach net {vp vgn ns st i1 i4 idn it tail na n1 scs rbs vref} {
+    route 0 $east {west {bias bias_b lna lna_b det det_b idet vss} east {vb1 vb2 servo d1r vb4 sense4 vdd}}
+    foreach net {vp vgn ns nsb st ref nr t4 nt4 pa4 pb4 nb4 vl i1 idn it tail na n1 nz scs rbs vref} {
         name_track $net
     }
     finish lna_bias
 }
 
+# The first x from start towards end, in steps of dir times 0.05 um, at which a Metal5
+# riser from y to the track of net keeps 0.6 um from every Metal5 riser so far that it
+# would run beside.
+proc free_x {start end dir net y} {
+    global risers
+    set low [expr {min($y, [track $net]) - 0.4}]
+    set high [expr {max($y, [track $net]) + 0.4}]
+    for {set x $start} {$dir * ($end - $x) >= 0} {set x [expr {$x + $dir * 0.05}]} {
+        set clear 1
+        foreach riser $risers {
+            lassign $riser layer other xr yr
+            set ty [track $other]
+            if {$layer eq "m5" && abs($xr - $x) < 0.6 && min($yr, $ty) < $high && max($yr, $ty) > $low} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return [snap $x]
+        }
+    }
+    error "no room for a Metal5 riser of $net from $start to $end"
+}
+
+# the west head of a resistor that lies along x rising to west_net, and its east head
+# brought back on Metal2 over the top of its guard ring to rise 1 um east of the other
+proc return_head {name west_net east_net} {
+    set heads [resistor_heads $name]
+    lassign [head $name [lindex $heads 1 2]] x y
+    set riser [expr {[lindex $heads 0 0] + 1}]
+    set return_y [expr {[lindex [bounds $name] 3] - 0.46}]
+    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $return_y
+    wire m2 0.3 $x $return_y $riser $return_y
+    drop $east_net m5 $riser $return_y
+    drop $west_net m5 {*}[head $name [lindex $heads 0 2]]
+}
+
 # a resistor turned to lie along x, its west end at x and its centre line at y
-proc resistor {name w l x y} {
+proc resistor {name w l x y {kind rppd}} {
     box values 0 0 0 0
-    magic::gencell sg13g2::rppd $name w $w l $l bar 0
+    set extra {}
+    if {$kind eq "rsil"} {
+        lappend extra guard 0
+    }
+    magic::gencell sg13g2::$kind $name w $w l $l bar 0 {*}$extra
     select cell $name
     clockwise 90
     select clear
@@ -900,8 +1080,9 @@ proc resistor {name w l x y} {
 
 # LNA_CORE
 # The three cells placed as lna_core for the picture and for the lengths of the straps
-# between them, which no check extracts: lna_bias to the west of lna_stack, lna_buffer
-# under M1 and C2. Supplies are left to the level above.
+# between them, which no check extracts: lna_bias to the west of lna_stack with its vb1
+# pin level with that of lna_stack, lna_buffer under M1 and C2. Supplies are left to the
+# level above.
 proc instance {cell name x y} {
     box values 0 0 0 0
     getcell $cell
@@ -931,7 +1112,9 @@ proc draw_core {} {
     lassign [bounds xstack] stack_west stack_south - stack_north
     instance lna_bias xbias 0 0
     lassign [bounds xbias] x1 y1 x2
-    shift xbias [expr {$stack_west - 7 - $x2}] 0
+    lassign [at xbias/vb1] - bias_y
+    lassign [at xstack/vb1] - stack_y
+    shift xbias [expr {$stack_west - 7 - $x2}] [expr {$stack_y - $bias_y}]
     instance lna_buffer xbuffer 0 0
     lassign [bounds xbuffer] x1 y1 - y2
     lassign [at xbuffer/in] in_x
@@ -943,7 +1126,6 @@ proc draw_core {} {
     foreach {net pin} {vb1 vb1 d1r d1r vb2 vb2} {
         lassign [at xbias/$net] bx by
         lassign [at xstack/$pin] sx sy
-        cut 4 $bx $by
         strap $net $bx $by $lane $by $lane $sy $sx $sy
         set lane [expr {$lane - 1}]
     }
@@ -951,7 +1133,13 @@ proc draw_core {} {
     lassign [at xbias/vb2] - vb2_y
     strap servo $bx $by $lane $by $lane $vb2_y [expr {$lane + 1}] $vb2_y
 
-    # vb4 down the gap and along the track under M4
+    # the sense pin of lna_stack is vb1 here: on up the vb1 lane to the top track
+    set x [expr {$stack_west - 1.5}]
+    lassign [at xstack/vb1] - vb1_y
+    lassign [at xstack/sense] sx sy
+    strap sense $x $vb1_y $x $sy $sx $sy
+
+    # vb4 and sense4 down the gap to the pins under and over lna_buffer
     global buffer_vb4
     lassign [at xbias/vb4] bx by
     lassign [bounds xbuffer] buffer_x buffer_y
@@ -959,6 +1147,10 @@ proc draw_core {} {
     set gy [expr {$buffer_y + [lindex $buffer_vb4 1]}]
     set lane [expr {$lane - 1}]
     strap vb4 $bx $by $lane $by $lane $gy $gx $gy
+    lassign [at xbias/sense4] bx by
+    lassign [at xbuffer/sense] sx sy
+    set lane [expr {$lane - 1}]
+    strap sense4 $bx $by $lane $by $lane $sy $sx $sy
 
     # d2 down from the drain strap of M2 to the gate of M3
     lassign [at xbuffer/in] ix iy

@@ -21,7 +21,7 @@ lna-m1-char:
 	signoff sim $(LNA_CONFIG) lna_m1_char --corner $(CORNER) --out build/blocks/lna_m1_char
 	grep -hE '^[A-Za-z0-9_]+ = ' build/blocks/lna_m1_char/spec/lna_m1_char/$(CORNER)/run.log
 
-# every core device's operating point in receive, self-test and power-down
+# every core device's operating point in receive, both self-test searches and power-down
 lna-op:
 	signoff sim $(LNA_CONFIG) lna_op --corner $(CORNER) --out build/blocks/lna_op
 	grep -E '^(mode|  nmos|  pmos|  nodes|idet_ua)' build/blocks/lna_op/spec/lna_op/$(CORNER)/run.log

@@ -1,9 +1,9 @@
 // Self-test sequencer that measures the LNA gain by two attenuator searches.
 
 module selftest_seq #(
-  parameter int T_AZ     = 10,  // wake and auto-zero, cycles
+  parameter int T_AZ     = 20,  // wake and auto-zero, cycles
   parameter int T_HOLD   = 2,   // detector stores its zero, LNA still off, cycles
-  parameter int T_WAKE   = 10,  // LNA wake, and the detector settles from the LNA bias step, cycles
+  parameter int T_WAKE   = 16,  // LNA wake, and the detector settles from the LNA bias step, cycles
   parameter int T_SETTLE = 3,   // settling before each strobe, cycles
   parameter int T_SWITCH = 10   // LNA to bypass, and the detector settles from the LNA bias step, cycles
 ) (

@@ -39,6 +39,25 @@ def test_s21_worst_at_either_edge(tmp_path, low, high):
     assert figures["s21_8g_db"] == pytest.approx(db(low + (high - low) * 1.8 / 3.5), abs=1e-6)
 
 
+@pytest.mark.parametrize("low, high", [(4.0, 2.5), (2.5, 4.0)])
+def test_ripple_of_a_tilt_either_way(tmp_path, low, high):
+    # a straight tilt from 4 to 2.5 (or back): 4.08 dB whichever edge is high
+    write_network(tmp_path, 0.1, ramp(low, high), 0.0, 0.1)
+    figures, _ = sparam.measure(tmp_path)
+    assert figures["s21_ripple_db"] == pytest.approx(db(4.0 / 2.5), abs=1e-6)
+    assert figures["s21_ripple_db"] > 0
+
+
+def test_ripple_of_a_peak_inside_the_band(tmp_path):
+    # 3 at the edges and 6 at 7.95 GHz, the middle of the band: 6.02 dB, not the edges' 0 dB
+    shape = 6.0 - 3.0 * np.abs(FREQUENCY - 7.95e9) / 1.75e9
+    write_network(tmp_path, 0.1, shape * np.exp(0.3j), 0.0, 0.1)
+    figures, _ = sparam.measure(tmp_path)
+    inside = shape[(FREQUENCY > 6.2e9) & (FREQUENCY < 9.7e9)]
+    assert figures["s21_ripple_db"] == pytest.approx(db(inside.max() / 3.0), abs=1e-6)
+    assert figures["s21_ripple_db"] > 5.5
+
+
 def test_touchstone_of_the_run(tmp_path):
     write_network(tmp_path, 0.1, ramp(4.0, 2.5), 0.01j, -0.2)
     sparam.measure(tmp_path)
@@ -105,7 +124,7 @@ def test_good_prints_figures(good, capsys):
     code, out, err = run(good, capsys)
     assert code == 0 and err == ""
     names = [line.split(" = ")[0] for line in out.splitlines()]
-    assert names == ["s21_min_db", "s11_max_db", "s22_max_db", "s21_8g_db", "mu_min"]
+    assert names == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "s21_8g_db", "mu_min"]
 
 
 @pytest.mark.parametrize("name", ["sp_fwd.dat", "sp_rev.dat"])

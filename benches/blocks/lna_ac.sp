@@ -51,7 +51,7 @@ echo "op_vb2 = $&v(xf.xcore.vb2)"
 echo "op_src = $&v(xf.xcore.xbuffer.src)"
 echo "op_vgn = $&v(xf.xcore.xbias.vgn)"
 echo "op_ns = $&v(xf.xcore.xbias.ns)"
-let ir = @n.xf.xcore.xstack.xm1r.nsg13_lv_nmos[ids]
+let ir = @n.xf.xcore.xstack.xm1ra.nsg13_lv_nmos[ids] + @n.xf.xcore.xstack.xm1rb.nsg13_lv_nmos[ids] + @n.xf.xcore.xstack.xm1rc.nsg13_lv_nmos[ids] + @n.xf.xcore.xstack.xm1rd.nsg13_lv_nmos[ids]
 echo "op_d1r = $&v(xf.xcore.d1r)"
 echo "op_xr = $&v(xf.xcore.xstack.xr)"
 echo "op_vref = $&v(xf.xcore.xbias.vref)"

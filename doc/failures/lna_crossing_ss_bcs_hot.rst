@@ -33,3 +33,11 @@ Status: open. The crossing stands in ``signoff/pending`` as
 reference: a current that does not rise with low rppd at slow MOS would keep
 M1 near its ss_hot current there. That is a change of the bias core and was
 not tried.
+
+With the stack copy at M1's own drain voltage, the 7.5 mW budget and the
+flat band, the crossing on the extracted core reads M1 at 4.38 mA with
+56.1 mV above VDSAT, so M1's row would now hold there, while VB2 is 0.50 mV
+under VDD and the servo is still out of regulation (``signoff sim
+benches/blocks/crossings.toml sparam servo noise --corner ss_bcs_hot
+--samples 0``). The cause is the same reference current, and the row stays
+open.

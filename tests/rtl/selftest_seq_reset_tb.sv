@@ -119,7 +119,7 @@ module selftest_seq_reset_tb;
     lim_hi = 5'd14;
     @(negedge clk);
     test = 1'b1;
-    cycles(90, "run, CMP unknown before the first strobe");
+    cycles(106, "run, CMP unknown before the first strobe");
     check(done === 1'b1 && gain === 5'd0 && range === 1'b0 && fail === 1'b1,
           $sformatf("run with crossings 20/20: done %b gain %0d range %b fail %b",
                     done, gain, range, fail));

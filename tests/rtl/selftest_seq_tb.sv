@@ -4,9 +4,9 @@
 
 module selftest_seq_tb;
 
-  localparam int    T_AZ     = 10;
+  localparam int    T_AZ     = 20;
   localparam int    T_HOLD   = 2;
-  localparam int    T_WAKE   = 10;
+  localparam int    T_WAKE   = 16;
   localparam int    T_SETTLE = 3;
   localparam int    T_SWITCH = 10;
   localparam int    TRIAL    = T_SETTLE + 1;

@@ -13,7 +13,7 @@ a tester as digital bits, with no RF probing.
 ```
                       receive path
   RFIN --pad--+--Cin--+--Lg--M1(Ls)--L3--X--M2--L5--[SF M3/M4]--Cout--+--pad-- RFOUT
-              |       Lsh       \___C2____/ ^ VB2 servo               +--Lout (1.5 nH to ground)
+              |       Lsh       \___C2____/ ^ VB2 servo               +--Lout (1.8 nH to ground)
               |                                                      +--S_B--+   +--R_TERM (88 ohm, self-test)
              S_T                                                     |       |   +--detector (auto-zero)--StrongARM--sequencer
               |                                                      |       |
@@ -41,56 +41,66 @@ a tester as digital bits, with no RF probing.
 
 The LNA core (lna_stack, lna_buffer, lna_bias) is drawn and every row runs on
 it as extracted (capacitance only, fingers merged); the pads, input network,
-inductors, self-test path, detector and comparator are schematics, with
-estimated wire loads, and the sequencer is its RTL under co-simulation.
+inductors with RD2, self-test path, detector and comparator are schematics,
+with estimated wire loads, and the sequencer is its RTL under co-simulation.
 signoff labels a row "met on the schematic" for that reason, and the
 datasheet marks it "extracted core". The figures are from `signoff run
-signoff/dablna.toml --release` on 2026-12-25 (signoff 1.6c), whose verdict
-was `SIGNOFF PASS`, with its spec check taking 15.7 minutes on 8 cores. In
-that run the operating point of the self-test at tt sample 4 converged only
-through ngspice's transient start (its gmin and source stepping failed),
-which signoff notes. The datasheet (`doc/datasheet.rst`) gives every row at
-typical and at its worst corner, with the curves.
+signoff/dablna.toml` on 2026-12-25 (signoff 1.6c), whose spec check passed
+all 45 rows in 37.9 minutes on 8 cores. Its faults check failed there
+because two planted faults no longer applied to the changed netlists; they
+were rebased and the faults check was run again (`signoff run
+signoff/dablna.toml --only faults`). The datasheet (`doc/datasheet.rst`)
+gives every row at typical and at its worst corner, with the curves.
 
 | figure | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| S21, 6.2 to 9.7 GHz, lowest | at least 10 dB | 15.95 dB | 13.58 dB (ss_cold) | met |
-| NF from .noise, highest in band | at most 5.5 dB | 2.83 dB | 3.39 dB (ss_hot) | met |
-| S11 with pads, highest in band | at most -6 dB | -11.57 dB | -10.70 dB (ff_hot) | met |
-| stability factor mu, 0.1 to 30 GHz | at least 1 | 1.230 | 1.193 (ss_cold) | met |
-| M1 VDS above VDSAT at ss_cold, M2 the same | at least 0 | | 56.6 mV, 668.5 mV | met |
-| servo phase margin | at least 45 degrees | 74.3 | 58.3 (ff_cold) | met |
-| supply power, enabled | at most 15 mW | 12.16 mW | (typical only) | met |
-| power-down current | at most 2 uA | | 1.14 uA (ff_hot) | met |
-| wake-up to within 1 dB of final | at most 250 ns | 41.3 ns | 73.4 ns (ss_cold) | met |
-| wake-up, stretch | at most 100 ns | 41.3 ns | 73.4 ns (ss_cold) | met |
-| bias current at 200 ns over its value at 2 us | 0.99 to 1.01 | 1.0005 | 1.0009 (ss_cold) | met |
-| bias current at 2 us from an all-zero start | at least 5 uA | 21.0 uA | 14.5 uA (ss_cold) | met |
-| 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 18.70 dB | 16.31 dB (ss_cold) | met |
-| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.14 dB | 1.32 dB (ss_hot) | met |
-| the same over 8 mismatch samples at tt | at most 2 dB | | 1.45 dB (sample 7) | met |
+| S21, 6.2 to 9.7 GHz, lowest | at least 10 dB | 13.43 dB | 11.28 dB (ss_cold) | met |
+| S21 ripple in band | at most 2 dB | 1.07 dB | 1.38 dB (ss_cold) | met |
+| NF from .noise, highest in band | at most 5.5 dB | 3.88 dB | 4.66 dB (ss_hot) | met |
+| S11 with pads, highest in band | at most -6 dB | -10.67 dB | -9.63 dB (ss_cold) | met |
+| S22 with pads, highest in band | at most -10 dB | -15.29 dB | -13.30 dB (ff_cold) | met |
+| stability factor mu, 0.1 to 30 GHz | at least 1 | 1.236 | 1.212 (ss_hot) | met |
+| M1 VDS above VDSAT at ss_cold, M2 the same, 8 samples | at least 0 | | 82.1 mV, 651.9 mV | met |
+| M1 VDS above VDSAT at ss_hot and ff_hot, 8 samples | at least 25 mV | 90.4 mV | 74.6 mV (ss_hot) | met |
+| VB2 under VDD at ss_hot and ff_hot, 8 samples | at least 15 mV | 143.2 mV | 62.0 mV (ss_hot) | met |
+| sigma of M1's current over its mean, 8 samples | at most 5 % | 2.76 % | (typical only) | met |
+| phase margin of the VB2, VB1 and VB4 loops | at least 45 degrees | 67.8, 91.1, 56.5 | 52.7, 90.0, 46.3 (ff_cold) | met |
+| supply power, enabled | at most 7.5 mW at tt, 15 mW at every corner | 7.17 mW | 10.78 mW (ff_hot) | met |
+| power-down current | at most 2 uA | | 1.40 uA (ff_hot) | met |
+| wake-up to within 1 dB of final | at most 250 ns | 73.4 ns | 108.1 ns (ss_hot) | met |
+| wake-up, stretch | at most 100 ns | 73.4 ns | 108.1 ns (ss_hot) | missed (pending) |
+| bias current at 300 ns over its value at 2.1 us | 0.99 to 1.01 | 1.0000 | 1.0003 (ss_hot) | met |
+| bias current at 2.1 us from an all-zero start | at least 5 uA | 21.8 uA | 15.5 uA (ss_cold) | met |
+| 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 14.20 dB | 12.09 dB (ss_cold) | met |
+| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.53 dB | 1.89 dB (ss_cold) | met |
+| the same over 8 mismatch samples at tt | at most 2 dB | | 1.62 dB (sample 4) | met |
 | pass and fail bits agree | 1 | 1 | 1 (all) | met |
-| IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -11.64 dBm | (typical only) | met |
-| model S21 at 8 GHz against the transistors | at most 0.5 dB | 0.0036 dB | 0.0052 dB (ss_cold) | met (model) |
-| sequencer bench around the model: failures, checks | 0, at least 64 | 0, 448463 | | met (RTL) |
+| IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -14.13 dBm | (typical only) | missed (pending) |
+| model S21 at 8 GHz against the transistors | at most 0.5 dB | | 0.0059 dB | met (model) |
+| sequencer bench around the model: failures, checks | 0, at least 64 | 0, 521167 | | met (RTL) |
 | outputs unknown after reset in Icarus | 0 | 0 | | met (RTL) |
-| routed sequencer, setup and hold slack at the slow corner | at least 0 ns | | 4.171 ns, 0.375 ns | met (routed) |
-| the same at the fast corner | at least 0 ns | | 5.695 ns, 0.099 ns | met (routed) |
+| routed sequencer, setup and hold slack at the slow corner | at least 0 ns | | 4.007 ns, 0.365 ns | met (routed) |
+| the same at the fast corner | at least 0 ns | | 5.695 ns, 0.093 ns | met (routed) |
 | violations after detailed routing | 0 | | 0 | met (routed) |
 
-The project's own rows hold as well: GAIN within 0.90 dB of S21 at every
-corner (`selftest_gain`), both searches at least 4 codes inside their range
-at every corner and over the mismatch samples at tt, M1 at least 44.9 mV
-above VDSAT and VB2 at least 26.6 mV under VDD at every corner, the M1 and M4
-mirrors at least 148 mV out of triode, and the start-up injector below
-0.003 % of the reference after start. The drawn core alone
-(`signoff run signoff/core.toml --release`, the same day) passes drc, lvs
-and pex with its S21 row, and reads `SIGNOFF PASS`. `signoff/pending` holds
-the project's own items that stay unmet, each with its attempts: block
-figures of the self-test path that miss their budgets in the plan, the
-ss_bcs_hot crossing, five mismatch samples at the fast corners that end 2 or
-3 codes from the top of the code range, and the self-test bench's run time
-and accuracy against the review's aims.
+The self-test codes of that run:
+
+| corner | LNA code | bypass code | GAIN | S21 at 8 GHz |
+|---|---|---|---|---|
+| ss_cold | 21 | 8 | 13 | 11.94 dB |
+| ss_hot | 19 | 6 | 13 | 12.27 dB |
+| tt | 22 | 7 | 15 | 14.11 dB |
+| ff_cold | 24 | 8 | 16 | 15.67 dB |
+| ff_hot | 22 | 5 | 17 | 16.05 dB |
+
+Every search ends at least 5 codes inside its range. The drawn core alone
+(`signoff run signoff/core.toml`, the same day) passes drc, lvs and pex with
+its S21 row and its planted fault, and reads `SIGNOFF PASS`.
+`signoff/pending` holds the project's own items that stay unmet, each with
+its attempts: block figures of the self-test path that miss their budgets
+in the plan, the ss_bcs_hot crossing, the fast-corner mismatch record of the
+self-test, the self-test bench's run time, the IIP3 stretch row and the
+wake-up stretch row at ss_hot.
 
 ## Use
 
@@ -117,13 +127,13 @@ Other targets, each outside sign-off:
 | command | what it does |
 |---|---|
 | `make layout` | draws lna_stack, lna_buffer, lna_bias and lna_core with Magic (`layout/core.tcl`) into `build/layout/` |
-| `make pex` | extracts the three cells and merges their fingers (`dablna/fingers.py`) into `build/pex/`, the netlists that the benches simulate |
+| `make pex` | extracts the three cells and merges the fingers of their larger devices (`dablna/fingers.py`) into `build/pex/`, the netlists that the benches simulate |
 | `make layout-rules`, `make layout-picture` | our own check of LU.b and the wide-line spaces; the picture `doc/core_layout.png` |
 | `make crossings` | each block's shortest bench at the five crossings of process, supply, temperature and passives that the sign-off corners leave out |
 | `make selftest-mismatch` | eight mismatch samples of the self-test at ff_hot and at ff_cold |
 | `make iip3` | the two-tone IIP3 at typical |
 | `make testpath`, `make detector` | the block benches of the self-test path and of the detector and comparator, each with a single-bench form such as `make tp-atten CORNER=ss_hot` |
-| `make lna-op CORNER=C` | every LNA core device's operating point in receive, self-test and power-down |
+| `make lna-op CORNER=C` | every LNA core device's operating point in receive, both self-test searches and power-down, on the schematic |
 | `make logic` | the sequencer's testbench around the model and its reset test, as the `logic` bench runs them, in `build/logic/` |
 | `make flow` | the kit's OpenROAD flow of the sequencer at 100 MHz and its timing at the slow and fast corners, in `build/flow/` |
 | `make model-band` | S21 and NF over the band at the five corners, from the model and from the transistors, in `build/model/band.txt` |

@@ -25,17 +25,20 @@ Signal path
      - ``rfin g1 vss``
      - Lsh from rfin to vss, Cin in series, Lg to M1's gate
    * - lna_stack
-     - ``g1 s1 d1 x d2 vb1 vb2 d1r vdd vss``
-     - M1, M2, C2, C3, gate bias resistors, damping, M1's diode (VB1) and the
-       1/60 stack replica whose drain is ``d1r``; Ls, L3 and L5 sit outside
-       between s1 and vss, d1 and x, d2 and vdd
+     - ``g1 s1 d1 x d2 vb1 vb2 d1r sense vdd vss``
+     - M1, M2, C2, C3, gate bias resistors, damping, and the 8/60 stack copy
+       whose drains are ``sense`` (M2R, tied to vb1 in lna_core) and ``d1r``
+       (M1R); Ls, L3 and L5 sit outside between s1 and vss, d1 and x, d2
+       and vdd
    * - lna_buffer
-     - ``in out vb4 vdd vss``
-     - M3 source follower, M4 sink and its diode (VB4), output DC block
+     - ``in out vb4 sense vdd vss``
+     - M3 source follower, M4 sink, the 1/20 follower copy whose drain is
+       ``sense``, output DC block
    * - lna_bias
-     - ``bias bias_b lna lna_b det det_b vb1 vb2 servo d1r vb4 idet vdd vss``
-     - constant-gm reference with start-up, the mirrors into the diodes of
-       lna_stack and lna_buffer, and the VB2 servo, which holds ``d1r``;
+     - ``bias bias_b lna lna_b det det_b vb1 vb2 servo d1r vb4 sense4 idet vdd vss``
+     - constant-gm reference with start-up, the current into the stack copy
+       (VB1), the VB4 loop around the follower copy (``sense4``), and the
+       VB2 servo, which holds ``d1r``;
        ``idet`` sources the detector's bias current while ``det`` is high;
        ``servo`` is the VB2 servo's output stage, tied to ``vb2`` in
        lna_core, and is a pin of its own so that the servo bench can break

@@ -483,8 +483,8 @@ not covered here; they are the next repairs.
        mismatch samples").
      - Own row ``m1_current_spread`` (sigma over mean of M1's current, 8
        samples at tt); 3.02 % over 36 samples on the schematic; ``make
-       lna-op`` at ss_cold and ff_hot (note "LNA core", section "Operating
-       point").
+       lna-op`` at ss_cold and ff_hot (note "LNA core: stack, servo and bias",
+       section "Operating point").
    * - RS3
      - serious
      - 12.16 mW at tt and 19.46 mW at ff_hot; the follower at 6 mA for the

@@ -15,7 +15,7 @@ own drain voltage:
 - M1 and M2 have a copy of eight fingers each (M1R, M2R), written as four
   two-finger instances and drawn between the two halves of each array with
   the same RF generator. lna_core ties M2R's drain to VB1, so the copy is a
-  diode through M2R: xmi1 in lna_bias drives 22.7 units of the constant-gm
+  diode through M2R: xmi1 in lna_bias drives about 20 units of the constant-gm
   current into it, and VB1, M1R's gate, settles where M1R carries that
   current. The VB2 servo holds M1R's drain d1r at its target, and R3R copies
   L3's DC drop, so M1 runs at the copy's current density and drain voltage.
@@ -28,8 +28,8 @@ own drain voltage:
 The copy of M1 carries 8/60 of the stack current, 0.45 mA at tt. Its
 fingers set much of the spread of M1's current, and a copy of twice the
 fingers would take the spread from about 3.0 % to about 2.8 % (sigma over 36
-samples at tt on the schematic) for another 0.54 mW, which the 7.5 mW budget does not hold
-(note "M1's current spread over mismatch samples").
+samples at tt on the schematic) for another 0.54 mW, which the 7.5 mW
+budget does not hold (note "M1's current spread over mismatch samples").
 
 M2R's drain sits at VB1, so it runs at 0.24 to 0.43 V of VDS where M2 has
 0.79 to 0.89 V, and at ff_hot it is 64 mV into triode. Its source, and with

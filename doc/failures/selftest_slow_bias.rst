@@ -12,7 +12,7 @@ detector still rising (20 mV against 88 mV at tt).
 
 Cause: the sequencer gave the bias 100 ns of wake and auto-zero and the LNA
 100 ns of wake. On the extracted core the constant-gm core's PMOS line (vp)
-still moves by 26 mV between 80 and 120 ns after enable at ss_hot, so the
+still moves by 26 mV between 60 and 100 ns after enable at ss_hot, so the
 detector's current and its stored zero move after auto-zero, and the
 follower's VB4 loop starts only once the core is up and then slews its 20 uA
 into about 1 pF (wake-up bench at ss_hot, 108 ns).

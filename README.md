@@ -99,7 +99,7 @@ its S21 row and its planted fault, and reads `SIGNOFF PASS`.
 `signoff/pending` holds the project's own items that stay unmet, each with
 its attempts: block figures of the self-test path that miss their budgets
 in the plan, the ss_bcs_hot crossing, the fast-corner mismatch record of the
-self-test, the self-test bench's run time, the IIP3 stretch row and the
+self-test, the self-test bench's run time and CI's, the IIP3 stretch row and the
 wake-up stretch row at ss_hot.
 
 ## Use

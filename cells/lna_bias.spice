@@ -35,7 +35,7 @@ xsr nr lna vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * STACK COPY CURRENT
 * About 20 units into the drain of M2R, whose gate is VB2 and whose source feeds the copy of M1. VB1 is
 * that node, a diode through the copy's cascode, so the copy of M1 carries this current at the
-* drain voltage that the VB2 servo holds. Its loop crosses unity near 0.7 GHz with 90 degrees.
+* drain voltage that the VB2 servo holds. Its loop crosses unity at 0.5 to 0.8 GHz with 90 degrees.
 xmi1 i1 vp vdd vdd sg13_lv_pmos w=190u l=0.5u ng=38
 xsi1 vb1 lna_b i1 vdd sg13_lv_pmos w=32u l=0.13u ng=4
 

@@ -36,7 +36,6 @@ from .wrdata import MeasureError, read
 ROOT = Path(__file__).resolve().parent.parent
 OP_NAMES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cdb", "cjd", "csb",
             "cjs", "rg", "sid", "sig", "cigid", "ids", "vds", "vdss")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
@@ -346,8 +345,11 @@ def device_noise(folder, transistors, freq):
 
 
 def spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MeasureError("PDK_ROOT is not set, so the kit's OSDI models cannot be loaded")
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-                      *(f"osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/{f}" for f in OSDI),
+                      *(f"osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/{f}" for f in OSDI),
                       ""])
 
 

@@ -19,8 +19,8 @@ own drain voltage:
   current into it, and VB1, M1R's gate, settles where M1R carries that
   current. The VB2 servo holds M1R's drain d1r at its target, and R3R copies
   L3's DC drop, so M1 runs at the copy's current density and drain voltage.
-  This loop crosses unity near 0.7 GHz with 90 degrees of phase margin at
-  every corner.
+  This loop crosses unity at 0.54 to 0.83 GHz with 90.0 to 92.0 degrees of
+  phase margin over the corners (servo bench in the whole run below).
 - The follower has a copy of two fingers of M3 over two of M4 (M3R, M4R)
   between the halves of its arrays. The VB4 loop drives M4's gate so that
   the copy's current drops one unit's voltage across rs4, against rref.

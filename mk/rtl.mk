@@ -1,7 +1,7 @@
 # SEQUENCER RTL
 
-IVERILOG ?= /usr/local/bin/iverilog
-VVP ?= /usr/local/bin/vvp
+IVERILOG ?= iverilog
+VVP ?= vvp
 IVERILOG_FLAGS ?= -g2012 -Wall -Wno-timescale
 
 RTL_SOURCES := rtl/selftest_seq.sv

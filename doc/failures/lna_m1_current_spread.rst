@@ -43,9 +43,13 @@ because at the larger sizes the core settled in more than 200 ns at ss_hot
 Fix, in two parts:
 
 1. The constant-gm pairs at twice their area and twice their current
-   (xma and xmb 8u/2u, xmc and xmd 32u/1u, the resistor halved), so their
-   time constants stay where the smaller core had them. The mirror units
-   keep their size and current. 40 uA more from the rail, 0.05 mW.
+   (xma and xmb 8u/2u, xmc and xmd 32u/1u, the resistor halved), so that
+   gm over capacitance inside the core stays about where the smaller core
+   had it. The mirror units keep their size and current. 40 uA more from
+   the rail, 0.05 mW. The startup row read 1.0003 at worst in the whole run
+   on the extracted core, but the core still settles over about 100 ns at
+   ss_hot, because the mirrors load its PMOS line (note "Self-test wrong at
+   the slow corners on the redrawn core").
 2. The copy of M1 written as four two-finger instances rather than one of
    eight fingers, as it is drawn (four two-finger devices that share their
    diffusions, between the halves of M1's array), so that the schematic
@@ -58,7 +62,9 @@ Fix, in two parts:
 
 Over 36 samples (``signoff sim signoff/dablna.toml sparam --corner tt
 --samples 36 --schematic``) the spread is now 3.02 %, and over the row's
-eight samples 1.70 %. A copy of twice the fingers would take the copy's
+eight samples 1.70 % (the same with ``--samples 8``). On the extracted core,
+where the copy is one merged instance, the whole run ``signoff run
+signoff/dablna.toml`` of 2026-12-25 read 2.76 % over the eight samples. A copy of twice the fingers would take the copy's
 threshold part from 2.1 to 1.5 % and the whole to about 2.8 %, for another
 0.45 mA (0.54 mW), which the 7.5 mW budget at tt does not hold. M1's own
 geometry draw (1.7 %) stays whatever the copy does.

@@ -6,12 +6,15 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-${SIGNOFF_DIR:-$root/build/logic}}
 mkdir -p "$work"
 python=${PYTHON:-$root/build/venv/bin/python}
-test -x "$python" || python=python3
-iverilog=${IVERILOG:-/usr/local/bin/iverilog}
-vvp=${VVP:-/usr/local/bin/vvp}
+iverilog=${IVERILOG:-iverilog}
+vvp=${VVP:-vvp}
 flags="-g2012 -Wall -Wno-timescale"
 
 fail() { echo "logic: $*" >&2; exit 1; }
+
+test -x "$python" || fail "no Python at $python (make setup builds it)"
+command -v "$iverilog" >/dev/null || fail "no $iverilog on PATH"
+command -v "$vvp" >/dev/null || fail "no $vvp on PATH"
 
 # CASES FROM THE MODEL
 (cd "$root" && "$python" -m dablna.logic_cases "$work/logic_cases.txt") ||

@@ -19,5 +19,6 @@ Fix: Lg at 2.2 nH and 1.2 k (rppd) across L5. The resistor lowers the
 second tank's peak, and Lg lifts 6.2 GHz. ``signoff sim
 signoff/dablna.toml sparam noise --samples 0`` on the extracted core then
 read a ripple of 1.06 to 1.38 dB over the five corners, lowest S21 11.28 dB
-(ss_cold), S11 at most -9.63 dB and NF at most 4.66 dB (ss_hot). RD2 takes
-about 0.6 dB from S21 at 8 GHz and no current.
+(ss_cold), S11 at most -9.63 dB and NF at most 4.66 dB (ss_hot). The two
+changes together took S21 at 8 GHz at tt from 15.24 to 14.11 dB, and RD2
+takes no current.

@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all setup test signoff clean
 
-all: setup rtl layout pex
+all: setup rtl gates layout pex
 
 setup: build/venv/.done
 

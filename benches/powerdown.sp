@@ -1,4 +1,6 @@
-dablna power-down current after receive and after a self-test that TEST ends, with CLK stopped
+dablna power-down current on VDD after receive and after a self-test that TEST leaves, with CLK stopped
+* dablna/powerdown_bench.py runs this deck with the sequencer as RTL, then benches/powerdown_logic.sp
+* for the sequencer's own current on VDDD
 .include $ROOT/cells/lna_core.spice
 .include $ROOT/cells/dablna_analog.spice
 .include $ROOT/benches/selftest_seq.inc
@@ -10,7 +12,8 @@ dablna power-down current after receive and after a self-test that TEST ends, wi
 * TEST is high through reset, so no run starts. EN falls at 150 ns after a receive burst and CLK stops
 * with it, as a duty-cycled radio leaves the IP between bursts. TEST then rises at 250 ns with CLK
 * stopped, and the run starts once CLK returns at 300 ns. CLK stops again at 600 ns inside the run
-* and TEST falls at 650 ns, which must end the run.
+* and TEST falls at 650 ns, which turns every self-test enable off at once; with CLK stopped the
+* run is held where it stopped.
 .param period=10n edge=100p
 vdd vdd 0 {vdd}
 vclk_burst clk_src clk_mid pulse(0 {vddd} 5n {edge} {edge} {period/2-edge} {period} 14)
@@ -39,16 +42,17 @@ rvth vth 0 1k
 .control
 * keep the default trtol, which XSPICE would lower to 1 for the bridges and the sequencer
 set xtrtol=7
-save i(vdd)
+save i(vdd) cmp
 tran 100p 1.45u
 meas tran irx avg i(vdd) from=100n to=145n
 meas tran irun avg i(vdd) from=560n to=600n
 meas tran idd avg i(vdd) from=1.25u to=1.45u
 let receive_ma = -irx * 1000
 let run_ma = -irun * 1000
-let idd_ua = -idd * 1e6
+let idd_vdd_ua = -idd * 1e6
+meas tran cmp_v find v(cmp) at=1.45u
 echo "receive_ma = $&receive_ma"
 echo "run_ma = $&run_ma"
-echo "idd_ua = $&idd_ua"
+echo "idd_vdd_ua = $&idd_vdd_ua"
 .endc
 .end

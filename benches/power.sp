@@ -3,7 +3,7 @@ dablna supply power in receive mode
 .include $ROOT/cells/dablna_analog.spice
 .include $ROOT/benches/selftest_seq.inc
 .include $ROOT/benches/harness.inc
-.option num_threads=1
+.option num_threads=1 method=gear
 
 .param period=10n edge=100p
 vdd vdd 0 {vdd}
@@ -33,9 +33,11 @@ rvth vth 0 1k
 * keep the default trtol, which XSPICE would lower to 1 for the bridges and the sequencer
 set xtrtol=7
 save i(vdd) v(vdd)
-* the 20 ps step limit keeps trap from stalling near 0.2 ns on an attenuator shunt node; the
-* 10 ps print step makes the first step 0.1 ps, because at ss_hot a 0.5 ps one fails on the RF
-* model's gate node of M2R, which sits at VDS = 0 with its gate at VDD while the LNA is off
+* the 20 ps step limit keeps the integration from stalling near 0.2 ns on an attenuator shunt
+* node; the 10 ps print step makes the first step 0.1 ps, because at ss_hot a 0.5 ps one fails on
+* the RF model's gate node of M2R, which sits at VDS = 0 with its gate at VDD while the LNA is off.
+* Gear integration: with trap the run at ff_cold stopped at 0.23 ns on TONE once M4 became two
+* devices in series, and with Gear every corner gives the same power as trap where both run.
 tran 10p 200n 0 20p
 meas tran idd avg i(vdd) from=100n to=200n
 let supply_mw = -idd * v(vdd)[0] * 1000

@@ -9,7 +9,7 @@
 xmc vp vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 xmd vgn vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 xma vgn vgn vss vss sg13_lv_nmos w=8u l=2u ng=2
-xmb vp vgn ns vss sg13_lv_nmos w=8u l=2u ng=2 m=4
+xmb vpm vgn ns vss sg13_lv_nmos w=8u l=2u ng=2 m=4
 xrsa ns nsb vss rppd w=1u l=5.45u b=0
 xrsb nsb vss vss rsil w=0.5u l=108.175u b=0        ; drawn straight, as five 21.05 um runs with four bends would measure
 
@@ -21,8 +21,12 @@ xms1 vp st vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 xms4 st bias_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * CORE DISABLE
+* With the core off, vp sits at VDD and vgn at VSS. Xsb opens Mb's drain, so that the 32 um of Mb,
+* which leaks 8 nA/um at ff_hot with 1.26 V across it (0.31 uA), sits under an open 0.13 um switch.
+* Four fingers of 4 um: at VGS near 0.6 V in receive it lowers M1's current by 1 to 2 %.
 xoff1 vp bias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoff2 vgn bias_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsb vp bias vpm vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * SENSE AND REFERENCE
 * One unit drops about 0.38 V across rref, and the follower copy's current drops the same across rs4,
@@ -95,5 +99,7 @@ xpd4 vb4 lna_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * keeps the RF on the gate feeds out of the loops
 xcd1 vb1 vss cap_cmim w=18.3u l=18.3u
 xcd2 vb2 vss cap_cmim w=14.1u l=14.1u
-xcd4 vb4 vss cap_cmim w=25.8u l=25.8u
+* 24 um: the VB4 loop's phase margin is 47 degrees at ff_cold (40 degrees at 20 um), and the LNA
+* wakes within 100 ns at ss_cold with the two-device M4 (102 ns at 25.8 um)
+xcd4 vb4 vss cap_cmim w=24u l=24u
 .ends lna_bias

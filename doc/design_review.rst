@@ -439,6 +439,13 @@ its routed block were read against their own runs. Each finding below held.
      - 1 Tohm from every node to ground in the deck (note "Power-down bench
        stopped on a time step too small").
      - ``make crossings``; ``powerdown`` bench at every corner.
+   * - PD1
+     - serious
+     - Power-down current counted VDD only; the sequencer's cells leak
+       3.0 uA into VDDD at ff_hot.
+     - Two-device M4, a switch in Mb's drain, a buf_1 clock tree: 3.48 uA,
+       still open (pending).
+     - ``powerdown`` bench, gate-level sequencer on VDDD.
 
 
 Findings on the signed-off circuit

@@ -40,6 +40,10 @@ Settings
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 um
      - the cells' fanout limit of 8 binds the clock tree too
+   * - ``CTS_BUF_LIST``
+     - ``sg13g2_buf_1``
+     - at ff_hot a buf_4 leaks 20 nA and a buf_1 6 nA, and the sequencer's
+       current into VDDD counts in the IP's power-down current
    * - ``MAKE_TRACKS``
      - 0.48 um in x, 0.42 um in y on Metal1 to Metal5
      - the platform's tracks miss the cells' grid

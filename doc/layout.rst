@@ -53,9 +53,11 @@ the width of one finger.
      - sg13_lv_rfnmos
      - two halves of 20 fingers of 1.8 um, the two-finger copy between them
    * - lna_buffer
-     - M4, M4R
-     - sg13_lv_nmos at 0.4 um, guard ring
-     - two halves of 20 fingers of 1 um, the two-finger copy between them
+     - M4, M4R over M4S, M4RS
+     - sg13_lv_nmos at 0.2 um, guard ring
+     - two rows sharing a guard ring, each two halves of 20 fingers of 1 um
+       with the two-finger copy between them; Metal4 stripes join each upper
+       source strap to the lower drain strap under it
    * - lna_buffer
      - Cout
      - cap_cmim

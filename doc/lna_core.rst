@@ -3,7 +3,7 @@ LNA core: stack, servo and bias
 
 The core is lna_stack, lna_buffer and lna_bias. M1 (120 um in 60 fingers of
 2 um) and M2 (80 um in 60 fingers of 1.33 um) share one drain current of
-about 3.4 mA at tt, and the follower M3 runs at 1.85 mA from its sink M4.
+about 3.3 mA at tt, and the follower M3 runs at 1.81 mA from its sink M4.
 Supply power in receive mode is 7.17 mW at tt.
 
 Bias copies
@@ -24,6 +24,12 @@ own drain voltage:
 - The follower has a copy of two fingers of M3 over two of M4 (M3R, M4R)
   between the halves of its arrays. The VB4 loop drives M4's gate so that
   the copy's current drops one unit's voltage across rs4, against rref.
+  M4 and M4R are each two 0.2 um devices in series with both gates on VB4
+  (M4 over M4S, M4R over M4RS, drawn as two rows that share a guard ring):
+  in receive the lower one runs in triode and the pair acts as one 0.4 um
+  device, and in power-down the node between them rises and holds the upper
+  one below its threshold (note "Power-down current above 2 uA once VDDD is
+  counted").
 
 The copy of M1 carries 8/60 of the stack current, 0.45 mA at tt. Its
 fingers set much of the spread of M1's current, and a copy of twice the
@@ -32,11 +38,12 @@ samples at tt on the schematic) for another 0.54 mW, which the 7.5 mW
 budget does not hold (note "M1's current spread over mismatch samples").
 
 M2R's drain sits at VB1, so it runs at 0.24 to 0.43 V of VDS where M2 has
-0.79 to 0.89 V, and at ff_hot it is 64 mV into triode. Its source, and with
+0.79 to 0.89 V, and at ff_hot it is 63 mV into triode. Its source, and with
 it d1r, therefore sits 20 to 48 mV under M1's drain over the corners, which
-adds to M1's margin. M3R is 28 mV into triode at ff_hot, which leaves M4R
+adds to M1's margin. M3R is 22 mV into triode at ff_hot, which leaves M4R
 10 mV under M4's drain. The current per finger of M1 and of M1R agree within
-0.5 % at ss_cold and at ff_hot (``make lna-op``).
+0.5 % at ss_cold and at ff_hot, and those of M4 and M4R within 0.3 % at
+every corner (``make lna-op``, 2026-12-26).
 
 Headroom
 --------
@@ -192,7 +199,7 @@ Operating point
 ``make lna-op CORNER=C`` prints VGS, VDS, VDSAT, VTH and the drain current of
 every device of the three cells in receive mode, in the LNA search, in the
 bypass search and in power-down, on the schematic. It was run at all five
-corners on 2026-12-25. The main devices in receive mode:
+corners on 2026-12-26. The main devices in receive mode:
 
 .. list-table::
    :header-rows: 1
@@ -206,83 +213,90 @@ corners on 2026-12-25. The main devices in receive mode:
      - ff_hot
    * - M1
      - ID (mA)
-     - 2.23
-     - 3.11
-     - 3.37
-     - 3.58
-     - 4.97
+     - 2.18
+     - 3.07
+     - 3.33
+     - 3.53
+     - 4.93
    * - M1
      - VDS, VDSAT (V)
-     - 0.259, 0.172
-     - 0.295, 0.216
-     - 0.303, 0.212
-     - 0.306, 0.205
-     - 0.362, 0.252
+     - 0.257, 0.171
+     - 0.294, 0.216
+     - 0.301, 0.211
+     - 0.304, 0.204
+     - 0.361, 0.251
    * - M2
      - VGS, VDS, VDSAT (V)
-     - 0.744, 0.840, 0.183
-     - 0.740, 0.788, 0.230
-     - 0.714, 0.836, 0.226
-     - 0.692, 0.889, 0.221
-     - 0.696, 0.807, 0.275
+     - 0.741, 0.843, 0.181
+     - 0.738, 0.790, 0.229
+     - 0.712, 0.838, 0.225
+     - 0.690, 0.891, 0.219
+     - 0.695, 0.809, 0.274
    * - follower M3, M4
      - ID (mA)
-     - 1.33
-     - 1.64
-     - 1.85
-     - 2.08
-     - 2.53
-   * - M4
+     - 1.29
+     - 1.60
+     - 1.81
+     - 2.03
+     - 2.49
+   * - M4 (upper)
      - VDS, VDSAT (V)
-     - 0.412, 0.231
-     - 0.440, 0.334
-     - 0.508, 0.301
-     - 0.571, 0.267
-     - 0.596, 0.387
+     - 0.337, 0.205
+     - 0.338, 0.272
+     - 0.409, 0.254
+     - 0.477, 0.238
+     - 0.468, 0.313
+   * - M4S (lower)
+     - VDS (V)
+     - 0.078
+     - 0.104
+     - 0.101
+     - 0.096
+     - 0.130
    * - copy M1R
      - ID (uA), VDS (V)
-     - 299, 0.239
-     - 415, 0.268
-     - 451, 0.275
-     - 482, 0.279
-     - 663, 0.318
+     - 293, 0.237
+     - 410, 0.267
+     - 445, 0.273
+     - 475, 0.278
+     - 658, 0.317
    * - copy M2R
      - VDS, VDSAT (V)
-     - 0.429, 0.194
-     - 0.370, 0.244
-     - 0.339, 0.244
-     - 0.314, 0.241
-     - 0.243, 0.307
+     - 0.430, 0.193
+     - 0.370, 0.243
+     - 0.340, 0.243
+     - 0.315, 0.240
+     - 0.243, 0.306
    * - core branch xma
      - ID (uA)
-     - 31.3
-     - 40.1
-     - 44.1
-     - 48.6
-     - 61.9
+     - 30.6
+     - 39.6
+     - 43.6
+     - 47.9
+     - 61.4
    * - VB1 source xmi1
      - VDS, VDSAT (V)
-     - 0.351, 0.138
-     - 0.349, 0.203
-     - 0.436, 0.182
-     - 0.522, 0.157
-     - 0.517, 0.227
+     - 0.353, 0.137
+     - 0.351, 0.202
+     - 0.438, 0.182
+     - 0.524, 0.156
+     - 0.519, 0.226
    * - VB2 source xmfb
      - VDS, VDSAT (V)
-     - 0.110, 0.142
-     - 0.068, 0.206
-     - 0.143, 0.186
-     - 0.219, 0.162
-     - 0.142, 0.230
+     - 0.116, 0.141
+     - 0.071, 0.206
+     - 0.147, 0.186
+     - 0.224, 0.161
+     - 0.145, 0.230
    * - servo target vref, d1r, d1
      - (V)
-     - 0.237, 0.239, 0.261
-     - 0.268, 0.268, 0.298
-     - 0.272, 0.275, 0.305
-     - 0.276, 0.279, 0.309
-     - 0.315, 0.318, 0.366
+     - 0.235, 0.237, 0.259
+     - 0.266, 0.267, 0.296
+     - 0.270, 0.273, 0.304
+     - 0.275, 0.278, 0.307
+     - 0.314, 0.317, 0.365
 
-M1's current spans 2.2 to 5.0 mA because the constant-gm reference rises
+M1's current spans 2.2 to 4.9 mA because the constant-gm reference rises
 with temperature and with the resistor corner, and the follower's 1.3 to
 2.5 mA with it. The operating points in the LNA search are those of receive
 mode. In the bypass search the stack and the follower are off and the bias
@@ -291,16 +305,19 @@ core, the VB4 and servo references and the detector's current stay on.
 Devices in triode on purpose:
 
 - the series switches xsi1, xst4, xst, xsrb, xscs, xsl and xsr, with a few
-  to 130 mV across them;
-- the start-up sense device xms3, which holds st at 12 to 16 mV;
-- xmfb, 32 mV (ss_cold) to 139 mV (ss_hot) under its VDSAT at every corner
+  to 130 mV across them, and xsb in Mb's drain, with 38 to 57 mV;
+- the lower halves M4S and M4RS of the follower's sink and its copy, with
+  78 to 130 mV across them;
+- the start-up sense device xms3, which holds st at 13 to 18 mV;
+- xmfb, 25 mV (ss_cold) to 135 mV (ss_hot) under its VDSAT at every corner
   but ff_cold.
 
-M2R is 64 mV into triode at ff_hot and M3R 28 mV, as the bias copies section
+M2R is 63 mV into triode at ff_hot and M3R 22 mV, as the bias copies section
 says. No other device that conducts is in triode, and none that should
 conduct is cut off. In power-down every device carries leakage only; the
-largest at ff_hot are the 0.43 uA through M3 and M4, 0.32 uA through xmb
-and the disable switch xoff1, and 0.22 uA through M1 and M2.
+largest at ff_hot are the 0.22 uA through M1 and M2 (VB2 parks at VDD, see
+"Wake-up"), 0.047 uA through M3, M4 and M4S, 0.040 uA through the disable
+switch xoff1 and 0.033 uA through xsb and Mb.
 
 Loops
 -----

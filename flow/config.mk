@@ -23,9 +23,12 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
 # CLOCK TREE
-# The cells' fanout limit of 8 binds the tree as well.
+# The cells' fanout limit of 8 binds the tree as well. Only the smallest buffer: at ff_hot
+# a buf_4 leaks 20 nA and a buf_1 6 nA, and the sequencer's current into VDDD with CLK stopped
+# counts in the IP's power-down current; at 100 MHz the tree needs no more drive.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_1
 
 # ROUTING
 # The platform's tracks miss the cell grid; these pitches follow it.

@@ -16,9 +16,12 @@ set devices {
     buffer.m3a {sg13_lv_rfnmos w 1.8 l 0.13 nf 20}
     buffer.m3r {sg13_lv_rfnmos w 1.8 l 0.13 nf 2}
     buffer.m3b {sg13_lv_rfnmos w 1.8 l 0.13 nf 20}
-    buffer.m4a {sg13_lv_nmos w 1 l 0.4 nf 20 guard 1 conn_gates 1}
-    buffer.m4r {sg13_lv_nmos w 1 l 0.4 nf 2 guard 1 conn_gates 1}
-    buffer.m4b {sg13_lv_nmos w 1 l 0.4 nf 20 guard 1 conn_gates 1}
+    buffer.m4a {sg13_lv_nmos w 1 l 0.2 nf 20 guard 1 conn_gates 1}
+    buffer.m4r {sg13_lv_nmos w 1 l 0.2 nf 2 guard 1 conn_gates 1}
+    buffer.m4b {sg13_lv_nmos w 1 l 0.2 nf 20 guard 1 conn_gates 1}
+    buffer.m4sa {sg13_lv_nmos w 1 l 0.2 nf 20 guard 1 conn_gates 1}
+    buffer.m4sr {sg13_lv_nmos w 1 l 0.2 nf 2 guard 1 conn_gates 1}
+    buffer.m4sb {sg13_lv_nmos w 1 l 0.2 nf 20 guard 1 conn_gates 1}
     buffer.cout {cap_cmim w 18.25 l 18.25 columns 4 rows 1}
 }
 
@@ -187,7 +190,8 @@ proc gate {device index} {
 # back by the ring's active width plus both margins outside it.
 proc split_array {names x y} {
     foreach name $names {
-        set inst [place $name 0 0]
+        # generated where it will stand: a device generated inside another one's box is lost
+        set inst [place $name $x [expr {$y + 10}]]
         lassign [bounds $inst] x1 y1 x2
         shift $inst [expr {$x - $x1}] [expr {$y - $y1}]
         set x [expr {$x + $x2 - $x1 - 0.92}]
@@ -716,16 +720,51 @@ proc head {inst which} {
 proc draw_buffer {} {
     load lna_buffer -silent
 
-    # M4 ROW
-    split_array {buffer.m4a buffer.m4r buffer.m4b} 0 -0.46
+    # M4 ROWS
+    # M4 and M4R are each two devices in series with both gates on VB4: the lower row (M4S,
+    # on VSS) under the upper one (on src and s3r), the two rows sharing the guard ring
+    # where they meet. Metal4 stripes join each upper source strap to the lower drain strap
+    # under it; those of the halves (m4m) stay 2.5 um clear of the copy, over which Metal5
+    # joins the halves' upper drains (src) and their lower drains (m4m).
+    split_array {buffer.m4sa buffer.m4sr buffer.m4sb} 0 -0.46
+    set m4sa [straps buffer.m4sa]
+    set m4sr [straps buffer.m4sr]
+    set m4sb [straps buffer.m4sb]
+    lassign [bounds m4sa] s_west s_bottom - s_top
+    set s_east [lindex [bounds m4sb] 2]
+    split_array {buffer.m4a buffer.m4r buffer.m4b} 0 [expr {$s_top - 0.92}]
     set m4a [straps buffer.m4a]
     set m4r [straps buffer.m4r]
     set m4b [straps buffer.m4b]
     lassign [bounds m4a] m4_west m4_bottom - m4_top
     set m4_east [lindex [bounds m4b] 2]
-    join_straps [dict get $m4a drain] [dict get $m4b drain] m4
+    join_straps [dict get $m4a drain] [dict get $m4b drain] m5
+    join_straps [dict get $m4sa drain] [dict get $m4sb drain] m5
     set y [dict get $m4a bottom]
     rect m2 [gate $m4a 0] [expr {$y - 0.145}] [gate $m4b 19] [expr {$y + 0.145}]
+    set ys [dict get $m4sa top]
+    rect m2 [gate $m4sa 0] [expr {$ys - 0.145}] [gate $m4sb 19] [expr {$ys + 0.145}]
+    foreach x [list [gate $m4a 0] [gate $m4b 19]] {
+        rect m2 [expr {$x - 0.1}] [expr {$ys - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+    foreach {upper lower} [list $m4a $m4sa $m4b $m4sb] {
+        lassign [dict get $upper source] x1 x2 yu
+        set yl [level [dict get $lower drain]]
+        if {$upper eq $m4a} {
+            set x2 [expr {$x2 - 2.5}]
+        } else {
+            set x1 [expr {$x1 + 2.5}]
+        }
+        for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.2} {set x [expr {$x + 2.0}]} {
+            vias 3 4 $x $yu
+            vias 3 4 $x $yl
+            wire m4 0.3 $x $yu $x $yl
+        }
+    }
+    set x [column $m4r 1]
+    vias 3 4 $x [level [dict get $m4r source]]
+    vias 3 4 $x [level [dict get $m4sr drain]]
+    wire m4 0.3 $x [level [dict get $m4r source]] $x [level [dict get $m4sr drain]]
 
     # M3 ROW
     # placed so that the middle column of M3R stands over that of M4R
@@ -762,16 +801,16 @@ proc draw_buffer {} {
     wire m4 0.3 $x $y {*}$sense
 
     # VSS
-    # the source straps of M4 as one, to both rings past its ends; Metal1 over the rings
-    # of M3 joins the rows
-    lassign [dict get $m4a source] x1 - y height
-    lassign [dict get $m4b source] - x2
-    rect m3 [expr {$m4_west - 0.6}] [expr {$y - $height / 2}] [expr {$m4_east + 0.6}] [expr {$y + $height / 2}]
-    foreach x [list [expr {$m4_west - 0.4}] [expr {$m4_east + 0.4}]] {
+    # the source straps of the lower M4 row as one, to both rings past its ends; Metal1 over
+    # the rings of M3 joins the rows
+    lassign [dict get $m4sa source] x1 - y height
+    lassign [dict get $m4sb source] - x2
+    rect m3 [expr {$s_west - 0.6}] [expr {$y - $height / 2}] [expr {$s_east + 0.6}] [expr {$y + $height / 2}]
+    foreach x [list [expr {$s_west - 0.4}] [expr {$s_east + 0.4}]] {
         vias 1 3 $x $y
     }
-    rect m1 [expr {$m4_west - 0.6}] [expr {$y - 0.3}] [expr {$m4_west + 0.54}] [expr {$y + 0.3}]
-    rect m1 [expr {$m4_east - 0.54}] [expr {$y - 0.3}] [expr {$m4_east + 0.6}] [expr {$y + 0.3}]
+    rect m1 [expr {$s_west - 0.6}] [expr {$y - 0.3}] [expr {$s_west + 0.54}] [expr {$y + 0.3}]
+    rect m1 [expr {$s_east - 0.54}] [expr {$y - 0.3}] [expr {$s_east + 0.6}] [expr {$y + 0.3}]
     foreach x [list [expr {$m3_west + 0.39}] [expr {$m3_east - 0.39}]] {
         rect m1 [expr {$x - 0.15}] [expr {$m4_top - 0.5}] [expr {$x + 0.15}] [expr {$m3_bottom + 0.5}]
     }
@@ -791,10 +830,11 @@ proc draw_buffer {} {
     vias 4 6 $bus $y
     wire m6 2 $bus $y [expr {[lindex $cout 0] + 2}] $y
 
-    # vb4 from the joined bottom bars of M4 down past the ring
-    set vb4 [list [gate $m4a 0] [expr {$m4_bottom - 0.4}]]
+    # vb4 from the lower row's bottom bar of its west half down past the ring; that bar
+    # joins its top bar through the half's gates
+    set vb4 [list [gate $m4sa 0] [expr {$s_bottom - 0.4}]]
     lassign $vb4 x y
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [dict get $m4a bottom]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [dict get $m4sa bottom]
     vias 2 4 $x $y
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 
@@ -846,7 +886,7 @@ proc draw_bias {} {
     load lna_bias -silent
 
     set base 0
-    set top [channel $base {vss ns nsb scs rbs nr nt4 t4 ref sense4 st vgn vp bias_b lna lna_b
+    set top [channel $base {vss ns nsb scs rbs nr nt4 t4 ref sense4 st vgn vp vpm bias_b lna lna_b
         na servo nb4 pa4 pb4 d1r tail it idn idet det_b det bias i1 vl nz vref n1 vb2 vb1 vb4
         vss.top vdd}]
 
@@ -917,19 +957,19 @@ proc draw_bias {} {
     set west 7.5
     set x [row {
         {cgm_dummy_0 sg13_lv_nmos 4 2 vss vss vss}
-        {xmb_1 sg13_lv_nmos 4 2 vp vgn ns}
-        {xmb_2 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_1 sg13_lv_nmos 4 2 vpm vgn ns}
+        {xmb_2 sg13_lv_nmos 4 2 vpm vgn ns}
         {xma_1 sg13_lv_nmos 4 2 vgn vgn vss}
-        {xmb_3 sg13_lv_nmos 4 2 vp vgn ns}
-        {xmb_4 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_3 sg13_lv_nmos 4 2 vpm vgn ns}
+        {xmb_4 sg13_lv_nmos 4 2 vpm vgn ns}
         {xmr sg13_lv_nmos 4 2 ref vgn nr}
         {xms3 sg13_lv_nmos 4 2 st vgn vss}
         {xt4 sg13_lv_nmos 4 2 t4 vgn nt4}
-        {xmb_5 sg13_lv_nmos 4 2 vp vgn ns}
-        {xmb_6 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_5 sg13_lv_nmos 4 2 vpm vgn ns}
+        {xmb_6 sg13_lv_nmos 4 2 vpm vgn ns}
         {xma_2 sg13_lv_nmos 4 2 vgn vgn vss}
-        {xmb_7 sg13_lv_nmos 4 2 vp vgn ns}
-        {xmb_8 sg13_lv_nmos 4 2 vp vgn ns}
+        {xmb_7 sg13_lv_nmos 4 2 vpm vgn ns}
+        {xmb_8 sg13_lv_nmos 4 2 vpm vgn ns}
         {cgm_dummy_1 sg13_lv_nmos 4 2 vss vss vss}
         {loop_dummy_0 sg13_lv_nmos 4 2 vss vss vss}
         {xnb4_1 sg13_lv_nmos 4 2 nb4 nb4 vss}
@@ -944,6 +984,10 @@ proc draw_bias {} {
         {xms1 sg13_lv_nmos 0.5 1 vp st vss}
         {xms4 sg13_lv_nmos 0.3 0.13 st bias_b vss}
         {xoff2 sg13_lv_nmos 1 0.13 vgn bias_b vss}
+        {xsb_1 sg13_lv_nmos 4 0.13 vp bias vpm}
+        {xsb_2 sg13_lv_nmos 4 0.13 vp bias vpm}
+        {xsb_3 sg13_lv_nmos 4 0.13 vp bias vpm}
+        {xsb_4 sg13_lv_nmos 4 0.13 vp bias vpm}
         {xna sg13_lv_nmos 2 1 na na vss}
         {xnb sg13_lv_nmos 2 1 n1 na vss}
         {xncs_1 sg13_lv_nmos 2 1 servo n1 scs}
@@ -997,7 +1041,7 @@ proc draw_bias {} {
     set x 3
     set yc [expr {$yp + 8.5}]
     foreach {name size top bottom} {xcref 11.5 vref vss.top xcc 20 n1 nz xcd2 14.1 vb2 vss.top
-            xcd1 18.3 vb1 vss.top xcd4 25.8 vb4 vss.top} {
+            xcd1 18.3 vb1 vss.top xcd4 24 vb4 vss.top} {
         box values [snap $x] [snap $yc] [snap $x] [snap $yc]
         magic::gencell sg13g2::cap_cmim $name w $size l $size
         lassign [bounds $name] x1 y1 x2 y2
@@ -1020,7 +1064,7 @@ proc draw_bias {} {
     ties p vss 3 $n_east
 
     route 0 $east {west {bias bias_b lna lna_b det det_b idet vss} east {vb1 vb2 servo d1r vb4 sense4 vdd}}
-    foreach net {vp vgn ns nsb st ref nr t4 nt4 pa4 pb4 nb4 vl i1 idn it tail na n1 nz scs rbs vref} {
+    foreach net {vp vpm vgn ns nsb st ref nr t4 nt4 pa4 pb4 nb4 vl i1 idn it tail na n1 nz scs rbs vref} {
         name_track $net
     }
     finish lna_bias

@@ -2,7 +2,7 @@
 
 LNA_CONFIG := benches/blocks/lna.toml
 
-.PHONY: iip3 lna-ac lna-wake lna-m1-char lna-op
+.PHONY: iip3 lna-ac lna-wake lna-m1-char lna-op mos-leak
 
 # the stretch row's two-tone run, at typical, on the sign-off configuration
 iip3: setup layout pex
@@ -25,3 +25,8 @@ lna-m1-char:
 lna-op:
 	signoff sim $(LNA_CONFIG) lna_op --corner $(CORNER) --out build/blocks/lna_op
 	grep -E '^(mode|  nmos|  pmos|  nodes|idet_ua)' build/blocks/lna_op/spec/lna_op/$(CORNER)/run.log
+
+# off-state leakage of one NMOS and one PMOS against channel length
+mos-leak:
+	signoff sim $(LNA_CONFIG) mos_leak --corner $(CORNER) --out build/blocks/mos_leak
+	grep -E '^l ' build/blocks/mos_leak/spec/mos_leak/$(CORNER)/run.log

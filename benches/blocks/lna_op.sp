@@ -41,7 +41,7 @@ foreach mode 1 2 3 4
   end
   op
   echo "mode $mode"
-  foreach dev xstack.xm1 xstack.xm2 xstack.xm2ra xstack.xm2rb xstack.xm2rc xstack.xm2rd xstack.xm1ra xstack.xm1rb xstack.xm1rc xstack.xm1rd xbuffer.xm3 xbuffer.xm4 xbuffer.xm3r xbuffer.xm4r xbias.xma xbias.xmb xbias.xms3 xbias.xms1 xbias.xms4 xbias.xoff2 xbias.xmr xbias.xsr xbias.xt4 xbias.xst4 xbias.xa4 xbias.xb4 xbias.xnb4 xbias.xno4 xbias.xsrb xbias.xna xbias.xnb xbias.xncs xbias.xscs xbias.xn1off xbias.xpd1 xbias.xpdr xbias.xpd4
+  foreach dev xstack.xm1 xstack.xm2 xstack.xm2ra xstack.xm2rb xstack.xm2rc xstack.xm2rd xstack.xm1ra xstack.xm1rb xstack.xm1rc xstack.xm1rd xbuffer.xm3 xbuffer.xm4 xbuffer.xm4s xbuffer.xm3r xbuffer.xm4r xbuffer.xm4rs xbias.xma xbias.xmb xbias.xsb xbias.xms3 xbias.xms1 xbias.xms4 xbias.xoff2 xbias.xmr xbias.xsr xbias.xt4 xbias.xst4 xbias.xa4 xbias.xb4 xbias.xnb4 xbias.xno4 xbias.xsrb xbias.xna xbias.xnb xbias.xncs xbias.xscs xbias.xn1off xbias.xpd1 xbias.xpdr xbias.xpd4
     let vgs = @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vgs]
     let vds = @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vds]
     let vdss = @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss]

@@ -18,3 +18,11 @@ print step, which makes the first step 0.1 ps, each ran through.
 Fix: the bench's print step is 10 ps. M2R keeps the RF model of M2, which it
 copies. With it the bench read 6.06 mW at ss_hot and 10.82 mW at ff_hot
 (``signoff sim signoff/dablna.toml power --schematic``).
+
+Later, once M4 became two devices in series, the same bench stopped at
+0.23 ns at ff_cold with "Timestep too small", naming TONE (``signoff sim
+signoff/dablna.toml power``, extracted core, 2026-12-26). Copies of that run
+with a 5 ps or 20 ps print step, 1 Tohm from every node or Gear integration
+each ran through. Fix: Gear integration, which gave the same power as trap
+to four digits at the four corners where trap runs (4.314, 5.283, 6.927 and
+10.63 mW at ss_cold, ss_hot, tt and ff_hot) and 8.052 mW at ff_cold.

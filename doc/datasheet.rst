@@ -44,7 +44,8 @@ Ports
      - receive enable
    * - TEST
      - digital in
-     - a rising edge starts a self-test, and a falling edge ends it
+     - a rising edge starts a self-test; a falling edge turns every self-test
+       enable off at once, and the run ends once CLK has sampled TEST low
    * - CLK
      - digital in
      - 100 MHz sequencer clock, needed only during a self-test
@@ -124,8 +125,11 @@ CLK and TEST follow these rules:
 - A TEST edge during a run is ignored, and a TEST held high through reset
   starts no run.
 - TEST must stay high until DONE rises. When TEST falls every self-test
-  enable drops at once, also with CLK stopped, and a run not yet done ends
-  with no result.
+  enable drops at once, also with CLK stopped, but a run not yet done ends,
+  with no result, only once CLK has sampled TEST low (three CLK edges in the
+  present RTL). Until then a new TEST edge is ignored, and if TEST is high
+  again when CLK returns, the interrupted run resumes with its earlier
+  auto-zero. To end a run, TEST stays low for at least three CLK edges.
 - LIM_LO and LIM_HI must be static during a run, because they are read at
   the edge that ends the bypass search.
 

@@ -12,8 +12,14 @@ Outside a self-test the sequencer holds no enable of its own. ``en_bias`` and
 ``en_lna`` follow EN through gates, so the LNA turns on and off with EN while
 CLK is stopped, as it is in a duty-cycled radio. Every other enable is low.
 During a self-test every enable comes from a flop, gated by the TEST pin, and
-EN is ignored. A run therefore ends as soon as TEST falls, with every
-self-test enable off at once, even when CLK has stopped.
+EN is ignored. TEST falling therefore turns every self-test enable off at
+once, even when CLK has stopped, but the run ends only once CLK has sampled
+TEST low (three CLK edges in the present RTL), because the abort is taken
+from the synchronised TEST and the request flop is held cleared while the
+sequencer is busy. Until then a new TEST edge is ignored, and if TEST is high
+again when CLK returns, the interrupted run resumes where it stopped, with
+the auto-zero taken before the pause. To end a run, TEST stays low for at
+least three CLK edges.
 
 Ports
 -----
@@ -326,9 +332,10 @@ plays:
   stopped low and high, before the first run and after one
 - reset during a run and with TEST held high through it
 
-Note that when TEST comes back high before the sequencer has returned to
-idle, the self-test enables come on again until it does, for at most two
-clock cycles.
+With CLK running, when TEST comes back high before the sequencer has
+returned to idle, the self-test enables come on again until it does, for at
+most two clock cycles. With CLK stopped they stay on, and the run resumes
+when CLK returns.
 
 The reset test starts with every input unknown, as at power-up. EN is
 driven from the first nanosecond, because the receive enables follow it

@@ -29,10 +29,10 @@ a tester as digital bits, with no RF probing.
 | RFIN, RFOUT | RF | 50 ohm input and output, AC-coupled, 100 fF of pad each |
 | TONE | RF | 8 GHz test tone from the transmit synthesiser |
 | EN | digital in | receive enable; the LNA follows it without a clock outside a self-test |
-| TEST | digital in | a rising edge starts a self-test, also one that comes after reset but before CLK starts; an edge during a run is ignored; TEST must stay high through a run, and a run ends, with every self-test enable off at once, when TEST falls |
+| TEST | digital in | a rising edge starts a self-test, also one that comes after reset but before CLK starts; an edge during a run is ignored; TEST must stay high through a run. TEST falling turns every self-test enable off at once, but the run ends only once CLK has sampled TEST low (three CLK edges); until then a new TEST edge is ignored, and if TEST is high again when CLK returns, the interrupted run resumes with its earlier auto-zero. To end a run, TEST stays low for at least three CLK edges |
 | CLK | digital in | 100 MHz sequencer clock, needed only during a self-test and free to stop outside one |
 | RST_N | digital in | asynchronous reset, active low |
-| VTH | analog in | detector threshold, a DC voltage through 1 kohm; 22 mV in the level plan, which puts both searches 4 codes or more inside their range at every corner |
+| VTH | analog in | detector threshold, a DC voltage through 1 kohm; 22 mV in the level plan, which puts both searches 4 codes or more inside their range at every corner without mismatch; for the fast corners under mismatch see `signoff/pending` (`selftest_margin_ff_mismatch`) |
 | LIM_LO[4:0], LIM_HI[4:0] | digital in | gain limits in dB, static during a run |
 | GAIN[4:0] | digital out | LNA code less bypass code, floored at 0 |
 | DONE, PASS, FAIL, RANGE | digital out | run finished, verdict, and a search that left its code range; PASS needs LIM_LO <= GAIN <= LIM_HI and RANGE low |

@@ -17,6 +17,9 @@ MODEL_NODES = {
     # the gate of the follower's current source: its 1.3 pF decoupling holds it near ground,
     # but M4's Cgd to the follower's output moves it by a few percent, as much as 0.3 dB
     "xcore.vb4": "vb4",
+    # between the two halves of the follower's current source: the lower one, in triode,
+    # degenerates the upper one, which sets the sink's output conductance at src
+    "xcore.xbuffer.m4m": "m4m",
 }
 SUPPLIES = {"vdd": "vdd", "vss": "0", "0": "0"}
 # pins of dablna_analog that the benches drive from ideal sources in receive mode
@@ -198,8 +201,15 @@ def parts(subckts):
             words = leaf.params.split()
             m = [w for w in words if w.lower().startswith("m=")]
             rest = " ".join(w for w in words if not w.lower().startswith("m="))
+            nets = list(leaf.nets[:4])
             role = _role(["vdd" if mapped[0] == "vdd" else nodes[0], nodes[1], nodes[2]])
-            transistors.append(Transistor(leaf.name, role, leaf.model, leaf.nets[:4],
+            if role is None:
+                # an extractor may name a symmetric device's source its drain
+                role = _role(["vdd" if mapped[2] == "vdd" else nodes[2], nodes[1], nodes[0]])
+                if role is not None:
+                    nodes = [nodes[2], nodes[1], nodes[0]]
+                    nets = [nets[2], nets[1], nets[0], nets[3]]
+            transistors.append(Transistor(leaf.name, role, leaf.model, nets,
                                           nodes, rest, int(float(m[0][2:])) if m else 1))
         elif leaf.kind == "cap":
             a, b = ("0" if n in (None, "vdd") else n for n in mapped)

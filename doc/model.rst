@@ -13,9 +13,11 @@ S21 at 8 GHz against the transistors' S21 of the same run, at most 0.5 dB.
 Receive path
 ------------
 
-The model holds the nodes RFIN, G1, S1, D1, X, G2, D2, the follower's source
-and VB4. Each of M1, M2, M3 and M4, with all its fingers, is one device with
-these branches, body at ground and y = g + jωC:
+The model holds the nodes RFIN, G1, S1, D1, X, G2, D2, the follower's source,
+VB4 and M4M, the node between the two halves of the follower's current
+source (M4 over M4S, whose triode conductance degenerates M4). Each of M1,
+M2, M3, M4 and M4S, with all its fingers, is one device with these branches,
+body at ground and y = g + jωC:
 
 - y_gs, y_gd and y_ds between its terminals, and y_gb, y_db and y_sb to the
   body,

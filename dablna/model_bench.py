@@ -174,7 +174,10 @@ def deck(header, netlist, transistors, blocks, sweep, squarer):
              f".include {ROOT}/cells/lna_core.spice",
              f".include {ROOT}/cells/dablna_analog.spice",
              f".include {ROOT}/benches/receive_mode.inc",
-             ".option num_threads=1", "",
+             # 1 Tohm from every node: at ss_cold the operating point of the IP's copies failed
+             # gmin and source stepping (singular at the constant-gm resistors' node nsb once
+             # Mb had a drain switch), and ngspice fell back to a transient that did not end
+             ".option num_threads=1 rshunt=1e12", "",
              "* RECEIVE PATH, as benches/sparam.sp; the source and the load noiseless",
              "vdd vdd 0 {vdd}",
              "xdut p1 p2 tone vth en_bias en_lna en_st en_sb en_term en_det az strobe",

@@ -96,6 +96,13 @@ falls, and EN is ignored meanwhile.
      - bias, S_B, R_TERM and the detector, with the stack and buffer off.
        The tone reaches RFOUT through S_B alone.
 
+In power-down the IP draws current into both of its supply pins. At ff_hot
+(fast MOS, 1.26 V, 85 C) it is 0.79 uA into VDD, from the analog blocks as
+transistors with the core extracted, and 2.69 uA into VDDD, from the
+sequencer as the flow routes it on the kit's cell netlists: 3.48 uA in all,
+against the 2 uA of the specification, which is not met (``signoff/pending``;
+``.ci/run``, commit 5203d54).
+
 A run starts with the detector's auto-zero, with the LNA off and the code
 at 31. Each search is binary, from the top bit down, and keeps a bit when
 the comparator reports the detected level above VTH. A search that ends at

@@ -86,8 +86,8 @@ installed, so the script does not run it, and no GDS is streamed.
 Results
 -------
 
-From ``signoff sim signoff/dablna.toml flow --corner tt --samples 0`` on
-2026-12-25, 1.9 minutes for the flow and 2 minutes in all on 2 cores:
+From the flow bench of ``signoff run signoff/dablna.toml`` in ``.ci/run`` on a
+clean clone of commit 5203d54 on 2026-12-26, 2.3 minutes for the flow:
 
 .. list-table::
    :header-rows: 1
@@ -96,35 +96,36 @@ From ``signoff sim signoff/dablna.toml flow --corner tt --samples 0`` on
      - value
      - limit
    * - setup slack, slow
-     - 4.171 ns
+     - 4.174 ns
      - at least 0
    * - hold slack, slow
-     - 0.375 ns
+     - 0.348 ns
      - at least 0
    * - setup slack, fast
      - 5.695 ns
      - at least 0
    * - hold slack, fast
-     - 0.099 ns
+     - 0.089 ns
      - at least 0
    * - violations after detailed routing
      - 0
      - 0
    * - standard cells (without fill)
-     - 441, of which 42 flops
+     - 457, of which 43 flops, 74 buf_1 (ports, fanout and the clock
+       tree) and 5 hold buffers
      -
    * - cell area
-     - 5948 um^2
+     - 5821 um^2
      -
    * - core area
-     - 15096 um^2
+     - 14980 um^2
      -
 
 The worst setup path at the slow corner runs from CMP through the search
 and result logic into the PASS and FAIL flops. The worst hold path at the
-fast corner is a flop that holds its own value (PASS). The flow inserted 10
-hold buffers after the clock tree, and the hold slack at the fast corner
-stays near the 0.1 ns margin that its repair aims at. The same routed design
-timed with the derate taken out of the SDC read 4.324 ns and 0.398 ns
-(setup and hold) at the slow corner and 5.705 ns and 0.108 ns at the fast
-one.
+fast corner is a flop that holds its own value (PASS). With only buf_1 in
+the clock tree the flow inserted 5 hold buffers after it, and the hold slack
+at the fast corner stays near the 0.1 ns margin that its repair aims at.
+The same routed design is simulated on the kit's cell netlists for its
+current into VDDD in power-down (``make gates``, note "Power-down current
+above 2 uA once VDDD is counted").

@@ -4,7 +4,7 @@ LNA core: stack, servo and bias
 The core is lna_stack, lna_buffer and lna_bias. M1 (120 um in 60 fingers of
 2 um) and M2 (80 um in 60 fingers of 1.33 um) share one drain current of
 about 3.3 mA at tt, and the follower M3 runs at 1.81 mA from its sink M4.
-Supply power in receive mode is 7.17 mW at tt.
+Supply power in receive mode is 7.00 mW at tt.
 
 Bias copies
 -----------
@@ -80,10 +80,10 @@ gain fall towards zero, which is the ``vb2_room`` row's limit.
 Figures at every corner
 -----------------------
 
-From the whole sign-off run ``signoff run signoff/dablna.toml`` on
-2026-12-25, on the extracted core (lna_stack, lna_buffer and lna_bias as
-drawn, fingers merged), before the two planted faults were rebased (its
-spec check passed all 45 rows):
+From ``signoff run signoff/dablna.toml`` in ``.ci/run`` on a clean clone of
+commit 5203d54 on 2026-12-26, on the extracted core (lna_stack, lna_buffer
+and lna_bias as drawn, fingers merged); every row passed there but the two
+power-down rows:
 
 .. list-table::
    :header-rows: 1
@@ -95,103 +95,105 @@ spec check passed all 45 rows):
      - ff_cold
      - ff_hot
    * - M1 drain current (mA)
-     - 2.23
-     - 3.11
-     - 3.37
-     - 3.58
-     - 4.97
+     - 2.18
+     - 3.07
+     - 3.33
+     - 3.53
+     - 4.93
    * - node X (V)
-     - 0.286
-     - 0.333
-     - 0.343
-     - 0.349
-     - 0.421
+     - 0.283
+     - 0.331
+     - 0.341
+     - 0.346
+     - 0.420
    * - M1 VDS above VDSAT (mV)
-     - 86.3
-     - 78.9
-     - 90.4
-     - 101.2
-     - 109.8
+     - 85.3
+     - 78.2
+     - 89.5
+     - 100.3
+     - 108.9
    * - VDD less VB2 (mV)
-     - 110.4
-     - 67.7
-     - 143.2
-     - 219.5
-     - 142.2
+     - 115.7
+     - 71.5
+     - 147.1
+     - 224.0
+     - 145.6
    * - lowest S21, 6.2 to 9.7 GHz (dB)
-     - 11.28
-     - 11.72
-     - 13.43
+     - 11.06
+     - 11.58
+     - 13.34
+     - 14.69
      - 14.78
-     - 14.82
    * - S21 ripple in band (dB)
-     - 1.38
+     - 1.41
+     - 1.09
      - 1.06
-     - 1.07
-     - 1.20
-     - 1.31
+     - 1.19
+     - 1.29
    * - highest S11 (dB)
-     - -9.63
+     - -9.61
      - -10.45
      - -10.67
-     - -10.78
+     - -10.77
      - -11.15
    * - highest S22 (dB)
-     - -16.96
-     - -16.44
-     - -15.29
-     - -13.30
-     - -13.42
+     - -17.57
+     - -16.85
+     - -15.72
+     - -13.67
+     - -13.66
    * - lowest mu
-     - 1.213
-     - 1.212
-     - 1.236
-     - 1.260
+     - 1.208
+     - 1.211
+     - 1.233
+     - 1.257
      - 1.261
    * - highest NF in band (dB)
-     - 3.71
-     - 4.66
-     - 3.88
-     - 3.11
-     - 4.12
+     - 3.74
+     - 4.68
+     - 3.90
+     - 3.13
+     - 4.13
    * - supply power (mW)
-     - 4.62
-     - 5.58
-     - 7.17
-     - 8.21
-     - 10.78
+     - 4.42
+     - 5.39
+     - 7.00
+     - 8.06
+     - 10.64
    * - phase margin, VB2 servo (deg)
-     - 67.8
-     - 85.6
-     - 67.8
-     - 52.7
-     - 78.4
+     - 65.6
+     - 85.1
+     - 66.5
+     - 52.4
+     - 77.4
    * - phase margin, VB1 loop (deg)
-     - 91.1
+     - 91.3
+     - 92.2
+     - 91.3
+     - 90.1
      - 92.0
-     - 91.1
-     - 90.0
-     - 91.9
    * - phase margin, VB4 loop (deg)
-     - 57.4
-     - 65.0
-     - 56.5
-     - 46.3
-     - 56.5
+     - 57.5
+     - 63.6
+     - 55.8
+     - 47.2
+     - 55.5
    * - wake-up to 1 dB (ns)
-     - 85.3
-     - 108.1
-     - 73.4
-     - 46.1
-     - 64.0
+     - 94.0
+     - 111.7
+     - 77.3
+     - 51.3
+     - 67.4
 
-Over 8 fixed-seed samples the same run read M1 at least 74.6 mV above VDSAT
-and VB2 at least 62.0 mV under VDD at ss_hot and ff_hot, the spread of M1's
-current at tt 2.76 % of its mean, and at ss_cold M1 at least 82.1 mV and M2
-at least 651.9 mV above VDSAT. The VB4 loop's 46.3 degrees at ff_cold is the
+Over 8 fixed-seed samples the same run read M1 at least 67.4 mV above VDSAT
+and VB2 at least 56.2 mV under VDD at ss_hot and ff_hot, the spread of M1's
+current at tt 3.18 % of its mean, and at ss_cold M1 at least 74.1 mV and M2
+at least 646.0 mV above VDSAT. The VB4 loop's 47.2 degrees at ff_cold is the
 thinnest margin of the core against its 45 degree row. The IIP3 at tt is
--14.13 dBm against the stretch row's -12 dBm (note "Linearity of the
-receive path"), and the power-down current at ff_hot 1.40 uA.
+-14.14 dBm against the stretch row's -12 dBm (note "Linearity of the
+receive path"). The power-down current at ff_hot is 0.79 uA into VDD and
+2.69 uA into VDDD from the sequencer, 3.48 uA against 2 uA (note
+"Power-down current above 2 uA once VDDD is counted").
 
 Operating point
 ---------------
@@ -335,13 +337,18 @@ Wake-up
 
 From EN the constant-gm core starts and settles over about 100 ns, VB1 and
 the servo follow, and the VB4 loop starts only once the core is up and then
-slews its 20 uA tail into about 1 pF on VB4. On the extracted core at ss_hot
-VB4 reaches its final value about 130 ns after EN, and the VB2 servo first
-pulls VB2 down to 0.69 V while the copy's drain is high, which drives VB1 up
-to 0.98 V and the stack's drains near ground before the loops settle (a copy
-of the wake-up deck with the bias nodes saved). The output comes within 1 dB
-of its final value 108 ns after EN at ss_hot, against the 250 ns row and the
-100 ns stretch row, which stays open in ``signoff/pending``. The self-test
+slews its 20 uA tail into CD4, about 0.9 pF at 24 um. On the extracted core
+before the two-device M4 (CD4 at 25.8 um), at ss_hot VB4 reached its final
+value about 130 ns after EN, and the VB2 servo first pulled VB2 down to
+0.69 V while the copy's drain was high, which drove VB1 up to 0.98 V and the
+stack's drains near ground before the loops settled (a copy of the wake-up
+deck with the bias nodes saved, 2026-12-25). The two-device M4 made the
+wake-up 8 to 16 ns slower at CD4's old size, and CD4 at 24 um takes back
+most of it while keeping the VB4 loop's phase margin at 47.2 degrees or
+more (at 20 um it fell to 39.8 degrees at ff_cold). The output now comes
+within 1 dB of its final value 111.7 ns after EN at ss_hot and 94.0 ns at
+ss_cold (``.ci/run``, commit 5203d54), against the 250 ns row and the
+100 ns stretch row, which stays open at ss_hot in ``signoff/pending``. The self-test
 gives the bias 200 ns and the LNA 160 ns for the same reason (note
 "Self-test wrong at the slow corners on the redrawn core").
 

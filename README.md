@@ -44,63 +44,64 @@ it as extracted (capacitance only, fingers merged); the pads, input network,
 inductors with RD2, self-test path, detector and comparator are schematics,
 with estimated wire loads, and the sequencer is its RTL under co-simulation.
 signoff labels a row "met on the schematic" for that reason, and the
-datasheet marks it "extracted core". The figures are from `signoff run
-signoff/dablna.toml` on 2026-12-25 (signoff 1.6c), whose spec check passed
-all 45 rows in 37.9 minutes on 8 cores. Its faults check failed there
-because two planted faults no longer applied to the changed netlists; they
-were rebased and the faults check was run again (`signoff run
-signoff/dablna.toml --only faults`). The datasheet (`doc/datasheet.rst`)
+datasheet marks it "extracted core". The figures are from `.ci/run` on a
+clean clone of commit 5203d54 with an empty HOME on 2026-12-26 (signoff
+1.6c), in which `signoff run signoff/dablna.toml` ends `SIGNOFF OPEN`: every
+row passes but the two power-down rows, which stand in `signoff/pending`.
+The power-down bench runs the sequencer as the flow routes it, on the kit's
+cell netlists, for its current into VDDD. The datasheet (`doc/datasheet.rst`)
 gives every row at typical and at its worst corner, with the curves.
 
 | figure | limit | tt | worst over the corners | status |
 |---|---|---|---|---|
-| S21, 6.2 to 9.7 GHz, lowest | at least 10 dB | 13.43 dB | 11.28 dB (ss_cold) | met |
-| S21 ripple in band | at most 2 dB | 1.07 dB | 1.38 dB (ss_cold) | met |
-| NF from .noise, highest in band | at most 5.5 dB | 3.88 dB | 4.66 dB (ss_hot) | met |
-| S11 with pads, highest in band | at most -6 dB | -10.67 dB | -9.63 dB (ss_cold) | met |
-| S22 with pads, highest in band | at most -10 dB | -15.29 dB | -13.30 dB (ff_cold) | met |
-| stability factor mu, 0.1 to 30 GHz | at least 1 | 1.236 | 1.212 (ss_hot) | met |
-| M1 VDS above VDSAT at ss_cold, M2 the same, 8 samples | at least 0 | | 82.1 mV, 651.9 mV | met |
-| M1 VDS above VDSAT at ss_hot and ff_hot, 8 samples | at least 25 mV | 90.4 mV | 74.6 mV (ss_hot) | met |
-| VB2 under VDD at ss_hot and ff_hot, 8 samples | at least 15 mV | 143.2 mV | 62.0 mV (ss_hot) | met |
-| sigma of M1's current over its mean, 8 samples | at most 5 % | 2.76 % | (typical only) | met |
-| phase margin of the VB2, VB1 and VB4 loops | at least 45 degrees | 67.8, 91.1, 56.5 | 52.7, 90.0, 46.3 (ff_cold) | met |
-| supply power, enabled | at most 7.5 mW at tt, 15 mW at every corner | 7.17 mW | 10.78 mW (ff_hot) | met |
-| power-down current | at most 2 uA | | 1.40 uA (ff_hot) | met |
-| wake-up to within 1 dB of final | at most 250 ns | 73.4 ns | 108.1 ns (ss_hot) | met |
-| wake-up, stretch | at most 100 ns | 73.4 ns | 108.1 ns (ss_hot) | missed (pending) |
-| bias current at 300 ns over its value at 2.1 us | 0.99 to 1.01 | 1.0000 | 1.0003 (ss_hot) | met |
-| bias current at 2.1 us from an all-zero start | at least 5 uA | 21.8 uA | 15.5 uA (ss_cold) | met |
-| 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 14.20 dB | 12.09 dB (ss_cold) | met |
-| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.53 dB | 1.89 dB (ss_cold) | met |
-| the same over 8 mismatch samples at tt | at most 2 dB | | 1.62 dB (sample 4) | met |
+| S21, 6.2 to 9.7 GHz, lowest | at least 10 dB | 13.34 dB | 11.06 dB (ss_cold) | met |
+| S21 ripple in band | at most 2 dB | 1.06 dB | 1.41 dB (ss_cold) | met |
+| NF from .noise, highest in band | at most 5.5 dB | 3.90 dB | 4.68 dB (ss_hot) | met |
+| S11 with pads, highest in band | at most -6 dB | -10.67 dB | -9.61 dB (ss_cold) | met |
+| S22 with pads, highest in band | at most -10 dB | -15.72 dB | -13.66 dB (ff_hot) | met |
+| stability factor mu, 0.1 to 30 GHz | at least 1 | 1.233 | 1.208 (ss_cold) | met |
+| M1 VDS above VDSAT at ss_cold, M2 the same, 8 samples | at least 0 | | 74.1 mV, 646.0 mV | met |
+| M1 VDS above VDSAT at ss_hot and ff_hot, 8 samples | at least 25 mV | 89.5 mV | 67.4 mV (ss_hot) | met |
+| VB2 under VDD at ss_hot and ff_hot, 8 samples | at least 15 mV | 147.1 mV | 56.2 mV (ss_hot) | met |
+| sigma of M1's current over its mean, 8 samples | at most 5 % | 3.18 % | (typical only) | met |
+| phase margin of the VB2, VB1 and VB4 loops | at least 45 degrees | 66.5, 91.3, 55.8 | 52.4, 90.1, 47.2 (ff_cold) | met |
+| supply power, enabled | at most 7.5 mW at tt, 15 mW at every corner | 7.00 mW | 10.64 mW (ff_hot) | met |
+| power-down current into VDD and VDDD together | at most 2 uA | | 3.48 uA (ff_hot): 0.79 uA into VDD, 2.69 uA into VDDD | missed (pending) |
+| wake-up to within 1 dB of final | at most 250 ns | 77.3 ns | 111.7 ns (ss_hot) | met |
+| wake-up, stretch | at most 100 ns | 77.3 ns | 111.7 ns (ss_hot) | missed (pending) |
+| bias current at 300 ns over its value at 2.1 us | 0.99 to 1.01 | 1.0000 | 1.0002 (ss_hot) | met |
+| bias current at 2.1 us from an all-zero start | at least 5 uA | 21.8 uA | 15.6 uA (ss_cold) | met |
+| 8 GHz gain of the whole IP after enable (main_tt, main) | at least 10 dB | 14.09 dB | 11.88 dB (ss_cold) | met |
+| self-test gain against the ac S21 at 8 GHz, with 1 dB of quantisation added | at most 2 dB | 1.56 dB | 1.92 dB (ss_cold) | met |
+| the same over 8 mismatch samples at tt | at most 2 dB | | 1.56 dB (sample 2) | met |
 | pass and fail bits agree | 1 | 1 | 1 (all) | met |
-| IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -14.13 dBm | (typical only) | missed (pending) |
-| model S21 at 8 GHz against the transistors | at most 0.5 dB | | 0.0059 dB | met (model) |
+| IIP3, two tones near 8 GHz, stretch | at least -12 dBm | -14.14 dBm | (typical only) | missed (pending) |
+| model S21 at 8 GHz against the transistors | at most 0.5 dB | 0.0037 dB | 0.0039 dB (ff_cold) | met (model) |
 | sequencer bench around the model: failures, checks | 0, at least 64 | 0, 521167 | | met (RTL) |
 | outputs unknown after reset in Icarus | 0 | 0 | | met (RTL) |
-| routed sequencer, setup and hold slack at the slow corner | at least 0 ns | | 4.007 ns, 0.365 ns | met (routed) |
-| the same at the fast corner | at least 0 ns | | 5.695 ns, 0.093 ns | met (routed) |
+| routed sequencer, setup and hold slack at the slow corner | at least 0 ns | | 4.174 ns, 0.348 ns | met (routed) |
+| the same at the fast corner | at least 0 ns | | 5.695 ns, 0.089 ns | met (routed) |
 | violations after detailed routing | 0 | | 0 | met (routed) |
 
 The self-test codes of that run:
 
 | corner | LNA code | bypass code | GAIN | S21 at 8 GHz |
 |---|---|---|---|---|
-| ss_cold | 21 | 8 | 13 | 11.94 dB |
-| ss_hot | 19 | 6 | 13 | 12.27 dB |
-| tt | 22 | 7 | 15 | 14.11 dB |
-| ff_cold | 24 | 8 | 16 | 15.67 dB |
-| ff_hot | 22 | 5 | 17 | 16.05 dB |
+| ss_cold | 21 | 8 | 13 | 11.73 dB |
+| ss_hot | 19 | 6 | 13 | 12.15 dB |
+| tt | 21 | 7 | 14 | 14.00 dB |
+| ff_cold | 24 | 8 | 16 | 15.56 dB |
+| ff_hot | 22 | 5 | 17 | 15.99 dB |
 
 Every search ends at least 5 codes inside its range. The drawn core alone
-(`signoff run signoff/core.toml`, the same day) passes drc, lvs and pex with
+(`signoff run signoff/core.toml`, in the same `.ci/run`) passes drc, lvs and pex with
 its S21 row and its planted fault, and reads `SIGNOFF PASS`.
 `signoff/pending` holds the project's own items that stay unmet, each with
 its attempts: block figures of the self-test path that miss their budgets
 in the plan, the ss_bcs_hot crossing, the fast-corner mismatch record of the
-self-test, the self-test bench's run time and CI's, the IIP3 stretch row and the
-wake-up stretch row at ss_hot.
+self-test, the self-test bench's run time and CI's, the IIP3 stretch row, the
+wake-up stretch row at ss_hot, and the power-down current (note "Power-down
+current above 2 uA once VDDD is counted").
 
 ## Use
 
@@ -108,7 +109,7 @@ Two commands set up and check everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make signoff` | creates the Python environment, compiles the sequencer for co-simulation, draws and extracts the core, and runs the main job: `signoff run signoff/core.toml` (the drawn core alone), then `signoff run signoff/dablna.toml` (the whole IP on the extracted core) |
+| `make signoff` | creates the Python environment, compiles the sequencer for co-simulation, routes it with the stock flow and types out its gate-level netlist for the power-down bench, draws and extracts the core, and runs the main job: `signoff run signoff/core.toml` (the drawn core alone), then `signoff run signoff/dablna.toml` (the whole IP on the extracted core) |
 | `make test` | runs the sequencer's self-checking Icarus testbench on the model's cases (directly and through the co-simulation wrapper) and its reset test, our own layout rule check, and the tests of the measurement, model, datasheet, layout-rule and netlist code |
 
 The project needs `signoff`, the sign-off command installed on the machine,

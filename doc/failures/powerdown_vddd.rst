@@ -52,7 +52,10 @@ Attempts
    the upper one below threshold. Mb got a 16 um switch in its drain, open
    while the core is off. VDD fell from 1.40 uA to 0.79 uA. In receive the
    switch lowers M1's current by 1 to 2 %, and S21 at ss_cold falls by
-   0.2 dB. The composite M4 made the wake-up 8 to 16 ns slower (101.5 ns at
+   0.2 dB (scratch copies of the cells, ``signoff sim ... sparam
+   --schematic`` at tt and ss_cold, not kept; the whole run of 5203d54 gives
+   M1 2.18 mA and S21 11.06 dB at ss_cold against 2.23 mA and 11.28 dB
+   before). The composite M4 made the wake-up 8 to 16 ns slower (101.5 ns at
    ss_cold against the 100 ns stretch row); CD4 at 24 um in place of
    25.8 um gives 94.0 ns there and 111.7 ns at ss_hot, with the VB4 loop's
    phase margin at least 47.2 degrees (``signoff sim signoff/dablna.toml
@@ -61,12 +64,16 @@ Attempts
    or 0.2 um alone (the VB4 loop's phase margin fell to 44.3 and 41.4
    degrees at ff_hot and ff_cold), and VB2 parked at VSS in power-down,
    which cut the stack's 0.22 uA to 0.05 uA but made the wake-up at ss_cold
-   129 ns against the 100 ns of the stretch row (both on the schematic).
+   129 ns against the 100 ns of the stretch row (each from scratch copies
+   of the cells, ``signoff sim ... sparam servo wakeup pd_split
+   --schematic``, 2026-12-26, not kept).
 2. Clock tree of the flow. Only sg13g2_buf_1 in the tree: 457 cells, the
    hold buffers down from 12 to 5, VDDD from 3.03 uA to 2.69 uA, with the
    hold slack at the fast corner 0.089 ns. Tried and left: no port buffers
    or input buffers only (OpenROAD's clock tree step stops with signal 11 on
-   the TEST clock net), and ABC's area script (484 cells).
+   the TEST clock net), and ABC's area script (484 cells), each from the
+   flow run into a scratch folder with a copy of ``flow/config.mk``, not
+   kept.
 3. The sequencer's leakage alone stays above 2 uA at ff_hot with every cell
    of the present RTL powered. What meets the row is a sequencer whose state
    machine, counters and search registers sit on a switched rail, with only
